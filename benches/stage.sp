@@ -1,0 +1,98 @@
+ppf stage, LP and HP paths, split-node swing and IM3 of each stage
+.param vcm=0.6 f1=9.5meg f2=10.5meg
+* Tone amplitudes (differential peak, each tone) near the level that each stage sees inside the filter at tt.
+.param amp1=50m amp2=65m amp3=80m
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vcm vcm 0 {vcm}
+XB1 vdd 0 r1 r2 r3 ppf_bias
+XB2 vdd 0 l2 l3 spare ppf_bias
+XMSPARE spare spare 0 0 sg13_lv_nmos w=5u l=2u ng=4
+
+* STAGE 1, DRIVEN ON I IN AC AND WITH TWO WANTED TONES IN TRAN
+vip11 sip1 xip1 dc {vcm} ac 0.5 0 sin({vcm} {amp1/2} {f1} 0 0 90)
+vip21 xip1 0 dc 0 sin(0 {amp1/2} {f2} 0 0 90)
+vin11 sin1 xin1 dc {vcm} ac 0.5 180 sin({vcm} {amp1/2} {f1} 0 0 270)
+vin21 xin1 0 dc 0 sin(0 {amp1/2} {f2} 0 0 270)
+vqp11 sqp1 xqp1 dc {vcm} sin({vcm} {amp1/2} {f1} 0 0 0)
+vqp21 xqp1 0 dc 0 sin(0 {amp1/2} {f2} 0 0 0)
+vqn11 sqn1 xqn1 dc {vcm} sin({vcm} {amp1/2} {f1} 0 0 180)
+vqn21 xqn1 0 dc 0 sin(0 {amp1/2} {f2} 0 0 180)
+rip1 sip1 ip1 500
+rin1 sin1 in1 500
+rqp1 sqp1 qp1 500
+rqn1 sqn1 qn1 500
+XS1 vdd 0 ip1 in1 qp1 qn1 oip1 oin1 oqp1 oqn1 vcm r1 cs1 cs1 ppf_stage1
+
+* STAGE 2, DRIVEN ON I IN AC AND WITH TWO WANTED TONES IN TRAN
+vip12 sip2 xip2 dc {vcm} ac 0.5 0 sin({vcm} {amp2/2} {f1} 0 0 90)
+vip22 xip2 0 dc 0 sin(0 {amp2/2} {f2} 0 0 90)
+vin12 sin2 xin2 dc {vcm} ac 0.5 180 sin({vcm} {amp2/2} {f1} 0 0 270)
+vin22 xin2 0 dc 0 sin(0 {amp2/2} {f2} 0 0 270)
+vqp12 sqp2 xqp2 dc {vcm} sin({vcm} {amp2/2} {f1} 0 0 0)
+vqp22 xqp2 0 dc 0 sin(0 {amp2/2} {f2} 0 0 0)
+vqn12 sqn2 xqn2 dc {vcm} sin({vcm} {amp2/2} {f1} 0 0 180)
+vqn22 xqn2 0 dc 0 sin(0 {amp2/2} {f2} 0 0 180)
+rip2 sip2 ip2 500
+rin2 sin2 in2 500
+rqp2 sqp2 qp2 500
+rqn2 sqn2 qn2 500
+XS2 vdd 0 ip2 in2 qp2 qn2 oip2 oin2 oqp2 oqn2 vcm r2 cs2 cs2 ppf_stage2
+
+* STAGE 3, DRIVEN ON I IN AC AND WITH TWO WANTED TONES IN TRAN
+vip13 sip3 xip3 dc {vcm} ac 0.5 0 sin({vcm} {amp3/2} {f1} 0 0 90)
+vip23 xip3 0 dc 0 sin(0 {amp3/2} {f2} 0 0 90)
+vin13 sin3 xin3 dc {vcm} ac 0.5 180 sin({vcm} {amp3/2} {f1} 0 0 270)
+vin23 xin3 0 dc 0 sin(0 {amp3/2} {f2} 0 0 270)
+vqp13 sqp3 xqp3 dc {vcm} sin({vcm} {amp3/2} {f1} 0 0 0)
+vqp23 xqp3 0 dc 0 sin(0 {amp3/2} {f2} 0 0 0)
+vqn13 sqn3 xqn3 dc {vcm} sin({vcm} {amp3/2} {f1} 0 0 180)
+vqn23 xqn3 0 dc 0 sin(0 {amp3/2} {f2} 0 0 180)
+rip3 sip3 ip3 500
+rin3 sin3 in3 500
+rqp3 sqp3 qp3 500
+rqn3 sqn3 qn3 500
+XS3 vdd 0 ip3 in3 qp3 qn3 oip3 oin3 oqp3 oqn3 vcm r3 cs3 cs3 ppf_stage3
+
+* LOADS, THE NEXT STAGE OR THE 2 PF DIFFERENTIAL LOAD
+XL2 vdd 0 oip1 oin1 oqp1 oqn1 lip2 lin2 lqp2 lqn2 vcm l2 ls2 ls2 ppf_stage2
+XL3 vdd 0 oip2 oin2 oqp2 oqn2 lip3 lin3 lqp3 lqn3 vcm l3 ls3 ls3 ppf_stage3
+cli3 oip3 oin3 2p
+clq3 oqp3 oqn3 2p
+cli4 lip3 lin3 2p
+clq4 lqp3 lqn3 2p
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+ac dec 100 100k 300meg
+let in_i = v(ip1) - v(in1)
+let out_i = v(oip1) - v(oin1)
+let out_q = v(oqp1) - v(oqn1)
+wrdata stage1_ac.dat in_i out_i out_q
+let in_i = v(ip2) - v(in2)
+let out_i = v(oip2) - v(oin2)
+let out_q = v(oqp2) - v(oqn2)
+wrdata stage2_ac.dat in_i out_i out_q
+let in_i = v(ip3) - v(in3)
+let out_i = v(oip3) - v(oin3)
+let out_q = v(oqp3) - v(oqn3)
+wrdata stage3_ac.dat in_i out_i out_q
+save oip1 oin1 oqp1 oqn1 oip2 oin2 oqp2 oqn2 oip3 oin3 oqp3 oqn3 xs1.x0.xi.np xs2.x0.xi.np xs3.x0.xi.np
+tran 0.5n 5u 0 1n
+let out_i = v(oip1) - v(oin1)
+let out_q = v(oqp1) - v(oqn1)
+let split = v(xs1.x0.xi.np)
+wrdata stage1_im3.dat out_i out_q split
+let out_i = v(oip2) - v(oin2)
+let out_q = v(oqp2) - v(oqn2)
+let split = v(xs2.x0.xi.np)
+wrdata stage2_im3.dat out_i out_q split
+let out_i = v(oip3) - v(oin3)
+let out_q = v(oqp3) - v(oqn3)
+let split = v(xs3.x0.xi.np)
+wrdata stage3_im3.dat out_i out_q split
+.endc
+.end
