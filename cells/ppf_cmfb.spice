@@ -8,8 +8,8 @@ XMB ctl vcm tail vss sg13_lv_nmos w={itail/4} l=0.5u ng={floor((itail/4)/5e-6+0.
 XMT tail vbn vss vss sg13_lv_nmos w={itail} l=2u ng={floor(itail/5e-6+0.5)}        ; 1 uA/um at L2, copy of the stage reference
 
 * LOADS
-XMLA da da vdd vdd sg13_lv_pmos w={itail/4} l=1u ng={floor((itail/4)/5e-6+0.5)}        ; balances XMLB
-XMLB ctl ctl vdd vdd sg13_lv_pmos w={itail/4} l=1u ng={floor((itail/4)/5e-6+0.5)}      ; 2 uA/um at L1, reference of the output CM sources
+XMLA da da vdd vdd sg13_lv_pmos w={itail/2} l=1u ng={floor((itail/2)/10e-6+0.5)}        ; balances XMLB
+XMLB ctl ctl vdd vdd sg13_lv_pmos w={itail/2} l=1u ng={floor((itail/2)/10e-6+0.5)}      ; 1 uA/um at L1, reference of the output CM sources
 
 * COMPENSATION
 XCC sense vss cap_cmim w={sqrt(cc/1.5e-3)} l={sqrt(cc/1.5e-3)}  ; dominant pole with the high-impedance output CM node

@@ -19,45 +19,45 @@ XMR4 iref iref vss vss sg13_lv_nmos w=5u l=2u ng=1    ; unit of XMR1
 
 * PMOS REFERENCE
 XMBS vbp iref vss vss sg13_lv_nmos w=10u l=2u ng=2    ; 10 uA sink
-XMBP vbp vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=1      ; 2 uA/um, like the mirrors
+XMBP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1      ; 1 uA/um, like the mirrors
 
 * NMOS CASCODE BIAS
-XMCP vbnc vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=1     ; 10 uA source
-XMCN vbnc vbnc zc vss sg13_lv_nmos w=2u l=0.5u ng=1   ; replica of the cascodes at 5 uA/um
+XMCP vbnc vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1     ; 10 uA source
+XMCN vbnc vbnc zc vss sg13_lv_nmos w=4u l=0.5u ng=2   ; replica of the cascodes at 2.5 uA/um
 XRCN zc vss vss rppd w=1u l=77u b=0              ; 20 kohm, puts the mirror drains 0.2 V above vss
 
 * PMOS CASCODE BIAS
 XMCS vbpc iref vss vss sg13_lv_nmos w=10u l=2u ng=2   ; 10 uA sink
-XMCQ vbpc vbpc yc vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ; replica of the cascodes at 4 uA/um
-XRCP vdd yc vss rppd w=1u l=85u b=0              ; 22 kohm, puts the mirror drains 0.22 V below vdd
+XMCQ vbpc vbpc yc vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; replica of the cascodes at 1 uA/um
+XRCP vdd yc vss rppd w=1u l=77u b=0              ; 20 kohm, puts the mirror drains 0.2 V below vdd
 
 * OUTPUT SOURCE REFERENCE
 XMOS xs iref vss vss sg13_lv_nmos w=20u l=2u ng=4     ; 20 uA sink, tail density
-XMOSC vbpo vbnc xs vss sg13_lv_nmos w=4u l=0.5u ng=2  ; cascode holds xs near the tails' drain voltage
-XMOD xo vbpo vdd vdd sg13_lv_pmos w=10u l=1u ng=2       ; 2 uA/um at L1, low-voltage cascode diode
-XMODC vbpo vbpc xo vdd sg13_lv_pmos w=5u l=0.5u ng=2    ; cascode
+XMOSC vbpo vbnc xs vss sg13_lv_nmos w=8u l=0.5u ng=4  ; cascode holds xs near the tails' drain voltage
+XMOD xo vbpo vdd vdd sg13_lv_pmos w=20u l=1u ng=2       ; 1 uA/um at L1, low-voltage cascode diode
+XMODC vbpo vbpc xo vdd sg13_lv_pmos w=20u l=0.5u ng=2    ; cascode
 
 * LHF BLOCKS
 XI vdd vss in_ip in_in out_in out_ip out_qn out_qp iref vbnc vbpc ppf_lhfd it={it} ratio={ratio} split={split} rs={rs} cs={cs}
 XQ vdd vss in_qp in_qn out_qn out_qp out_ip out_in iref vbnc vbpc ppf_lhfd it={it} ratio={ratio} split={split} rs={rs} cs={cs}
 
 * OUTPUT SOURCES
-XMF1 f1 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)/2} l=1u ng={floor(((ratio*it-icm)/2)/5e-6+0.5)}        ; fixed share, 2 uA/um
-XMF1C out_ip vbpc f1 vdd sg13_lv_pmos w={(ratio*it-icm)/4} l=0.5u ng={floor(((ratio*it-icm)/4)/2.5e-6+0.5)}  ; cascode
-XMF2 f2 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)/2} l=1u ng={floor(((ratio*it-icm)/2)/5e-6+0.5)}        ; matches XMF1
-XMF2C out_in vbpc f2 vdd sg13_lv_pmos w={(ratio*it-icm)/4} l=0.5u ng={floor(((ratio*it-icm)/4)/2.5e-6+0.5)}  ; matches XMF1C
-XMF3 f3 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)/2} l=1u ng={floor(((ratio*it-icm)/2)/5e-6+0.5)}        ; matches XMF1
-XMF3C out_qp vbpc f3 vdd sg13_lv_pmos w={(ratio*it-icm)/4} l=0.5u ng={floor(((ratio*it-icm)/4)/2.5e-6+0.5)}  ; matches XMF1C
-XMF4 f4 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)/2} l=1u ng={floor(((ratio*it-icm)/2)/5e-6+0.5)}        ; matches XMF1
-XMF4C out_qn vbpc f4 vdd sg13_lv_pmos w={(ratio*it-icm)/4} l=0.5u ng={floor(((ratio*it-icm)/4)/2.5e-6+0.5)}  ; matches XMF1C
-XMG1 g1 ctl vdd vdd sg13_lv_pmos w={icm/2} l=1u ng={floor((icm/2)/5e-6+0.5)}                    ; CMFB share, copy of the CMFB load
-XMG1C out_ip vbpc g1 vdd sg13_lv_pmos w={icm/4} l=0.5u ng={floor((icm/4)/2.5e-6+0.5)}             ; cascode
-XMG2 g2 ctl vdd vdd sg13_lv_pmos w={icm/2} l=1u ng={floor((icm/2)/5e-6+0.5)}                    ; matches XMG1
-XMG2C out_in vbpc g2 vdd sg13_lv_pmos w={icm/4} l=0.5u ng={floor((icm/4)/2.5e-6+0.5)}             ; matches XMG1C
-XMG3 g3 ctl vdd vdd sg13_lv_pmos w={icm/2} l=1u ng={floor((icm/2)/5e-6+0.5)}                    ; matches XMG1
-XMG3C out_qp vbpc g3 vdd sg13_lv_pmos w={icm/4} l=0.5u ng={floor((icm/4)/2.5e-6+0.5)}             ; matches XMG1C
-XMG4 g4 ctl vdd vdd sg13_lv_pmos w={icm/2} l=1u ng={floor((icm/2)/5e-6+0.5)}                    ; matches XMG1
-XMG4C out_qn vbpc g4 vdd sg13_lv_pmos w={icm/4} l=0.5u ng={floor((icm/4)/2.5e-6+0.5)}             ; matches XMG1C
+XMF1 f1 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)} l=1u ng={floor(((ratio*it-icm))/10e-6+0.5)}        ; fixed share, 1 uA/um
+XMF1C out_ip vbpc f1 vdd sg13_lv_pmos w={(ratio*it-icm)} l=0.5u ng={floor(((ratio*it-icm))/10e-6+0.5)}  ; cascode
+XMF2 f2 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)} l=1u ng={floor(((ratio*it-icm))/10e-6+0.5)}        ; matches XMF1
+XMF2C out_in vbpc f2 vdd sg13_lv_pmos w={(ratio*it-icm)} l=0.5u ng={floor(((ratio*it-icm))/10e-6+0.5)}  ; matches XMF1C
+XMF3 f3 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)} l=1u ng={floor(((ratio*it-icm))/10e-6+0.5)}        ; matches XMF1
+XMF3C out_qp vbpc f3 vdd sg13_lv_pmos w={(ratio*it-icm)} l=0.5u ng={floor(((ratio*it-icm))/10e-6+0.5)}  ; matches XMF1C
+XMF4 f4 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)} l=1u ng={floor(((ratio*it-icm))/10e-6+0.5)}        ; matches XMF1
+XMF4C out_qn vbpc f4 vdd sg13_lv_pmos w={(ratio*it-icm)} l=0.5u ng={floor(((ratio*it-icm))/10e-6+0.5)}  ; matches XMF1C
+XMG1 g1 ctl vdd vdd sg13_lv_pmos w={icm} l=1u ng={floor((icm)/10e-6+0.5)}                    ; CMFB share, copy of the CMFB load
+XMG1C out_ip vbpc g1 vdd sg13_lv_pmos w={icm} l=0.5u ng={floor((icm)/10e-6+0.5)}             ; cascode
+XMG2 g2 ctl vdd vdd sg13_lv_pmos w={icm} l=1u ng={floor((icm)/10e-6+0.5)}                    ; matches XMG1
+XMG2C out_in vbpc g2 vdd sg13_lv_pmos w={icm} l=0.5u ng={floor((icm)/10e-6+0.5)}             ; matches XMG1C
+XMG3 g3 ctl vdd vdd sg13_lv_pmos w={icm} l=1u ng={floor((icm)/10e-6+0.5)}                    ; matches XMG1
+XMG3C out_qp vbpc g3 vdd sg13_lv_pmos w={icm} l=0.5u ng={floor((icm)/10e-6+0.5)}             ; matches XMG1C
+XMG4 g4 ctl vdd vdd sg13_lv_pmos w={icm} l=1u ng={floor((icm)/10e-6+0.5)}                    ; matches XMG1
+XMG4C out_qn vbpc g4 vdd sg13_lv_pmos w={icm} l=0.5u ng={floor((icm)/10e-6+0.5)}             ; matches XMG1C
 
 * LOADS TO THE STAR
 XRL1 out_ip cm_sense vss rppd w=2u l={2e-6*rl/260} b=0   ; sets the LP gain with M and rs

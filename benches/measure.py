@@ -1,0 +1,416 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BAND_LOW = 4e6
+BAND_HIGH = 12e6
+EDGE_TOLERANCE = 1e-9
+
+TRAN_WINDOW = 1e-6
+TRAN_SHORTEST = 2e-6
+TRAN_POINTS = 2000
+TRAN_TONES = {"4": 4e6, "12": 12e6}
+
+IM3_WINDOW = 2e-6
+IM3_SHORTEST = 3e-6
+IM3_POINTS = 4000
+IM3_LOW_TONE = 9.5e6
+IM3_HIGH_TONE = 10.5e6
+IM3_LOW_PRODUCT = 8.5e6
+IM3_HIGH_PRODUCT = 11.5e6
+
+CM_STAGES = (1, 2, 3)
+HALF_POWER_DB = 10 * math.log10(2)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# DATA FILES
+
+def parse_number(token, path, line_number):
+    # float() also takes digit groups such as 1_000, which no simulator writes
+    try:
+        if "_" in token:
+            raise ValueError
+        return float(token)
+    except ValueError:
+        raise MeasureError(f"{path}: line {line_number}: '{token}' is not a number") from None
+
+
+def read_table(path, scale, real_names=(), complex_names=()):
+    # A name repeated in two adjacent header fields is a complex vector (real, then imaginary part).
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [(number, line.split()) for number, line in
+             enumerate(path.read_text().splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+
+    header_number, header = lines[0]
+    names = [name.lower() for name in header]
+    for name in names:
+        try:
+            float(name)
+        except ValueError:
+            continue
+        raise MeasureError(f"{path}: line {header_number}: no header of vector names "
+                           "(the bench must set wr_vecnames)")
+    if names[0] != scale:
+        raise MeasureError(f"{path}: first column is '{names[0]}', expected the scale '{scale}'")
+
+    # column groups
+    layout = {}
+    index = 1
+    while index < len(names):
+        name = names[index]
+        if name in layout or name == scale:
+            raise MeasureError(f"{path}: column '{name}' appears more than once")
+        if index + 1 < len(names) and names[index + 1] == name:
+            layout[name] = (index, index + 1)
+            index += 2
+        else:
+            layout[name] = (index,)
+            index += 1
+
+    rows = []
+    for number, tokens in lines[1:]:
+        if len(tokens) != len(names):
+            raise MeasureError(f"{path}: line {number}: {len(tokens)} fields, "
+                               f"expected {len(names)}")
+        rows.append([parse_number(token, path, number) for token in tokens])
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        bad = int(np.nonzero(~np.all(np.isfinite(data), axis=1))[0][0])
+        raise MeasureError(f"{path}: line {lines[bad + 1][0]}: NaN or infinite value")
+
+    axis = data[:, 0]
+    if np.any(np.diff(axis) <= 0):
+        bad = int(np.nonzero(np.diff(axis) <= 0)[0][0])
+        raise MeasureError(f"{path}: line {lines[bad + 2][0]}: {scale} is not strictly increasing")
+
+    columns = {}
+    wanted = [(name, "real") for name in real_names] + [(name, "complex") for name in complex_names]
+    for name, kind in wanted:
+        if name not in layout:
+            raise MeasureError(f"{path}: column '{name}' missing (has {', '.join(layout) or 'none'})")
+        fields = layout[name]
+        if kind == "complex" and len(fields) != 2:
+            raise MeasureError(f"{path}: column '{name}' is real, expected complex")
+        if kind == "real" and len(fields) != 1:
+            raise MeasureError(f"{path}: column '{name}' is complex, expected real")
+        if kind == "complex":
+            columns[name] = data[:, fields[0]] + 1j * data[:, fields[1]]
+        else:
+            columns[name] = data[:, fields[0]]
+    return axis, columns
+
+
+def check_same_grid(first, second, first_name, second_name):
+    if first.shape != second.shape or not np.allclose(first, second, rtol=1e-9, atol=0):
+        raise MeasureError(f"{first_name} and {second_name} have different frequency grids")
+
+
+# HELPERS
+
+def interpolate(x_new, x, y):
+    if np.iscomplexobj(y):
+        return np.interp(x_new, x, y.real) + 1j * np.interp(x_new, x, y.imag)
+    return np.interp(x_new, x, y)
+
+
+def band_grid(frequency, name):
+    # The band edges are added where they fall between grid points.
+    low_inside = BAND_LOW * (1 - EDGE_TOLERANCE)
+    high_inside = BAND_HIGH * (1 + EDGE_TOLERANCE)
+    if frequency[0] > BAND_LOW * (1 + EDGE_TOLERANCE) or frequency[-1] < BAND_HIGH * (1 - EDGE_TOLERANCE):
+        raise MeasureError(f"{name}: sweep {frequency[0] / 1e6:g} to {frequency[-1] / 1e6:g} MHz "
+                           "does not cover the band 4 to 12 MHz")
+    inside = frequency[(frequency >= low_inside) & (frequency <= high_inside)]
+    if inside.size < 3:
+        raise MeasureError(f"{name}: only {inside.size} points in the band 4 to 12 MHz, need 3")
+    grid = inside
+    if grid[0] > BAND_LOW * (1 + EDGE_TOLERANCE):
+        grid = np.concatenate(([BAND_LOW], grid))
+    if grid[-1] < BAND_HIGH * (1 - EDGE_TOLERANCE):
+        grid = np.concatenate((grid, [BAND_HIGH]))
+    return grid
+
+
+def db(ratio):
+    return 20 * np.log10(ratio)
+
+
+def uniform_window(time, columns, length, shortest, points, name):
+    # The end point is left out so that the window holds whole periods of every tone.
+    span = time[-1] - time[0]
+    if span < shortest * (1 - EDGE_TOLERANCE):
+        raise MeasureError(f"{name}: record is {span * 1e6:g} us long, need {shortest * 1e6:g} us")
+    start = time[-1] - length
+    count = max(points, 2 * int(np.count_nonzero(time >= start)))
+    offset = length * np.arange(count) / count
+    resampled = {key: np.interp(start + offset, time, value) for key, value in columns.items()}
+    return offset, resampled
+
+
+def tone_amplitude(offset, signal, frequency):
+    return 2 * abs(np.dot(signal, np.exp(-2j * np.pi * frequency * offset))) / offset.size
+
+
+def two_tone(path, extra=()):
+    time, columns = read_table(path, "time", real_names=("out_i", "out_q") + tuple(extra))
+    offset, window = uniform_window(time, columns, IM3_WINDOW, IM3_SHORTEST, IM3_POINTS, path)
+    products = []
+    fundamentals = []
+    for output in ("out_i", "out_q"):
+        amplitude = {freq: tone_amplitude(offset, window[output], freq)
+                     for freq in (IM3_LOW_PRODUCT, IM3_LOW_TONE, IM3_HIGH_TONE, IM3_HIGH_PRODUCT)}
+        products.append(db(amplitude[IM3_LOW_PRODUCT] / amplitude[IM3_LOW_TONE]))
+        products.append(db(amplitude[IM3_HIGH_PRODUCT] / amplitude[IM3_HIGH_TONE]))
+        fundamentals += [amplitude[IM3_LOW_TONE], amplitude[IM3_HIGH_TONE]]
+    return max(products), min(fundamentals) * 1e3, time, columns
+
+
+# KINDS
+
+def measure_ac(folder):
+    names = ("in_i", "in_q", "out_i", "out_q")
+    wanted_path = folder / "ac_wanted.dat"
+    image_path = folder / "ac_image.dat"
+    frequency, wanted = read_table(wanted_path, "frequency", complex_names=names)
+    image_frequency, image = read_table(image_path, "frequency", complex_names=names)
+    check_same_grid(frequency, image_frequency, wanted_path, image_path)
+
+    grid = band_grid(frequency, wanted_path)
+    wanted = {key: interpolate(grid, frequency, value) for key, value in wanted.items()}
+    image = {key: interpolate(grid, frequency, value) for key, value in image.items()}
+
+    irr_i = np.abs(wanted["out_i"]) / np.abs(image["out_i"])
+    irr_q = np.abs(wanted["out_q"]) / np.abs(image["out_q"])
+    irr_db = db(np.minimum(irr_i, irr_q))
+    worst = int(np.argmin(irr_db))
+
+    gain_i = np.abs(wanted["out_i"] / wanted["in_i"])
+    gain_q = np.abs(wanted["out_q"] / wanted["in_q"])
+
+    return {
+        "irr_min_db": irr_db[worst],
+        "irr_worst_mhz": grid[worst] / 1e6,
+        "irr_4mhz_db": irr_db[0],
+        "irr_12mhz_db": irr_db[-1],
+        "gain_min_db": np.min(db(np.minimum(gain_i, gain_q))),
+        "gain_max_db": np.max(db(np.maximum(gain_i, gain_q))),
+    }
+
+
+def measure_tran(folder):
+    figures = {}
+    irr = {}
+    for label, tone in TRAN_TONES.items():
+        amplitude = {}
+        for sequence in ("wanted", "image"):
+            path = folder / f"tran_{sequence}_{label}.dat"
+            time, columns = read_table(path, "time", real_names=("out_i", "out_q"))
+            offset, window = uniform_window(time, columns, TRAN_WINDOW, TRAN_SHORTEST, TRAN_POINTS, path)
+            for output in ("out_i", "out_q"):
+                amplitude[sequence, output] = tone_amplitude(offset, window[output], tone)
+        irr[label] = min(db(amplitude["wanted", output] / amplitude["image", output])
+                         for output in ("out_i", "out_q"))
+        figures[f"irr_{label}mhz_db"] = irr[label]
+        figures[f"out_{label}mhz_mv"] = amplitude["wanted", "out_i"] * 1e3
+    figures["irr_db"] = min(irr.values())
+    return figures
+
+
+def measure_im3(folder):
+    im3_dbc, fund_mv, _, _ = two_tone(folder / "im3.dat")
+    return {"im3_dbc": im3_dbc, "fund_mv": fund_mv}
+
+
+def measure_noise(folder):
+    noise_path = folder / "noise.dat"
+    gain_path = folder / "noise_gain.dat"
+    frequency, noise = read_table(noise_path, "frequency", real_names=("onoise",))
+    gain_frequency, gain = read_table(gain_path, "frequency", complex_names=("in_i", "out_i"))
+    check_same_grid(frequency, gain_frequency, noise_path, gain_path)
+
+    grid = band_grid(frequency, noise_path)
+    output_density = noise["onoise"] ** 2
+    input_density = output_density / np.abs(gain["out_i"] / gain["in_i"]) ** 2
+    output_power = np.trapezoid(interpolate(grid, frequency, output_density), grid)
+    input_power = np.trapezoid(interpolate(grid, frequency, input_density), grid)
+    return {
+        "onoise_rms_uv": 1e6 * math.sqrt(output_power),
+        "vin_rms_uv": 1e6 * math.sqrt(input_power),
+    }
+
+
+def tian_loop_gain(folder, stage):
+    # Tian's formula holds for exactly this probe, with vx = v(cf) and iv = i(vt):
+    #   vt cf cs dc 0 ac 1   (0 in the current run)
+    #   it 0 cf dc 0 ac 0    (1 in the current run)
+    # Reversing either source changes the signs, so the bench must not.
+    voltage_path = folder / f"cmloop_s{stage}_v.dat"
+    current_path = folder / f"cmloop_s{stage}_i.dat"
+    frequency, voltage_run = read_table(voltage_path, "frequency", complex_names=("vx", "iv"))
+    current_frequency, current_run = read_table(current_path, "frequency", complex_names=("vx", "iv"))
+    check_same_grid(frequency, current_frequency, voltage_path, current_path)
+    vp, ip = voltage_run["vx"], voltage_run["iv"]
+    vi, ii = current_run["vx"], current_run["iv"]
+    return frequency, -1 / (1 - 1 / (2 * (ip * vi - vp * ii) + vp + ii))
+
+
+def measure_cmloop(folder):
+    figures = {}
+    margins = []
+    for stage in CM_STAGES:
+        frequency, loop_gain = tian_loop_gain(folder, stage)
+        magnitude = np.log(np.abs(loop_gain))
+        phase = np.unwrap(np.angle(loop_gain))
+        if magnitude[0] < 0:
+            raise MeasureError(f"stage {stage}: DC loop gain {db(abs(loop_gain[0])):.3g} dB is below 0 dB")
+        # A loop that starts near 180 degrees would report a margin near 360, so it is rejected.
+        if abs(phase[0]) > math.pi / 2:
+            raise MeasureError(f"stage {stage}: loop gain phase {math.degrees(phase[0]):.1f} deg at "
+                               f"{frequency[0]:g} Hz, expected near 0 (positive feedback or probe reversed)")
+
+        above = magnitude >= 0
+        crossings = np.nonzero(above[:-1] != above[1:])[0]
+        if crossings.size == 0:
+            raise MeasureError(f"stage {stage}: loop gain never crosses 0 dB up to {frequency[-1]:g} Hz")
+        log_frequency = np.log(frequency)
+        unity = []
+        for index in crossings:
+            fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+            at = log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index])
+            angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+            unity.append((math.exp(at), 180 + math.degrees(angle)))
+
+        figures[f"dcgain_s{stage}_db"] = db(abs(loop_gain[0]))
+        figures[f"ugf_s{stage}_mhz"] = unity[-1][0] / 1e6
+        figures[f"pm_s{stage}_deg"] = min(margin for _, margin in unity)
+        margins.append(figures[f"pm_s{stage}_deg"])
+    figures["pm_min_deg"] = min(margins)
+    return figures
+
+
+def measure_one_stage(folder, stage):
+    ac_path = folder / f"stage{stage}_ac.dat"
+    frequency, columns = read_table(ac_path, "frequency", complex_names=("in_i", "out_i", "out_q"))
+    lowpass = columns["out_i"] / columns["in_i"]
+    highpass = -columns["out_q"] / columns["in_i"]
+    log_frequency = np.log(frequency)
+
+    # lowpass corner
+    lowpass_db = db(np.abs(lowpass))
+    drop = lowpass_db[0] - lowpass_db
+    below = np.nonzero(drop >= HALF_POWER_DB)[0]
+    if below.size == 0:
+        raise MeasureError(f"{ac_path}: lowpass never falls 3 dB below its low-frequency gain")
+    index = int(below[0])
+    fraction = (HALF_POWER_DB - drop[index - 1]) / (drop[index] - drop[index - 1])
+    pole = math.exp(log_frequency[index - 1] + fraction * (log_frequency[index] - log_frequency[index - 1]))
+
+    # image null
+    ratio = np.abs(lowpass + 1j * highpass) / np.abs(lowpass - 1j * highpass)
+    index = int(np.argmin(ratio))
+    if index == 0 or index == frequency.size - 1:
+        raise MeasureError(f"{ac_path}: image null at the sweep edge ({frequency[index]:g} Hz)")
+    # Fit the parabola to the squared ratio, which is smooth through a deep null where dB is V-shaped.
+    x = log_frequency[index - 1:index + 2] - log_frequency[index]
+    parabola = np.polyfit(x, ratio[index - 1:index + 2] ** 2, 2)
+    if parabola[0] <= 0:
+        raise MeasureError(f"{ac_path}: image null is not a minimum")
+    vertex = min(max(-parabola[1] / (2 * parabola[0]), x[0]), x[2])
+    null = math.exp(log_frequency[index] + vertex)
+    lowpass_null = interpolate(null, frequency, lowpass)
+    highpass_null = interpolate(null, frequency, highpass)
+    # A null deeper than the fit resolves leaves a depth at or below zero, so the depth is then
+    # taken from the interpolated responses.
+    depth = np.polyval(parabola, vertex)
+    if depth > 0:
+        null_ratio = math.sqrt(depth)
+    else:
+        null_ratio = abs(lowpass_null + 1j * highpass_null) / abs(lowpass_null - 1j * highpass_null)
+    if null_ratio == 0:
+        raise MeasureError(f"{ac_path}: image null is exactly zero, rejection undefined")
+
+    if not frequency[0] <= BAND_HIGH <= frequency[-1]:
+        raise MeasureError(f"{ac_path}: sweep does not reach 12 MHz")
+    wanted_12 = interpolate(BAND_HIGH, frequency, lowpass - 1j * highpass)
+
+    im3_dbc, _, time, columns = two_tone(folder / f"stage{stage}_im3.dat", extra=("split",))
+    start = time[-1] - IM3_WINDOW
+    split = np.concatenate(([np.interp(start, time, columns["split"])], columns["split"][time > start]))
+
+    return {
+        "lp_gain_db": lowpass_db[0],
+        "lp_pole_mhz": pole / 1e6,
+        "hp_gain_db": db(np.max(np.abs(highpass))),
+        "null_mhz": null / 1e6,
+        "null_irr_db": -db(null_ratio),
+        "vector_error_pct": 100 * abs(highpass_null / (1j * lowpass_null) - 1),
+        "gain_12mhz_db": db(abs(wanted_12)),
+        "stage_im3_dbc": im3_dbc,
+        "split_swing_mv": 0.5 * (split.max() - split.min()) * 1e3,
+    }
+
+
+def measure_stage(folder):
+    figures = {}
+    for stage in (1, 2, 3):
+        for name, value in measure_one_stage(folder, stage).items():
+            figures[f"{name}_s{stage}"] = value
+    return figures
+
+
+KINDS = {
+    "ac": measure_ac,
+    "tran": measure_tran,
+    "im3": measure_im3,
+    "noise": measure_noise,
+    "cmloop": measure_cmloop,
+    "stage": measure_stage,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the figures of one bench as 'name = number'.")
+    parser.add_argument("kind", choices=sorted(KINDS))
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.dir:
+            folder = Path(args.dir)
+        elif os.environ.get("SIGNOFF_DIR"):
+            folder = Path(os.environ["SIGNOFF_DIR"])
+        else:
+            raise MeasureError("SIGNOFF_DIR is not set and no --dir was given")
+        if not folder.is_dir():
+            raise MeasureError(f"{folder}: run folder does not exist")
+        with np.errstate(all="raise", under="ignore"):
+            figures = KINDS[args.kind](folder)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"figure {name} is not finite")
+    except (MeasureError, FloatingPointError) as error:
+        print(f"measure.py {args.kind}: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and its findings
+(R1 to R9) were closed in the plan before the first cut was built. A second
+reading of the plan and the specification added case H1. The table keeps
+each failing case, its severity, what we changed and the bench that shows
+it. The status column says whether that bench runs in CI now (covered), runs
+only as a design aid (partly covered) or waits for a later part (open).
+
+Figures quoted here are from the schematic at tt unless a corner is named.
+They come from the benches of this repository, run one at a time with
+``signoff sim`` during the first cut, and from the CI run that the README's
+results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - A series degeneration drop of 0.05 V cannot give gm Rs of 2. At
+       5 uA/um the split-node swing reaches 33 to 67 % of its DC at the
+       two-tone peak and stage 3 alone gives about -38 dBc.
+     - high
+     - Source-to-source rppd between the two input sources with one tail
+       each, so Rs drops no DC. The stages use 2/gm + Rs of 8k, 10.4k and
+       7.2k, so the signal current stays below 25 % of each tail at the
+       in-filter two-tone level.
+     - ``im3`` at every corner; ``stage`` prints each stage's own IM3 and
+       split-node swing
+     - covered
+   * - R2
+     - With the copies' drains 0.2 to 0.54 V from their diodes' drains,
+       lambda leaks LP into HP by about 7 % a stage, and irr_band fails at
+       ff_hot.
+     - high
+     - Every mirror is a low-voltage cascode mirror. The reference and its
+       copies share one cascode bias made by a replica diode above an rppd
+       drop, so all mirror drains sit about 0.2 V from their rail.
+     - ``stage`` prints the HP/LP vector error at each stage's null;
+       ``ac`` at ff_hot
+     - partly covered: the vector error is 0.9 to 1.8 % against a 0.5 %
+       budget (listed in signoff/pending)
+   * - R3
+     - Mirrors at gm/Id 12 to 15 and the 2 nm length error per instance
+       give a median worst-of-20 of 31.3 dB.
+     - high
+     - Mirrors at L = 1 um in strong or moderate inversion (2 uA/um PMOS,
+       5 uA/um NMOS), split capacitors 1.6 to 4.2 pF. The copies are still
+       single instances with fingers of the reference's width, not separate
+       unit instances in common centroid.
+     - ``ac`` with 20 mismatch samples at tt (irr_mismatch)
+     - covered; met with little margin, unit instances come with the layout
+   * - R4
+     - Supply dependence of the mirrors and the square-law bias equation
+       move the poles out of the 0.79 to 1.28 window.
+     - medium
+     - Poles set from the simulated split-diode gm at tt (3.50, 6.89 and
+       13.55 MHz nulls in the ``stage`` bench). The bias copies are cascoded
+       and its core is held by a replica cascode bias, which keeps iref within
+       1 % from 1.08 to 1.32 V.
+     - ``stage`` null frequencies at every corner; ``ac`` at ss_cold and
+       ff_hot. The null against supply and the extracted stage 3 are not
+       run yet
+     - partly covered
+   * - R5
+     - A transient at 6 MHz cannot see a dead stage 3 high pass.
+     - medium
+     - The ``tran`` bench runs wanted and image tones at 4 and 12 MHz and
+       prints the worse.
+     - ``tran`` at every corner; planted fault ``stage3_hp_copies`` (stage 3
+       HP copies at 0.7) must fail function_typical
+     - covered
+   * - R6
+     - Internal poles take the gain at ss_cold and 12 MHz toward 0 dB.
+     - medium
+     - Stage 3 load 2 kohm against 4 pF a side, input-diode nodes far above
+       60 MHz. Gain is at least +2 dB at every corner.
+     - ``ac`` (gain_min_db) at every corner; ``stage`` prints each stage's
+       wanted-sequence gain at 12 MHz
+     - covered
+   * - R7
+     - Stage 3's output swings about 105 mV a side, and output PMOS devices
+       at gm/Id 6 do not fit at ss_cold.
+     - medium
+     - vcm at 0.60 V, output copies cascoded at 2 and 4 uA/um.
+     - ``im3`` at ss_cold. Printing Vds minus Vdsat of the output devices at
+       the peak is not in a bench yet
+     - partly covered
+   * - R8
+     - The output common-mode node is high impedance and is the loop's
+       dominant pole; the 2 pF load does not help.
+     - low
+     - A 4 pF cmim at the CMFB input (the star node) sets the dominant pole,
+       and the error pair's PMOS diode node stays well above the unity-gain
+       frequency.
+     - ``cmloop`` at every corner, by Tian's method at the CMFB input
+     - covered
+   * - R9
+     - Stage 2 sits behind little gain, so noise is near 120 uVrms against
+       the 100 uVrms stretch row.
+     - low
+     - Recorded, not chased before the binding rows.
+     - ``noise`` at tt; a per-device summary is not printed yet
+     - covered (row unmet, listed)
+   * - H1
+     - At ff, 85 C and 1.08 V the PMOS output copies and their cascodes no
+       longer fit under vdd with the output at 0.60 V and 105 mV peak.
+     - medium
+     - Confirmed on the schematic at that crossing: the PMOS copies and
+       their cascodes sit 10 to 40 mV inside triode at rest, the NMOS split
+       diode cascodes 65 mV, and IM3 falls from -51 dBc (tt) to -40.5 dBc,
+       which leaves no margin. Lower PMOS densities (or a lower output
+       common mode) are the planned fix.
+     - ``im3`` and an operating-point listing at ff, 85 C, 1.08 V, run by
+       hand; not a CI corner
+     - open (listed in signoff/pending)
