@@ -29,10 +29,23 @@ clq out_qp out_qn 2p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save out_ip out_in out_qp out_qn
+save out_ip out_in out_qp out_qn vdd
 tran 0.5n 5u 0 1n
 let out_i = v(out_ip) - v(out_in)
 let out_q = v(out_qp) - v(out_qn)
 wrdata im3.dat out_i out_q
+
+* output swing at the two-tone peak, for the room left under vdd and above vss
+meas tran top_ip max v(out_ip) from=3u to=5u
+meas tran top_in max v(out_in) from=3u to=5u
+meas tran bottom_ip min v(out_ip) from=3u to=5u
+meas tran bottom_in min v(out_in) from=3u to=5u
+meas tran supply avg v(vdd) from=3u to=5u
+let out_high_mv = 1e3*(top_ip + top_in + abs(top_ip - top_in))/2
+let out_low_mv = 1e3*(bottom_ip + bottom_in - abs(bottom_ip - bottom_in))/2
+let room_top_mv = 1e3*supply - out_high_mv
+echo "out_high_mv = $&out_high_mv"
+echo "out_low_mv = $&out_low_mv"
+echo "room_top_mv = $&room_top_mv"
 .endc
 .end

@@ -1,8 +1,13 @@
 .include ppf_stage.spice
 
 .subckt ppf_stage1 vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm iref cm_sense cm_in
-* 2/gm + rs = 8k for 100 mV peak at 25 % of the tail; LP gain 1
-* pole 3.50 MHz
 X0 vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm iref cm_sense cm_in ppf_stage
-+ it=50u ratio=1 split=0.2 rs=5.7k cs=4.19p rl=4k icm=20u cc=4p
++ it=50u      ; first stage sets the noise floor
++ ratio=1
++ split=0.2   ; one 10 uA split diode unit
++ rs=5.7k     ; 2/gm + rs = 8k keeps 100 mV peak at 25 % of the tail
++ cs=4.19p    ; null at 3.50 MHz with the split node's own capacitance
++ rl=4k       ; LP gain near 1 with rs
++ icm=20u
++ cc=4p       ; CM phase margin with the high-impedance output CM node
 .ends ppf_stage1

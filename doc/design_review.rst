@@ -89,17 +89,19 @@ results table names.
      - Stage 3's output swings about 105 mV a side, and output PMOS devices
        at gm/Id 6 do not fit at ss_cold.
      - medium
-     - vcm at 0.60 V, output copies cascoded at 2 and 4 uA/um.
-     - ``im3`` at ss_cold. Printing Vds minus Vdsat of the output devices at
-       the peak is not in a bench yet
-     - partly covered
+     - vcm at 0.60 V, output copies and their cascodes at 1 uA/um with the
+       copies' drains 0.20 V below vdd.
+     - ``im3`` at every corner prints the output's highest and lowest
+       voltage at the two-tone peak and the room left under vdd; Vds minus
+       Vdsat of each device is read from operating-point listings by hand
+     - covered
    * - R8
      - The output common-mode node is high impedance and is the loop's
        dominant pole; the 2 pF load does not help.
      - low
-     - A 4 pF cmim at the CMFB input (the star node) sets the dominant pole,
-       and the error pair's PMOS diode node stays well above the unity-gain
-       frequency.
+     - A cmim of 4 pF (6 pF at stage 3) with a 1 kohm rppd zero at the
+       CMFB input (the star node) sets the dominant pole. The zero lifts the
+       margin past the error pair's PMOS diode pole.
      - ``cmloop`` at every corner, by Tian's method at the CMFB input
      - covered
    * - R9
@@ -114,10 +116,11 @@ results table names.
        longer fit under vdd with the output at 0.60 V and 105 mV peak.
      - medium
      - Confirmed on the schematic at that crossing: the PMOS copies and
-       their cascodes sit 10 to 40 mV inside triode at rest, the NMOS split
-       diode cascodes 65 mV, and IM3 falls from -51 dBc (tt) to -40.5 dBc,
-       which leaves no margin. Lower PMOS densities (or a lower output
-       common mode) are the planned fix.
-     - ``im3`` and an operating-point listing at ff, 85 C, 1.08 V, run by
-       hand; not a CI corner
-     - open (listed in signoff/pending)
+       their cascodes sat 6 to 40 mV inside triode at rest and IM3 fell to
+       -40.5 dBc. The PMOS mirrors and cascodes now run at 1 uA/um and the
+       NMOS cascodes at 2.5 uA/um, which gives 40 to 53 mV of margin there
+       and -49.1 dBc. The cascodes inside the low-voltage cascode diodes
+       still sit up to 76 mV inside triode at ff and 85 C.
+     - ``make crossings`` runs ``ac``, ``im3`` and ``stage`` at ff_hot with
+       1.08 V; the im3 figure above is from that bench at that crossing
+     - fixed for the output devices; the diode cascodes stay open (listed)

@@ -1,0 +1,29 @@
+PMOS copies in triode at ff, 85 C, 1.08 V
+=========================================
+
+Seen
+   The second reading of the plan (case H1 in the design review) put the
+   output PMOS copies out of saturation at fast, hot and low supply. The
+   first cut confirmed it in an operating-point listing and the im3 bench
+   at that crossing (schematic). At ff, 85 C, 1.08 V the PMOS mirror devices sat
+   6 to 10 mV inside triode and their cascodes 30 to 40 mV, and the im3
+   bench read -40.5 dBc against -51 dBc at tt.
+
+Cause
+   The mirrors ran at 2 uA/um and the cascodes at 4 uA/um. Hot, fast
+   devices at these densities need about 0.23 and 0.3 V of Vdsat, and with
+   the output at 0.60 V only 0.48 V is left under a 1.08 V supply.
+
+Fix
+   PMOS mirror devices and their cascodes run at 1 uA/um (twice and four
+   times the width), the PMOS cascode bias puts the mirror drains 0.20 V
+   below vdd, and the NMOS cascodes run at 2.5 uA/um. At that crossing the
+   PMOS devices now sit 40 to 53 mV inside saturation at rest and im3 reads
+   -49.1 dBc. The matching of the PMOS mirrors moves little, because the
+   area doubles as gm/Id rises.
+
+Still open
+   The cascodes inside the low-voltage cascode diodes (split diode and
+   input diode) have Vgs minus 0.2 V across them, which is too little at
+   ff and 85 C. They sit up to 76 mV inside triode there. This is listed
+   in signoff/pending.
