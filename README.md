@@ -24,7 +24,29 @@ vcm (0.60 V from the receiver) goes to the CMFB of every stage
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the CI run of 2026-12-22 (`bash .ci/run` in a
+clean clone, ending SIGNOFF OPEN), simulated on the schematic. No block is
+drawn yet, so none of them is from an extracted layout.
+
+| Row of the specification | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Image rejection 4 to 12 MHz (irr_band) | at least 35 dB | 37.36 | 36.48 | 37.84 |
+| Image rejection, worst of 20 mismatch samples | at least 32 dB | 33.20 | | |
+| Image rejection at typical (stretch) | at least 42 dB | 37.36, missed | | |
+| Wanted gain 4 to 12 MHz | at least 0 dB | 4.48 | 3.16 | 5.37 |
+| IM3, 9.5 and 10.5 MHz at 50 mV peak each | at most -40 dBc | -53.6 | -47.1 | -56.5 |
+| Image rejection in transient (function_typical, function) | at least 35 dB | 40.12 | 37.43 | 38.65 |
+| CM loop phase margin, worst stage | at least 55 deg | 75.1 | 77.4 | 75.1 |
+| Bias current after a 1 ms supply ramp | at least 5 uA | 20.0 | 13.2 | 29.3 |
+| Supply power | at most 7 mW | 4.30 | | |
+| Input-referred noise 4 to 12 MHz (stretch) | at most 100 uV | 192.6, missed | | |
+| Model against transistors | at most 3 dB | not built | | |
+
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, worst-case
+passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives). Rows that are not
+met, and parts of the specification that are not built yet (the model, the
+stage 3 layout, the layout and model faults, the digital pole trim), are
+listed in `signoff/pending`.
 
 ## Use
 
