@@ -45,24 +45,28 @@ results table names.
        drop, so all mirror drains sit about 0.2 V from their rail.
      - ``stage`` prints the HP/LP vector error at each stage's null;
        ``ac`` at ff_hot
-     - partly covered: the vector error is 0.9 to 1.8 % against a 0.5 %
-       budget (listed in signoff/pending)
+     - partly covered: the vector error is 0.57, 0.84 and 1.42 % at tt
+       against a 0.5 % budget (listed in signoff/pending)
    * - R3
      - Mirrors at gm/Id 12 to 15 and the 2 nm length error per instance
        give a median worst-of-20 of 31.3 dB.
      - high
-     - Mirrors at L = 1 um in strong or moderate inversion (2 uA/um PMOS,
-       5 uA/um NMOS), split capacitors 1.6 to 4.2 pF. The copies are still
+     - Mirrors at L = 1 um (1 uA/um PMOS, 5 uA/um NMOS). Stages 1 and 2 run
+       two split diode units (split ratio 0.4) with 8.6 and 4.25 pF, which
+       took the worst of 20 from 31.5 to 33.2 dB. The copies are still
        single instances with fingers of the reference's width, not separate
-       unit instances in common centroid.
+       unit instances in common centroid, and the split diodes are far below
+       the 40 um2 of the plan.
      - ``ac`` with 20 mismatch samples at tt (irr_mismatch)
-     - covered; met with little margin, unit instances come with the layout
+     - covered; met with 1.2 dB of margin. Mismatch in one stage at a time
+       is not run yet
    * - R4
      - Supply dependence of the mirrors and the square-law bias equation
        move the poles out of the 0.79 to 1.28 window.
      - medium
-     - Poles set from the simulated split-diode gm at tt (3.50, 6.89 and
-       13.55 MHz nulls in the ``stage`` bench). The bias copies are cascoded
+     - Poles set from the simulated split-diode gm at tt (nulls at 3.49,
+       6.89 and 13.59 MHz in the ``stage`` bench; 0.80 to 0.83 of these at
+       ss_cold and 1.17 to 1.22 at ff_hot). The bias copies are cascoded
        and its core is held by a replica cascode bias, which keeps iref within
        1 % from 1.08 to 1.32 V.
      - ``stage`` null frequencies at every corner; ``ac`` at ss_cold and
