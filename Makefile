@@ -16,6 +16,7 @@ pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
 signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 # DESIGN AIDS

@@ -142,8 +142,9 @@ that the stage sees inside the filter. The vector error is
 
 The null moves to 0.80 to 0.83 of its tt value at ss_cold and to 1.17 to
 1.22 at ff_hot, inside the 0.79 to 1.28 window of the plan. The split-node
-swing of 18 mV at gm/Id near 10 is about 18 % of the split current, below
-the 25 % that the plan allows.
+swing of 18 mV is about 18 % of the split current, estimated with the
+split unit's gm/Id of 10.2 from a standalone operating point at tt; the plan
+allows 25 %.
 
 Sizing
 ------

@@ -113,8 +113,9 @@ results table names.
        the 100 uVrms stretch row.
      - low
      - Recorded, not chased before the binding rows.
-     - ``noise`` at tt; a per-device summary is not printed yet
-     - covered (row unmet, listed)
+     - ``noise`` at tt (192.6 uV in the CI run); a per-device summary is
+       not printed yet
+     - covered (stretch row unmet, listed)
    * - H1
      - At ff, 85 C and 1.08 V the PMOS output copies and their cascodes no
        longer fit under vdd with the output at 0.60 V and 105 mV peak.

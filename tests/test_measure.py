@@ -277,23 +277,17 @@ def im3_columns(time, levels, fundamentals):
 IM3_FUNDAMENTALS = {"out_i": (0.050, 0.048), "out_q": (0.049, 0.050)}
 
 
-def test_im3_lower_worse(tmp_path):
-    time = time_grid(3.2e-6, 5)
-    levels = {"out_i": (-45.0, -50.0), "out_q": (-52.0, -48.0)}
-    write_table(tmp_path / "im3.dat", "time", time, **im3_columns(time, levels, IM3_FUNDAMENTALS))
-    values = figures("im3", tmp_path)
-    assert values["im3_dbc"] == pytest.approx(-45.0, abs=0.01)
-    assert values["fund_mv"] == pytest.approx(48.0, rel=1e-3)
-
-
-def test_im3_upper_worse(tmp_path):
-    time = time_grid(3.2e-6, 6)
-    levels = {"out_i": (-55.0, -50.0), "out_q": (-52.0, -44.0)}
-    fundamentals = {"out_i": (0.050, 0.051), "out_q": (0.047, 0.050)}
+@pytest.mark.parametrize("seed, levels, fundamentals, worst, smallest", [
+    (5, {"out_i": (-45.0, -50.0), "out_q": (-52.0, -48.0)}, IM3_FUNDAMENTALS, -45.0, 48.0),
+    (6, {"out_i": (-55.0, -50.0), "out_q": (-52.0, -44.0)},
+     {"out_i": (0.050, 0.051), "out_q": (0.047, 0.050)}, -44.0, 47.0),
+], ids=["lower_worse", "upper_worse"])
+def test_im3_worst_product(tmp_path, seed, levels, fundamentals, worst, smallest):
+    time = time_grid(3.2e-6, seed)
     write_table(tmp_path / "im3.dat", "time", time, **im3_columns(time, levels, fundamentals))
     values = figures("im3", tmp_path)
-    assert values["im3_dbc"] == pytest.approx(-44.0, abs=0.01)
-    assert values["fund_mv"] == pytest.approx(47.0, rel=1e-3)
+    assert values["im3_dbc"] == pytest.approx(worst, abs=0.01)
+    assert values["fund_mv"] == pytest.approx(smallest, rel=1e-3)
 
 
 def test_im3_short_record(tmp_path):

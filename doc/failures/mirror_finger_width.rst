@@ -2,7 +2,7 @@ Tail copies at twice their reference current
 ============================================
 
 Seen
-   In the first stage 3 operating point the input tails carried 195 uA
+   In the first operating point of stage 3 alone at tt (schematic) the input tails carried 195 uA
    against the 100 uA that their width ratio to the stage reference diode
    promised. The input pair sat in triode and the outputs fell to 37 mV.
 
@@ -10,7 +10,7 @@ Cause
    The reference diode is four separate w=5u, l=2u instances, while each
    tail was one w=100u instance. At 1 uA/um and L = 2 um the kit's NMOS
    carries 0.99, 1.24, 1.58 and 2.43 uA/um for widths of 5, 10, 20 and
-   100 um at the same Vgs (standalone operating point at tt), so a width
+   100 um at the same Vgs (standalone operating point of the kit's device at tt), so a width
    ratio is not a current ratio.
 
 Fix
