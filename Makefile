@@ -2,7 +2,7 @@ CONFIG := signoff/ppf.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
-.PHONY: sim test pytest signoff stage crossings plots
+.PHONY: sim test pytest signoff stage crossings poles headroom plots
 
 # MAIN JOB: the whole filter at typical
 sim:
@@ -15,20 +15,72 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+
+# STAGE 3 LAYOUT
+.PHONY: layout
+layout:
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ppf_stage3.py
 
 # DESIGN AIDS
 stage:
 	$(SIM) stage --corner tt,ss_cold,ff_hot
 
-# Corners that the specification's ranges allow but no locked corner holds.
+# Corners that the specification's ranges allow but no locked corner holds. The passives
+# against the transistors (ss_bcs, ff_wcs) are corners of design/crossings.toml, outside CI.
+CROSS := signoff sim design/crossings.toml
+CROSS_BENCHES := ac im3 stage startup cmloop
 crossings:
-	$(SIM) ac im3 stage --corner ff_hot --at vdd=1.08
-	$(SIM) ac im3 stage --corner ss_cold --at vdd=1.32
-	$(SIM) ac im3 --corner tt --at temp=-40,85
+	$(CROSS) $(CROSS_BENCHES) --corner ff_hot --at vdd=1.08 --samples 0 --out build/crossings/ff_hot_1v08 -j 3
+	$(CROSS) $(CROSS_BENCHES) --corner ss_cold --at vdd=1.32 --samples 0 --out build/crossings/ss_cold_1v32 -j 3
+	$(CROSS) $(CROSS_BENCHES) --corner tt --at temp=-40,85 --samples 0 --out build/crossings/tt_temp -j 3
+	$(CROSS) $(CROSS_BENCHES) --corner ss_bcs,ff_wcs --samples 0 --out build/crossings/passives -j 3
+	$(CROSS) headroom --schematic --corner ff_hot,ss_bcs,ff_wcs --at vdd=1.08 --out build/crossings/headroom -j 3
 
-plots:
+# Stage poles for the worst of the locked corners and the crossings, from the stage bench.
+poles:
+	$(CROSS) stage --corner tt,ss_cold,ff_hot,ss_bcs,ff_wcs --out build/poles/corners -j 3
+	$(CROSS) stage --corner ff_hot --at vdd=1.08 --out build/poles/ff_hot_1v08 -j 3
+	$(CROSS) stage --corner ss_cold --at vdd=1.32 --out build/poles/ss_cold_1v32 -j 3
+	$(CROSS) stage --corner tt --at temp=-40,85 --out build/poles/tt_temp -j 3
+	python3 benches/poles.py build/poles/*/spec/stage
+
+# Device margins at the trim's top code at ss_cold (bias resistor at 0.8) and at ff, 85 C, 1.08 V
+headroom:
+	$(CROSS) headroom --schematic --corner ss_cold --at rscale=0.8,1 --out build/headroom/ss_cold -j 2
+	$(CROSS) headroom --schematic --corner ff_hot --at vdd=1.08 --out build/headroom/ff_hot_1v08 -j 1
+	$(SIM) im3 cmloop --corner ss_cold --at rscale=0.8,1 --out build/headroom/ss_cold_rows -j 3
+
+plots: layout
 	$(SIM) ac --corner tt,ss_cold,ff_hot --samples 0 --out build/plots
 	python3 doc/plots.py build/plots doc
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/ppf_stage3_layout.py
+
+# MISMATCH, OUTSIDE CI
+# 300 fixed-seed samples of the whole filter on the schematic, and 20 with mismatch in one block
+# at a time
+.PHONY: mismatch mismatch-stages
+MISMATCH_CELLS := ppf_bias ppf_stage1 ppf_stage2 ppf_stage3
+MISMATCH_BLOCKS := stage1:ppf_stage1 stage2:ppf_stage2 stage3:ppf_stage3 bias:ppf_bias
+MISMATCH_CORES := 3
+
+mismatch:
+	$(SIM) ac --corner tt --samples 300 --schematic --out build/mismatch -j $(MISMATCH_CORES)
+	python3 design/mismatch_summary.py build/mismatch/spec/values.csv --samples 300
+
+mismatch-stages:
+	@set -e; for block in $(MISMATCH_BLOCKS); do \
+	  label=$${block%%:*}; cell=$${block#*:}; \
+	  python3 design/quiet_cells.py --cells $(MISMATCH_CELLS) --noisy $$cell \
+	    --out build/mismatch_stages/cells/$$label; \
+	  signoff sim design/mismatch.toml ac --corner tt --samples 20 -D noisy=$$label \
+	    --out build/mismatch_stages/runs/$$label -j $(MISMATCH_CORES); \
+	done
+	@for block in $(MISMATCH_BLOCKS); do \
+	  label=$${block%%:*}; \
+	  python3 design/mismatch_summary.py build/mismatch_stages/runs/$$label/spec/values.csv \
+	    --samples 20 --label $$label || exit 1; \
+	done

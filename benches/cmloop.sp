@@ -1,6 +1,6 @@
 ppf cmloop, common-mode loop gain of each stage by Tian's method
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6
+.param vcm=0.6 rscale=1
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -18,7 +18,7 @@ rqn sqn in_qn 500
 
 * FILTER AND LOAD, LOOPS OPEN AT THE CMFB INPUTS
 X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm
-+ ib1 ib2 ib3 ib1 ib2 ib3 cs1 cf1 cs2 cf2 cs3 cf3 ppf_core
++ ib1 ib2 ib3 ib1 ib2 ib3 cs1 cf1 cs2 cf2 cs3 cf3 ppf_core rscale={rscale}
 cli out_ip out_in 2p
 clq out_qp out_qn 2p
 

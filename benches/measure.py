@@ -27,6 +27,12 @@ IM3_HIGH_PRODUCT = 11.5e6
 CM_STAGES = (1, 2, 3)
 HALF_POWER_DB = 10 * math.log10(2)
 
+HEADROOM_WINDOW = 2e-6
+HEADROOM_SHORTEST = 3e-6
+# Start-up devices of the bias sit in triode or off by design.
+START_UP = ("xb.xmp10", "xb.xmn15", "xb.xmn16")
+BLOCKS = {"xb": "bias", "x1": "s1", "x2": "s2", "x3": "s3"}
+
 
 class MeasureError(Exception):
     pass
@@ -180,15 +186,46 @@ def two_tone(path, extra=()):
     return max(products), min(fundamentals) * 1e3, time, columns
 
 
-# KINDS
+def image_null(frequency, ratio, name):
+    # ratio is |image| over |wanted|; the null is its minimum
+    log_frequency = np.log(frequency)
+    index = int(np.argmin(ratio))
+    if index == 0 or index == frequency.size - 1:
+        raise MeasureError(f"{name}: image null at the sweep edge ({frequency[index]:g} Hz)")
+    # Fit the parabola to the squared ratio, which is smooth through a deep null where dB is V-shaped.
+    x = log_frequency[index - 1:index + 2] - log_frequency[index]
+    parabola = np.polyfit(x, ratio[index - 1:index + 2] ** 2, 2)
+    if parabola[0] <= 0:
+        raise MeasureError(f"{name}: image null is not a minimum")
+    vertex = min(max(-parabola[1] / (2 * parabola[0]), x[0]), x[2])
+    null = math.exp(log_frequency[index] + vertex)
+    # A null deeper than the fit resolves leaves a depth at or below zero, so the depth is then
+    # interpolated in log frequency from the ratio itself.
+    depth = np.polyval(parabola, vertex)
+    if depth > 0:
+        null_ratio = math.sqrt(depth)
+    else:
+        null_ratio = float(np.interp(math.log(null), log_frequency, ratio))
+    if null_ratio == 0:
+        raise MeasureError(f"{name}: image null is exactly zero, rejection undefined")
+    return null, null_ratio
 
-def measure_ac(folder):
+
+def read_sequence_runs(folder, prefix):
+    # the wanted and the image run of one AC bench, on one frequency grid
     names = ("in_i", "in_q", "out_i", "out_q")
-    wanted_path = folder / "ac_wanted.dat"
-    image_path = folder / "ac_image.dat"
+    wanted_path = folder / f"{prefix}_wanted.dat"
+    image_path = folder / f"{prefix}_image.dat"
     frequency, wanted = read_table(wanted_path, "frequency", complex_names=names)
     image_frequency, image = read_table(image_path, "frequency", complex_names=names)
     check_same_grid(frequency, image_frequency, wanted_path, image_path)
+    return frequency, wanted, image, wanted_path
+
+
+# KINDS
+
+def measure_ac(folder):
+    frequency, wanted, image, wanted_path = read_sequence_runs(folder, "ac")
 
     grid = band_grid(frequency, wanted_path)
     wanted = {key: interpolate(grid, frequency, value) for key, value in wanted.items()}
@@ -322,27 +359,9 @@ def measure_one_stage(folder, stage):
 
     # image null
     ratio = np.abs(lowpass + 1j * highpass) / np.abs(lowpass - 1j * highpass)
-    index = int(np.argmin(ratio))
-    if index == 0 or index == frequency.size - 1:
-        raise MeasureError(f"{ac_path}: image null at the sweep edge ({frequency[index]:g} Hz)")
-    # Fit the parabola to the squared ratio, which is smooth through a deep null where dB is V-shaped.
-    x = log_frequency[index - 1:index + 2] - log_frequency[index]
-    parabola = np.polyfit(x, ratio[index - 1:index + 2] ** 2, 2)
-    if parabola[0] <= 0:
-        raise MeasureError(f"{ac_path}: image null is not a minimum")
-    vertex = min(max(-parabola[1] / (2 * parabola[0]), x[0]), x[2])
-    null = math.exp(log_frequency[index] + vertex)
+    null, null_ratio = image_null(frequency, ratio, ac_path)
     lowpass_null = interpolate(null, frequency, lowpass)
     highpass_null = interpolate(null, frequency, highpass)
-    # A null deeper than the fit resolves leaves a depth at or below zero, so the depth is then
-    # taken from the interpolated responses.
-    depth = np.polyval(parabola, vertex)
-    if depth > 0:
-        null_ratio = math.sqrt(depth)
-    else:
-        null_ratio = abs(lowpass_null + 1j * highpass_null) / abs(lowpass_null - 1j * highpass_null)
-    if null_ratio == 0:
-        raise MeasureError(f"{ac_path}: image null is exactly zero, rejection undefined")
 
     if not frequency[0] <= BAND_HIGH <= frequency[-1]:
         raise MeasureError(f"{ac_path}: sweep does not reach 12 MHz")
@@ -373,6 +392,143 @@ def measure_stage(folder):
     return figures
 
 
+def read_show(path):
+    # ngspice's 'show' prints a group of columns for each model kind and cuts names to 21 characters.
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    devices = []
+    kind = None
+    group = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if line.rstrip().endswith("loaded with OSDI"):
+            kind = tokens[0].rstrip(":")
+            group = []
+            continue
+        if kind != "PSP103VA":
+            continue
+        if tokens[0] == "device":
+            group = [(name, {}) for name in tokens[1:]]
+            devices += group
+        elif tokens[0] in ("vds", "vdss", "ids"):
+            if len(tokens) - 1 != len(group):
+                raise MeasureError(f"{path}: line {number}: {len(tokens) - 1} values for {len(group)} devices")
+            for (_, values), token in zip(group, tokens[1:]):
+                values[tokens[0]] = parse_number(token, path, number)
+    if not devices:
+        raise MeasureError(f"{path}: no MOS device listed")
+    for name, values in devices:
+        if "vds" not in values or "vdss" not in values:
+            raise MeasureError(f"{path}: {name} has no vds or vdss")
+    return devices
+
+
+def read_listing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    names = []
+    for line in path.read_text().splitlines():
+        head, colon, rest = line.partition(":")
+        if colon and head.strip().isdigit() and rest.split() and ".nsg13_lv_" in rest.split()[0]:
+            names.append(rest.split()[0].lower())
+    if not names:
+        raise MeasureError(f"{path}: no MOS device listed")
+    return names
+
+
+def rest_margins(show_path, listing_path):
+    # 'show' walks the devices in the reverse of the listing's order; each cut name is checked.
+    devices = read_show(show_path)
+    names = list(reversed(read_listing(listing_path)))
+    if len(names) != len(devices):
+        raise MeasureError(f"{show_path}: {len(devices)} devices, the listing has {len(names)}")
+    margins = {}
+    for full, (cut, values) in zip(names, devices):
+        if not full.startswith(cut.lower()):
+            raise MeasureError(f"{show_path}: '{cut}' is not the listing's '{full}'")
+        margins[full] = 1e3 * (abs(values["vds"]) - abs(values["vdss"]))
+    return margins
+
+
+def block_of(name):
+    parts = name.split(".")
+    # n.x1.xc.BLOCK.device...
+    if len(parts) < 5 or parts[3] not in BLOCKS:
+        raise MeasureError(f"device {name} is in no known block")
+    return BLOCKS[parts[3]]
+
+
+def measure_headroom(folder):
+    margins = rest_margins(folder / "headroom_rest.txt", folder / "headroom_listing.txt")
+    figures = {}
+    worst = {}
+    for name, margin in margins.items():
+        if any(f".{device}." in name for device in START_UP):
+            continue
+        block = block_of(name)
+        if block not in worst or margin < worst[block][0]:
+            worst[block] = (margin, name)
+    for block in BLOCKS.values():
+        if block not in worst:
+            raise MeasureError(f"no device of block {block} in the listing")
+        figures[f"rest_{block}_mv"] = worst[block][0]
+    figures["rest_min_mv"] = min(margin for margin, _ in worst.values())
+
+    peak_path = folder / "headroom_peak.dat"
+    if not peak_path.is_file():
+        raise MeasureError(f"{peak_path}: missing")
+    header = next((line.split() for line in peak_path.read_text().splitlines() if line.strip()), [])
+    if len(header) < 2:
+        raise MeasureError(f"{peak_path}: no margin columns")
+    time, columns = read_table(peak_path, "time", real_names=tuple(name.lower() for name in header[1:]))
+    _, window = uniform_window(time, columns, HEADROOM_WINDOW, HEADROOM_SHORTEST, IM3_POINTS, peak_path)
+    peak = {name: 1e3 * values.min() for name, values in window.items()}
+    figures["peak_s3_mv"] = min(peak.values())
+
+    table = folder / "headroom_table.txt"
+    rows = sorted(margins.items(), key=lambda item: item[1])
+    table.write_text("".join(f"{margin:9.1f} mV  {name}\n" for name, margin in rows)
+                     + "".join(f"{margin:9.1f} mV  peak {name}\n" for name, margin in sorted(peak.items(), key=lambda item: item[1])))
+    for block, (margin, name) in sorted(worst.items()):
+        print(f"headroom: {block} worst at rest {margin:.1f} mV ({name})", file=sys.stderr)
+    name = min(peak, key=peak.get)
+    print(f"headroom: stage 3 worst at the peak {peak[name]:.1f} mV ({name})", file=sys.stderr)
+    return figures
+
+
+def measure_stage3(folder):
+    # Stage 3 is a two-input, two-output network. The wanted and image runs give two independent
+    # drives at its inputs, so its matrix is solved at each frequency and then driven with pure
+    # wanted (Q = -jI) and pure image (Q = +jI) sequences.
+    frequency, first, second, wanted_path = read_sequence_runs(folder, "stage3")
+
+    inputs = np.stack([np.stack([first["in_i"], second["in_i"]], axis=-1),
+                       np.stack([first["in_q"], second["in_q"]], axis=-1)], axis=-2)
+    outputs = np.stack([np.stack([first["out_i"], second["out_i"]], axis=-1),
+                        np.stack([first["out_q"], second["out_q"]], axis=-1)], axis=-2)
+    determinant = np.abs(np.linalg.det(inputs))
+    scale = np.abs(inputs).max(axis=(-2, -1)) ** 2
+    if np.any(determinant < 1e-6 * scale):
+        raise MeasureError(f"{wanted_path}: the two runs do not drive stage 3 independently")
+    matrix = outputs @ np.linalg.inv(inputs)
+
+    wanted = matrix @ np.array([1, -1j])
+    image = matrix @ np.array([1, 1j])
+    ratio = np.maximum(np.abs(image[:, 0]) / np.abs(wanted[:, 0]),
+                       np.abs(image[:, 1]) / np.abs(wanted[:, 1]))
+    null, null_ratio = image_null(frequency, ratio, wanted_path)
+    gain = interpolate(null, frequency, np.abs(wanted[:, 0]))
+    return {
+        "null_mhz": null / 1e6,
+        "null_irr_db": -db(null_ratio),
+        "null_gain_db": db(gain),
+    }
+
+
 KINDS = {
     "ac": measure_ac,
     "tran": measure_tran,
@@ -380,6 +536,8 @@ KINDS = {
     "noise": measure_noise,
     "cmloop": measure_cmloop,
     "stage": measure_stage,
+    "stage3": measure_stage3,
+    "headroom": measure_headroom,
 }
 
 

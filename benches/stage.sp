@@ -80,7 +80,7 @@ let in_i = v(ip3) - v(in3)
 let out_i = v(oip3) - v(oin3)
 let out_q = v(oqp3) - v(oqn3)
 wrdata stage3_ac.dat in_i out_i out_q
-save oip1 oin1 oqp1 oqn1 oip2 oin2 oqp2 oqn2 oip3 oin3 oqp3 oqn3 xs1.x0.xi.np xs2.x0.xi.np xs3.x0.xi.np
+save oip1 oin1 oqp1 oqn1 oip2 oin2 oqp2 oqn2 oip3 oin3 oqp3 oqn3 xs1.x0.xi.np xs2.x0.xi.np xs3.nip
 tran 0.5n 5u 0 1n
 let out_i = v(oip1) - v(oin1)
 let out_q = v(oqp1) - v(oqn1)
@@ -92,7 +92,7 @@ let split = v(xs2.x0.xi.np)
 wrdata stage2_im3.dat out_i out_q split
 let out_i = v(oip3) - v(oin3)
 let out_q = v(oqp3) - v(oqn3)
-let split = v(xs3.x0.xi.np)
+let split = v(xs3.nip)
 wrdata stage3_im3.dat out_i out_q split
 .endc
 .end

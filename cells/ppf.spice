@@ -1,8 +1,9 @@
 .subckt ppf_core vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm
 + ib1 ib2 ib3 ir1 ir2 ir3 cs1 cf1 cs2 cf2 cs3 cf3
++ rscale=1
 
 * BIAS
-XB vdd vss ib1 ib2 ib3 ppf_bias
+XB vdd vss ib1 ib2 ib3 ppf_bias rscale={rscale}
 
 * STAGES
 X1 vdd vss in_ip in_in in_qp in_qn a_ip a_in a_qp a_qn vcm ir1 cs1 cf1 ppf_stage1
@@ -30,6 +31,7 @@ XW16 vcm vss cparasitic c=60f
 .ends ppf_core
 
 .subckt ppf vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm
++ rscale=1
 XC vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm
-+ ib1 ib2 ib3 ib1 ib2 ib3 cs1 cs1 cs2 cs2 cs3 cs3 ppf_core
++ ib1 ib2 ib3 ib1 ib2 ib3 cs1 cs1 cs2 cs2 cs3 cs3 ppf_core rscale={rscale}
 .ends ppf

@@ -1,10 +1,11 @@
 .subckt ppf_bias vdd vss iref1 iref2 iref3
++ rscale=1  ; scale of R_bias, the hook for the pole trim
 
 * CORE, PMOS DIODE SIDE
 XMP1 top_a pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ 10 uA a unit at 0.5 uA/um, low Vsg leaves room under pbias at ss_cold
 XMP2 top_a pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ second unit, 20 uA in the diode
-XMP3 pbias pcas top_a vdd sg13_lv_pmos w=10u l=0.5u  $ low-voltage cascode, short and wide for a small Vsd
-XMN1 pbias ncas wide vss sg13_lv_nmos w=4u l=0.5u  $ 4x the replica cascode's density, wide side drain 0.09 V under nbias
+XMP3 pbias pcas top_a vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ low-voltage cascode, short and wide for a small Vsd
+XMN1 pbias ncas wide vss sg13_lv_nmos w=8u l=0.5u ng=2  $ 4x the replica cascode's density, wide side drain 0.09 V under nbias
 XMN2 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit, K = 4 gives eight
 XMN3 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
 XMN4 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
@@ -13,26 +14,25 @@ XMN6 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
 XMN7 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
 XMN8 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
 XMN9 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
-XR resistor vss vss rppd w=2u l=33.7u b=0  $ 4.39 kohm, 20 uA at typical
+XR resistor vss vss rppd w=2u l={33.7u*rscale} b=0  $ 4.39 kohm, 20 uA at typical
 
 * CORE, NMOS DIODE SIDE
 XMP4 top_b pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ same unit as the PMOS diode
 XMP5 top_b pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ second unit
-XMP6 nbias pcas top_b vdd sg13_lv_pmos w=10u l=0.5u  $ cascode holds the copy at the diode's Vsd
+XMP6 nbias pcas top_b vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ cascode holds the copy at the diode's Vsd
 XMN10 nbias nbias vss vss sg13_lv_nmos w=2u l=1u  $ 10 uA a unit, 5 uA/um, same as the split diode
 XMN11 nbias nbias vss vss sg13_lv_nmos w=2u l=1u  $ second unit
 
 * PMOS CASCODE BIAS
-XMP7 pcas pcas vdd vdd sg13_lv_pmos w=5u l=4u  $ narrow and long for a Vsg 0.2 V above the cascodes', which sets the copies' Vsd
+XMP7 pcas pcas vdd vdd sg13_lv_pmos w=8u l=4u  $ narrow and long for a Vsg 0.2 V above the cascodes', which sets the copies' Vsd
 XMN12 pcas nbias vss vss sg13_lv_nmos w=2u l=1u  $ one gm unit, 10 uA
 
 * NMOS CASCODE BIAS
 * The replica diode runs at the core diode's density, so ncas follows nbias over the corners and the
 * wide side's Vds stays close to the diode's. A cascode bias that does not track nbias moves gm*R by
 * about 8 % at ss_cold through the DIBL of the wide side.
-XMP8 top_n pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ one unit, 10 uA
-XMP9 ncas pcas top_n vdd sg13_lv_pmos w=10u l=0.5u  $ same cascode as the core
-XMN13 ncas ncas replica vss sg13_lv_nmos w=8u l=0.5u  $ a quarter of the core cascode's density
+XMP8 ncas pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ one unit, 10 uA; no cascode, since ncas sits too high for one at ss_cold
+XMN13 ncas ncas replica vss sg13_lv_nmos w=16u l=0.5u ng=4  $ a quarter of the core cascode's density
 XMN14 replica replica vss vss sg13_lv_nmos w=2u l=1u  $ one gm unit at 10 uA, sits at nbias
 
 * START-UP
@@ -45,12 +45,12 @@ XMN16 pbias start nbias vss sg13_lv_nmos w=2u l=0.5u  $ short, injects from pbia
 * OUTPUTS
 XMP11 top1 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ two units give 20 uA
 XMP12 top1 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ second unit
-XMP13 iref1 pcas top1 vdd sg13_lv_pmos w=10u l=0.5u  $ cascode, keeps iref off the load voltage and the supply
+XMP13 iref1 pcas top1 vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ cascode, keeps iref off the load voltage and the supply
 XMP14 top2 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ two units give 20 uA
 XMP15 top2 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ second unit
-XMP16 iref2 pcas top2 vdd sg13_lv_pmos w=10u l=0.5u  $ cascode, as for iref1
+XMP16 iref2 pcas top2 vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ cascode, as for iref1
 XMP17 top3 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ two units give 20 uA
 XMP18 top3 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ second unit
-XMP19 iref3 pcas top3 vdd sg13_lv_pmos w=10u l=0.5u  $ cascode, as for iref1
+XMP19 iref3 pcas top3 vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ cascode, as for iref1
 
 .ends

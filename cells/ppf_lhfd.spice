@@ -1,50 +1,104 @@
 .subckt ppf_lhfd vdd vss inp inn lp_p lp_n hp_p hp_n vbn vbnc vbpc
-+ it=50u     ; tail current of each half
-+ ratio=1    ; output copy ratio M
-+ split=0.2  ; split branch ratio ks
 + rs=6k      ; source-to-source degeneration
 + cs=2p      ; split capacitor, from the simulated diode gm
 
+* Currents are fixed: 50 uA a half, split ratio ks = 1.2 and copy ratio M = 1. Matched mirror
+* devices are unit instances, because the fingers of one instance share its mismatch draw and
+* its length error.
+
 * INPUT PAIR AND TAILS
-XMIP dp inp sp vss sg13_lv_nmos w={it/2} l=0.5u ng={floor((it/2)/5e-6+0.5)}     ; 2 uA/um, gm/Id near 17 for a short degenerated pair
-XMIN dn inn sn vss sg13_lv_nmos w={it/2} l=0.5u ng={floor((it/2)/5e-6+0.5)}     ; matches XMIP
-XMTP sp vbn vss vss sg13_lv_nmos w={it} l=2u ng={floor(it/5e-6+0.5)}        ; 1 uA/um at L2, same density as the stage reference diode
-XMTN sn vbn vss vss sg13_lv_nmos w={it} l=2u ng={floor(it/5e-6+0.5)}        ; matches XMTP
-XRS sp sn vss rppd w=2u l={2e-6*rs/260} b=0              ; carries signal current only, no DC drop
+XMIP dp inp sp vss sg13_lv_nmos w=25u l=0.5u ng=5     ; 2 uA/um, gm/Id near 17 for a short degenerated pair
+XMIN dn inn sn vss sg13_lv_nmos w=25u l=0.5u ng=5     ; matches XMIP
+XMTP sp vbn vss vss sg13_lv_nmos w=50u l=2u ng=10     ; 1 uA/um at L2, fingers of the stage reference diode
+XMTN sn vbn vss vss sg13_lv_nmos w=50u l=2u ng=10     ; matches XMTP
+XRS sp sn vss rppd w=2u l={2e-6*rs/260} b=0          ; carries signal current only, no DC drop
 
 * INPUT DIODES, LOW-VOLTAGE CASCODE
-XMDP xp dp vdd vdd sg13_lv_pmos w={it} l=1u ng={floor((it)/10e-6+0.5)}       ; 1 uA/um at L1, Vdsat fits under vdd at ff, 85 C, 1.08 V
-XMDPC dp vbpc xp vdd sg13_lv_pmos w={it} l=0.5u ng={floor((it)/10e-6+0.5)}   ; cascode at 1 uA/um, holds xp at the copies' drain voltage
-XMDN xn dn vdd vdd sg13_lv_pmos w={it} l=1u ng={floor((it)/10e-6+0.5)}       ; matches XMDP
-XMDNC dn vbpc xn vdd sg13_lv_pmos w={it} l=0.5u ng={floor((it)/10e-6+0.5)}   ; matches XMDPC
+XMDP1 xp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; 10 uA unit at 1 uA/um and L1, Vdsat fits under vdd at ff, 85 C, 1.08 V
+XMDP2 xp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMDP1
+XMDP3 xp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMDP1
+XMDP4 xp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMDP1
+XMDP5 xp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMDP1
+XMDPC dp vbpc xp vdd sg13_lv_pmos w=50u l=0.5u ng=5  ; cascode at 1 uA/um, holds xp at the copies' drain voltage
+XMDN1 xn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; matches XMDP1
+XMDN2 xn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMDN1
+XMDN3 xn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMDN1
+XMDN4 xn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMDN1
+XMDN5 xn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMDN1
+XMDNC dn vbpc xn vdd sg13_lv_pmos w=50u l=0.5u ng=5  ; matches XMDPC
 
 * SPLIT BRANCH COPIES
-XMSP yp dp vdd vdd sg13_lv_pmos w={split*it} l=1u ng={floor((split*it)/10e-6+0.5)}        ; ratio ks of the input diode
-XMSPC np vbpc yp vdd sg13_lv_pmos w={split*it} l=0.5u ng={floor((split*it)/10e-6+0.5)}    ; cascode, same density
-XMSN yn dn vdd vdd sg13_lv_pmos w={split*it} l=1u ng={floor((split*it)/10e-6+0.5)}        ; matches XMSP
-XMSNC nn vbpc yn vdd sg13_lv_pmos w={split*it} l=0.5u ng={floor((split*it)/10e-6+0.5)}    ; matches XMSPC
+XMSP1 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; six units of the input diode, ks = 1.2 for the split diode's area
+XMSP2 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSP1
+XMSP3 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSP1
+XMSP4 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSP1
+XMSP5 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSP1
+XMSP6 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSP1
+XMSPC np vbpc yp vdd sg13_lv_pmos w=60u l=0.5u ng=6  ; cascode, same density
+XMSN1 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; matches XMSP1
+XMSN2 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSN1
+XMSN3 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSN1
+XMSN4 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSN1
+XMSN5 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSN1
+XMSN6 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSN1
+XMSNC nn vbpc yn vdd sg13_lv_pmos w=60u l=0.5u ng=6  ; matches XMSPC
 
 * SPLIT DIODES AND CAPACITORS
-XMLP zp np vss vss sg13_lv_nmos w={split*it/5} l=1u ng={floor((split*it/5)/2e-6+0.5)}        ; 5 uA/um at L1, the bias core's own unit density so gm tracks 1/R
-XMLPC np vbnc zp vss sg13_lv_nmos w={2*split*it/5} l=0.5u ng={floor((2*split*it/5)/2e-6+0.5)}    ; cascode at 2.5 uA/um, keeps zp at the copies' drain voltage
-XMLN zn nn vss vss sg13_lv_nmos w={split*it/5} l=1u ng={floor((split*it/5)/2e-6+0.5)}        ; matches XMLP
-XMLNC nn vbnc zn vss sg13_lv_nmos w={2*split*it/5} l=0.5u ng={floor((2*split*it/5)/2e-6+0.5)}    ; matches XMLPC
+* The split diode keeps the bias core's gm unit (w=2u l=1u at 10 uA), so its gm tracks 1/R.
+XMLP1 zp np vss vss sg13_lv_nmos w=2u l=1u  ; gm unit of the bias core, 5 uA/um; six units for matching
+XMLP2 zp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLP1
+XMLP3 zp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLP1
+XMLP4 zp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLP1
+XMLP5 zp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLP1
+XMLP6 zp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLP1
+XMLPC np vbnc zp vss sg13_lv_nmos w=60u l=0.35u ng=30  ; cascode at 1 uA/um, leaves the split diode room at ff, 85 C, 1.08 V
+XMLN1 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; matches XMLP1
+XMLN2 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLN1
+XMLN3 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLN1
+XMLN4 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLN1
+XMLN5 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLN1
+XMLN6 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLN1
+XMLNC nn vbnc zn vss sg13_lv_nmos w=60u l=0.35u ng=30  ; matches XMLPC
 XCP np vss cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}  ; square cmim, 1.5 fF/um2
 XCN nn vss cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}  ; matches XCP
 
 * LOW-PASS OUTPUTS
-XMOP up np vss vss sg13_lv_nmos w={ratio*it/5} l=1u ng={floor((ratio*it/5)/2e-6+0.5)}        ; ratio M/ks of the split diode
-XMOPC lp_p vbnc up vss sg13_lv_nmos w={2*ratio*it/5} l=0.5u ng={floor((2*ratio*it/5)/2e-6+0.5)}  ; cascode
-XMON un nn vss vss sg13_lv_nmos w={ratio*it/5} l=1u ng={floor((ratio*it/5)/2e-6+0.5)}        ; matches XMOP
-XMONC lp_n vbnc un vss sg13_lv_nmos w={2*ratio*it/5} l=0.5u ng={floor((2*ratio*it/5)/2e-6+0.5)}  ; matches XMOPC
+XMOP1 up np vss vss sg13_lv_nmos w=2u l=1u  ; five split diode units for M/ks, 50 uA
+XMOP2 up np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMOP1
+XMOP3 up np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMOP1
+XMOP4 up np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMOP1
+XMOP5 up np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMOP1
+XMOPC lp_p vbnc up vss sg13_lv_nmos w=50u l=0.35u ng=25  ; cascode
+XMON1 un nn vss vss sg13_lv_nmos w=2u l=1u  ; matches XMOP1
+XMON2 un nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMON1
+XMON3 un nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMON1
+XMON4 un nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMON1
+XMON5 un nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMON1
+XMONC lp_n vbnc un vss sg13_lv_nmos w=50u l=0.35u ng=25  ; matches XMOPC
 
 * HIGH-PASS OUTPUTS, INPUT COPY MINUS DIODE COPY
-XMHP vp dp vdd vdd sg13_lv_pmos w={ratio*it} l=1u ng={floor((ratio*it)/10e-6+0.5)}        ; ratio M of the input diode
-XMHPC hp_p vbpc vp vdd sg13_lv_pmos w={ratio*it} l=0.5u ng={floor((ratio*it)/10e-6+0.5)}  ; cascode
-XMHN vn dn vdd vdd sg13_lv_pmos w={ratio*it} l=1u ng={floor((ratio*it)/10e-6+0.5)}        ; matches XMHP
-XMHNC hp_n vbpc vn vdd sg13_lv_pmos w={ratio*it} l=0.5u ng={floor((ratio*it)/10e-6+0.5)}  ; matches XMHPC
-XMKP wp np vss vss sg13_lv_nmos w={ratio*it/5} l=1u ng={floor((ratio*it/5)/2e-6+0.5)}        ; removes the low-pass part, ratio M/ks
-XMKPC hp_p vbnc wp vss sg13_lv_nmos w={2*ratio*it/5} l=0.5u ng={floor((2*ratio*it/5)/2e-6+0.5)}  ; cascode
-XMKN wn nn vss vss sg13_lv_nmos w={ratio*it/5} l=1u ng={floor((ratio*it/5)/2e-6+0.5)}        ; matches XMKP
-XMKNC hp_n vbnc wn vss sg13_lv_nmos w={2*ratio*it/5} l=0.5u ng={floor((2*ratio*it/5)/2e-6+0.5)}  ; matches XMKPC
+XMHP1 vp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; five input diode units, M = 1
+XMHP2 vp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMHP1
+XMHP3 vp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMHP1
+XMHP4 vp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMHP1
+XMHP5 vp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMHP1
+XMHPC hp_p vbpc vp vdd sg13_lv_pmos w=50u l=0.5u ng=5  ; cascode
+XMHN1 vn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; matches XMHP1
+XMHN2 vn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMHN1
+XMHN3 vn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMHN1
+XMHN4 vn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMHN1
+XMHN5 vn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMHN1
+XMHNC hp_n vbpc vn vdd sg13_lv_pmos w=50u l=0.5u ng=5  ; matches XMHPC
+XMKP1 wp np vss vss sg13_lv_nmos w=2u l=1u  ; removes the low-pass part, five split diode units
+XMKP2 wp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKP1
+XMKP3 wp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKP1
+XMKP4 wp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKP1
+XMKP5 wp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKP1
+XMKPC hp_p vbnc wp vss sg13_lv_nmos w=50u l=0.35u ng=25  ; cascode
+XMKN1 wn nn vss vss sg13_lv_nmos w=2u l=1u  ; matches XMKP1
+XMKN2 wn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKN1
+XMKN3 wn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKN1
+XMKN4 wn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKN1
+XMKN5 wn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKN1
+XMKNC hp_n vbnc wn vss sg13_lv_nmos w=50u l=0.35u ng=25  ; matches XMKPC
 .ends ppf_lhfd

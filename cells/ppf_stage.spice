@@ -2,9 +2,6 @@
 .include ppf_cmfb.spice
 
 .subckt ppf_stage vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm iref cm_sense cm_in
-+ it=50u     ; tail current of each input half
-+ ratio=1    ; output copy ratio M
-+ split=0.2  ; split branch ratio ks
 + rs=6k      ; source-to-source degeneration
 + cs=2p      ; split capacitor
 + rl=4k      ; load to the CM-sense star
@@ -23,8 +20,8 @@ XMBP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1      ; 1 uA/um, like the mirro
 
 * NMOS CASCODE BIAS
 XMCP vbnc vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1     ; 10 uA source
-XMCN vbnc vbnc zc vss sg13_lv_nmos w=4u l=0.5u ng=2   ; replica of the cascodes at 2.5 uA/um
-XRCN zc vss vss rppd w=1u l=77u b=0              ; 20 kohm, puts the mirror drains 0.2 V above vss
+XMCN vbnc vbnc zc vss sg13_lv_nmos w=10u l=0.35u ng=5  ; replica of the NMOS cascodes at 1 uA/um, short for a small delay in the copies
+XRCN zc vss vss rppd w=1u l=67.8u b=0            ; 17.6 kohm, NMOS mirror drains 0.18 V above vss
 
 * PMOS CASCODE BIAS
 XMCS vbpc iref vss vss sg13_lv_nmos w=10u l=2u ng=2   ; 10 uA sink
@@ -33,23 +30,23 @@ XRCP vdd yc vss rppd w=1u l=77u b=0              ; 20 kohm, puts the mirror drai
 
 * OUTPUT SOURCE REFERENCE
 XMOS xs iref vss vss sg13_lv_nmos w=20u l=2u ng=4     ; 20 uA sink, tail density
-XMOSC vbpo vbnc xs vss sg13_lv_nmos w=8u l=0.5u ng=4  ; cascode holds xs near the tails' drain voltage
+XMOSC vbpo vbnc xs vss sg13_lv_nmos w=20u l=0.35u ng=10 ; cascode holds xs near the tails' drain voltage
 XMOD xo vbpo vdd vdd sg13_lv_pmos w=20u l=1u ng=2       ; 1 uA/um at L1, low-voltage cascode diode
 XMODC vbpo vbpc xo vdd sg13_lv_pmos w=20u l=0.5u ng=2    ; cascode
 
 * LHF BLOCKS
-XI vdd vss in_ip in_in out_in out_ip out_qn out_qp iref vbnc vbpc ppf_lhfd it={it} ratio={ratio} split={split} rs={rs} cs={cs}
-XQ vdd vss in_qp in_qn out_qn out_qp out_ip out_in iref vbnc vbpc ppf_lhfd it={it} ratio={ratio} split={split} rs={rs} cs={cs}
+XI vdd vss in_ip in_in out_in out_ip out_qn out_qp iref vbnc vbpc ppf_lhfd rs={rs} cs={cs}
+XQ vdd vss in_qp in_qn out_qn out_qp out_ip out_in iref vbnc vbpc ppf_lhfd rs={rs} cs={cs}
 
 * OUTPUT SOURCES
-XMF1 f1 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)} l=1u ng={floor(((ratio*it-icm))/10e-6+0.5)}        ; fixed share, 1 uA/um
-XMF1C out_ip vbpc f1 vdd sg13_lv_pmos w={(ratio*it-icm)} l=0.5u ng={floor(((ratio*it-icm))/10e-6+0.5)}  ; cascode
-XMF2 f2 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)} l=1u ng={floor(((ratio*it-icm))/10e-6+0.5)}        ; matches XMF1
-XMF2C out_in vbpc f2 vdd sg13_lv_pmos w={(ratio*it-icm)} l=0.5u ng={floor(((ratio*it-icm))/10e-6+0.5)}  ; matches XMF1C
-XMF3 f3 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)} l=1u ng={floor(((ratio*it-icm))/10e-6+0.5)}        ; matches XMF1
-XMF3C out_qp vbpc f3 vdd sg13_lv_pmos w={(ratio*it-icm)} l=0.5u ng={floor(((ratio*it-icm))/10e-6+0.5)}  ; matches XMF1C
-XMF4 f4 vbpo vdd vdd sg13_lv_pmos w={(ratio*it-icm)} l=1u ng={floor(((ratio*it-icm))/10e-6+0.5)}        ; matches XMF1
-XMF4C out_qn vbpc f4 vdd sg13_lv_pmos w={(ratio*it-icm)} l=0.5u ng={floor(((ratio*it-icm))/10e-6+0.5)}  ; matches XMF1C
+XMF1 f1 vbpo vdd vdd sg13_lv_pmos w={50u-icm} l=1u ng={floor((50u-icm)/10e-6+0.5)}        ; fixed share of the 50 uA output, 1 uA/um
+XMF1C out_ip vbpc f1 vdd sg13_lv_pmos w={50u-icm} l=0.5u ng={floor((50u-icm)/10e-6+0.5)}  ; cascode
+XMF2 f2 vbpo vdd vdd sg13_lv_pmos w={50u-icm} l=1u ng={floor((50u-icm)/10e-6+0.5)}        ; matches XMF1
+XMF2C out_in vbpc f2 vdd sg13_lv_pmos w={50u-icm} l=0.5u ng={floor((50u-icm)/10e-6+0.5)}  ; matches XMF1C
+XMF3 f3 vbpo vdd vdd sg13_lv_pmos w={50u-icm} l=1u ng={floor((50u-icm)/10e-6+0.5)}        ; matches XMF1
+XMF3C out_qp vbpc f3 vdd sg13_lv_pmos w={50u-icm} l=0.5u ng={floor((50u-icm)/10e-6+0.5)}  ; matches XMF1C
+XMF4 f4 vbpo vdd vdd sg13_lv_pmos w={50u-icm} l=1u ng={floor((50u-icm)/10e-6+0.5)}        ; matches XMF1
+XMF4C out_qn vbpc f4 vdd sg13_lv_pmos w={50u-icm} l=0.5u ng={floor((50u-icm)/10e-6+0.5)}  ; matches XMF1C
 XMG1 g1 ctl vdd vdd sg13_lv_pmos w={icm} l=1u ng={floor((icm)/10e-6+0.5)}                    ; CMFB share, copy of the CMFB load
 XMG1C out_ip vbpc g1 vdd sg13_lv_pmos w={icm} l=0.5u ng={floor((icm)/10e-6+0.5)}             ; cascode
 XMG2 g2 ctl vdd vdd sg13_lv_pmos w={icm} l=1u ng={floor((icm)/10e-6+0.5)}                    ; matches XMG1

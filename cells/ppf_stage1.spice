@@ -2,12 +2,9 @@
 
 .subckt ppf_stage1 vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm iref cm_sense cm_in
 X0 vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm iref cm_sense cm_in ppf_stage
-+ it=50u      ; first stage sets the noise floor
-+ ratio=1
-+ split=0.4   ; two 10 uA split diode units, for matching
-+ rs=5.7k     ; 2/gm + rs = 8k keeps 100 mV peak at 25 % of the tail
-+ cs=8.6p     ; null at 3.50 MHz with the split node's own capacitance
-+ rl=4k       ; LP gain near 1 with rs
++ rs=6.3k     ; 2/gm + rs = 8.6k keeps 100 mV peak under 25 % of the tail, IM3 margin for the larger split branch
++ cs=25.3p    ; null at 3.65 MHz with the split node's own capacitance, placed for the worst corner
++ rl=4.33k    ; LP gain near 1 with rs and the larger split copies
 + icm=20u
 + cc=4p       ; CM phase margin with the high-impedance output CM node
 .ends ppf_stage1

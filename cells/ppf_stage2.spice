@@ -2,12 +2,9 @@
 
 .subckt ppf_stage2 vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm iref cm_sense cm_in
 X0 vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm iref cm_sense cm_in ppf_stage
-+ it=50u
-+ ratio=1
-+ split=0.4   ; two 10 uA split diode units, for matching
-+ rs=8k       ; 2/gm + rs = 10.4k keeps 130 mV peak at 25 % of the tail
-+ cs=4.25p    ; null at 6.89 MHz with the split node's own capacitance
-+ rl=5.2k     ; LP gain near 1 with rs
++ rs=8.8k     ; 2/gm + rs = 11.2k keeps 130 mV peak under 25 % of the tail, IM3 margin for the larger split branch
++ cs=13.0p    ; null at 7.02 MHz with the split node's own capacitance
++ rl=5.64k    ; LP gain near 1 with rs and the larger split copies
 + icm=20u
-+ cc=4p       ; CM phase margin with the high-impedance output CM node
++ cc=4.2p     ; CM phase margin with the high-impedance output CM node and the larger rl
 .ends ppf_stage2

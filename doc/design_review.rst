@@ -3,15 +3,18 @@ Design review
 
 The plan was reviewed before any circuit was designed, and its findings
 (R1 to R9) were closed in the plan before the first cut was built. A second
-reading of the plan and the specification added case H1. The table keeps
-each failing case, its severity, what we changed and the bench that shows
-it. The status column says whether that bench runs in CI now (covered), runs
-only as a design aid (partly covered) or waits for a later part (open).
+reading of the plan and the specification added case H1. A second round,
+after the first cut was measured, added T1 to T5 for the stage 3 layout and
+the pole trim. The table keeps each failing case, its severity, what we
+changed and the bench that shows it. The status column says whether that
+bench runs in CI now (covered), runs only as a design aid (partly covered)
+or waits for a later part (open).
 
-Figures quoted here are from the schematic at tt unless a corner is named.
-They come from the benches of this repository, run one at a time with
-``signoff sim`` during the first cut, and from the CI run that the README's
-results table names.
+Stage 3 is drawn, so the filter's rows simulate its extracted netlist, with
+stages 1 and 2 and the bias on the schematic. Figures are at tt unless a
+corner is named, and each says where it was run: one bench at a time with
+``signoff sim``, a make target, or the CI run that the README's results
+table names.
 
 .. list-table::
    :header-rows: 1
@@ -45,21 +48,24 @@ results table names.
        drop, so all mirror drains sit about 0.2 V from their rail.
      - ``stage`` prints the HP/LP vector error at each stage's null;
        ``ac`` at ff_hot
-     - partly covered: the vector error is 0.57, 0.84 and 1.42 % at tt
-       against a 0.5 % budget (listed in signoff/pending)
+     - partly covered: the budget is now 1.5 % a stage. The stage bench at
+       tt gives 0.76 and 1.07 % in stages 1 and 2 (schematic) and 2.1 % in
+       stage 3 (extracted, 1.48 % on its schematic), so stage 3 stays listed
+       in signoff/pending. Its cost to the worst-band figure is below
+       0.2 dB
    * - R3
      - Mirrors at gm/Id 12 to 15 and the 2 nm length error per instance
        give a median worst-of-20 of 31.3 dB.
      - high
-     - Mirrors at L = 1 um (1 uA/um PMOS, 5 uA/um NMOS). Stages 1 and 2 run
-       two split diode units (split ratio 0.4) with 8.6 and 4.25 pF, which
-       took the worst of 20 from 31.5 to 33.2 dB. The copies are still
-       single instances with fingers of the reference's width, not separate
-       unit instances in common centroid, and the split diodes are far below
-       the 40 um2 of the plan.
-     - ``ac`` with 20 mismatch samples at tt (irr_mismatch)
-     - covered; met with 1.2 dB of margin. Mismatch in one stage at a time
-       is not run yet
+     - Mirrors at L = 1 um (1 uA/um PMOS, 5 uA/um NMOS), every matched
+       mirror device a unit instance of its own. Stages 1 and 2 run their
+       split branch at 1.2 times the input current with six split diode
+       units and 25.3 and 13.0 pF, because ``make mismatch-stages`` showed
+       stage 1 setting the floor with no single group of devices dominant.
+     - ``ac`` with 20 mismatch samples at tt (irr_mismatch);
+       ``make mismatch-stages`` and ``make mismatch`` (300 samples), both
+       recorded in the datasheet
+     - covered
    * - R4
      - Supply dependence of the mirrors and the square-law bias equation
        move the poles out of the 0.79 to 1.28 window.
@@ -70,9 +76,11 @@ results table names.
        and its core is held by a replica cascode bias, which keeps iref within
        1 % from 1.08 to 1.32 V.
      - ``stage`` null frequencies at every corner; ``ac`` at ss_cold and
-       ff_hot. The null against supply and the extracted stage 3 are not
-       run yet
-     - partly covered
+       ff_hot with stage 3 extracted. ``make poles`` places the poles for
+       the worst of the locked corners and the crossings (null against
+       supply at ss -40 C and ff 85 C included) from the stage bench's
+       measured nulls, with stage 3 extracted
+     - covered
    * - R5
      - A transient at 6 MHz cannot see a dead stage 3 high pass.
      - medium
@@ -103,7 +111,7 @@ results table names.
      - The output common-mode node is high impedance and is the loop's
        dominant pole; the 2 pF load does not help.
      - low
-     - A cmim of 4 pF (6 pF at stage 3) with a 1 kohm rppd zero at the
+     - A cmim of 4 to 4.2 pF (6 pF at stage 3) with a 1 kohm rppd zero at the
        CMFB input (the star node) sets the dominant pole. The zero lifts the
        margin past the error pair's PMOS diode pole.
      - ``cmloop`` at every corner, by Tian's method at the CMFB input
@@ -120,12 +128,63 @@ results table names.
      - At ff, 85 C and 1.08 V the PMOS output copies and their cascodes no
        longer fit under vdd with the output at 0.60 V and 105 mV peak.
      - medium
-     - Confirmed on the schematic at that crossing: the PMOS copies and
-       their cascodes sat 6 to 40 mV inside triode at rest and IM3 fell to
-       -40.5 dBc. The PMOS mirrors and cascodes now run at 1 uA/um and the
-       NMOS cascodes at 2.5 uA/um, which gives 40 to 53 mV of margin there
-       and -49.1 dBc. The cascodes inside the low-voltage cascode diodes
-       still sit up to 76 mV inside triode at ff and 85 C.
-     - ``make crossings`` runs ``ac``, ``im3`` and ``stage`` at ff_hot with
-       1.08 V; the im3 figure above is from that bench at that crossing
-     - fixed for the output devices; the diode cascodes stay open (listed)
+     - The PMOS mirrors and cascodes run at 1 uA/um. The cascodes inside the
+       low-voltage cascode diodes now leave triode there too: every NMOS
+       cascode runs at 1 uA/um and L = 0.35 um, and the NMOS mirror drains
+       sit 0.18 V above vss. At rest every stage device there has a
+       positive margin (``make headroom``, schematic). At the two-tone peak
+       stage 3's output PMOS cascodes still sit 41 mV inside triode there,
+       because the copy and its cascode need 0.40 V where 0.39 V is left.
+     - ``make headroom`` and ``make crossings`` (headroom, im3 at ff_hot
+       with 1.08 V)
+     - partly covered: the output cascodes at the peak are listed in
+       signoff/pending
+   * - T1
+     - Centring the poles at ss_cold with the trim raises the current there
+       by up to 1.56 times. The output PMOS copies and the input tails then
+       run out of room, and no row runs at that code.
+     - high
+     - ppf_bias takes ``rscale``, the scale of its resistor, which the trim
+       will drive. At ss_cold with rscale = 0.8 the reference current is
+       1.25 times its reset value. Stage 3's input devices are twice as
+       wide, so the tails keep room at the two-tone peak. The bias core's
+       cascodes were reworked (doc/failures/bias_core_headroom.rst).
+     - ``make headroom``: im3 and cmloop at ss_cold with rscale 0.8 and 1,
+       and Vds minus Vdsat of every device at rest and of stage 3's signal
+       devices at the two-tone peak
+     - partly covered: the wide side's cascode in the bias core sits 14 mV
+       inside triode at rscale 0.8 (listed for the trim)
+   * - T2
+     - The trim code moves gain, linearity and power as well as the poles.
+     - medium
+     - Trim range 0.80 to 1.25; gain, IM3 and power to be shown at the
+       extreme codes.
+     - ac, im3 and power at the extreme codes (waits for the trim)
+     - open
+   * - T3
+     - The worst-band figure is flat against a common pole scale, so a
+       search for the best rejection picks an arbitrary code.
+     - medium
+     - The trim search bisects on the stage 2 null against its tt reset
+       value.
+     - trim search at each corner (waits for the trim)
+     - open
+   * - T4
+     - A synchronised reset release eats the first edges of the first
+       frame after reset.
+     - medium
+     - Reset released asynchronously, sclk idle while cs_n is high.
+     - testbench case and mixed-signal bench (wait for the trim logic)
+     - open
+   * - T5
+     - ABAB placement is not common-centroid, so a linear gradient leaves
+       an I/Q offset that no bench sees.
+     - low
+     - layout/ppf_stage3.py places every matched group I against Q in
+       ABBA order (or ABBA over BAAB), with a dummy at each row end, and
+       the split capacitors as one common-centroid square with a dummy
+       ring. The single split copy of each half cannot share a centroid;
+       the four sit mirrored about the centre of their row.
+     - the placement lists in layout/ppf_stage3.py and
+       doc/ppf_stage3_layout.png, read at review
+     - covered

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's curves from a `make plots` run of the ac bench (schematic)."""
+"""Writes the datasheet's curves from a `make plots` run of the ac bench (stage 3 extracted)."""
 import sys
 from pathlib import Path
 
@@ -38,7 +38,7 @@ def main(run_folder, out_folder):
     bottom.axhline(0, color="k", linestyle="--", linewidth=0.8)
     bottom.set_ylabel("wanted gain (dB)")
     bottom.set_xlabel("frequency (MHz)")
-    top.set_title("ppf, ac bench, schematic")
+    top.set_title("ppf, ac bench, stages 1 and 2 schematic, stage 3 extracted")
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()

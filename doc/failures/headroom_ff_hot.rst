@@ -22,8 +22,13 @@ Fix
    -49.1 dBc. The matching of the PMOS mirrors moves little, because the
    area doubles as gm/Id rises.
 
-Still open
-   The cascodes inside the low-voltage cascode diodes (split diode and
-   input diode) have Vgs minus 0.2 V across them, which is too little at
-   ff and 85 C. They sit up to 76 mV inside triode there. This is listed
-   in signoff/pending.
+Diode cascodes
+   The cascodes inside the low-voltage cascode diodes had Vgs minus the
+   mirror drain voltage across them, which is too little at ff and 85 C.
+   The NMOS split-diode cascodes sat 50 mV inside triode there, because the
+   split diode's Vgs of 0.41 V must hold its own Vdsat of 0.245 V and the
+   cascode's 0.178 V. In stage 3 every NMOS cascode and their replica now
+   run at 1 uA/um (Vdsat 0.150 V there) and the NMOS mirror drains sit
+   0.18 V above vss (17.6 kohm in place of 20 kohm). The headroom bench at
+   ff, 85 C, 1.08 V (schematic) now gives the split diodes and their
+   cascodes a positive margin at rest.

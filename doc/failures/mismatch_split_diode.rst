@@ -18,7 +18,11 @@ Attempts
       stage 3 null fell to 8.9 MHz and the worst of 20 read 27.6 dB before
       any retuning. Dropped, because the bias core would have to move to
       the same length as well.
-   2. Split ratio 0.4 in stages 1 and 2 (two units, 20 uA), capacitors
+   2. Split ratio 0.4 in stages 1 and 2 (one split diode of two fingers, 20 uA), capacitors
       doubled to 8.6 and 4.25 pF. The worst of 20 reads 33.25 dB (ac bench
       with 20 samples at tt, schematic), and the vector errors of stages 1
       and 2 fall to 0.57 and 0.84 %. Kept.
+
+Later
+   The split ratio went on to 1.2 with six separate units
+   (mismatch_split_ratio.rst).
