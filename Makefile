@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 .PHONY: sim test pytest signoff stage crossings poles headroom plots
 
 # MAIN JOB: the whole filter at typical
-sim:
+sim: layout
 	$(SIM) ac --corner tt
 
 # WHAT CI RUNS

@@ -153,7 +153,7 @@ table names.
        and Vds minus Vdsat of every device at rest and of stage 3's signal
        devices at the two-tone peak
      - partly covered: the wide side's cascode in the bias core sits 14 mV
-       inside triode at rscale 0.8 (listed for the trim)
+       inside triode at rscale 0.8 (listed for the trim). im3 reads -52.5 dBc and the CM margin 79.2 deg there
    * - T2
      - The trim code moves gain, linearity and power as well as the poles.
      - medium

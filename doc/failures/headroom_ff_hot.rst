@@ -27,8 +27,16 @@ Diode cascodes
    mirror drain voltage across them, which is too little at ff and 85 C.
    The NMOS split-diode cascodes sat 50 mV inside triode there, because the
    split diode's Vgs of 0.41 V must hold its own Vdsat of 0.245 V and the
-   cascode's 0.178 V. In stage 3 every NMOS cascode and their replica now
-   run at 1 uA/um (Vdsat 0.150 V there) and the NMOS mirror drains sit
-   0.18 V above vss (17.6 kohm in place of 20 kohm). The headroom bench at
-   ff, 85 C, 1.08 V (schematic) now gives the split diodes and their
-   cascodes a positive margin at rest.
+   cascode's 0.178 V. In every stage the NMOS cascodes and their replica
+   now run at 1 uA/um and L = 0.35 um (Vdsat 0.150 V there), and the NMOS
+   mirror drains sit 0.18 V above vss (17.6 kohm in place of 20 kohm).
+   ``make headroom`` at ff, 85 C, 1.08 V (schematic) now gives every stage
+   device a positive margin at rest, the least being 6.4 mV.
+
+Still open
+   At the two-tone peak stage 3's output PMOS cascodes sit 41 mV inside
+   triode there, because the copy and its cascode need 0.40 V where 0.39 V
+   is left above the 0.69 V peak. IM3 reads -48.7 dBc at that crossing
+   (``make crossings``). With wcs passives at ff and 85 C the larger IR drop
+   takes the split-diode cascodes 5 to 7 mV into triode at rest. Both are
+   listed in signoff/pending.

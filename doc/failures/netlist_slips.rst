@@ -15,3 +15,14 @@ round() in a subcircuit expression
 Parameter named ln
    A parameter named ln in a scratch bias deck clashed with ngspice's
    logarithm and gave "Expression err". It was renamed.
+
+Probe of a node that moved
+   Once stage 3 became a flat netlist, the stage bench still saved
+   v(xs3.x0.xi.np) and every run stopped with "RHS invalid". It probes
+   xs3.nip now.
+
+Probes on an extracted stage
+   The headroom bench saves Vds and Vdsat of stage 3's devices by their
+   schematic names. The extracted netlist renumbers devices, so the bench
+   stopped with "no such vector" once stage 3 had its layout key. It now
+   lives in design/crossings.toml and always runs with --schematic.
