@@ -63,8 +63,8 @@ def test_stage3_runs_in_either_order(tmp_path):
     text = wanted.read_text()
     wanted.write_text(image.read_text())
     image.write_text(text)
-    # The matrix is the same either way, so only a sign flip of Q moves the figure.
-    assert figures("stage3", tmp_path)["null_irr_db"] > 40
+    # The solved matrix does not depend on which run comes first.
+    assert figures("stage3", tmp_path)["null_irr_db"] == pytest.approx(-db(math.tan(math.radians(0.5) / 2)), abs=0.05)
 
 
 def test_stage3_reversed_high_pass(tmp_path):
