@@ -48,15 +48,16 @@ poles:
 	$(CROSS) stage --corner tt --at temp=-40,85 --out build/poles/tt_temp -j 3
 	python3 benches/poles.py build/poles/*/spec/stage
 
-# Device margins at the trim's top code at ss_cold (bias resistor at 0.8) and at ff, 85 C, 1.08 V
+# Device margins at ss_cold at the reset code and at its centring code, and at ff, 85 C, 1.08 V
+CENTRING_CODE_SS_COLD := 30
 headroom:
-	$(CROSS) headroom --schematic --corner ss_cold --at rscale=0.8,1 --out build/headroom/ss_cold -j 2
+	$(CROSS) headroom --schematic --corner ss_cold --at code=17,$(CENTRING_CODE_SS_COLD) --out build/headroom/ss_cold -j 2
 	$(CROSS) headroom --schematic --corner ff_hot --at vdd=1.08 --out build/headroom/ff_hot_1v08 -j 1
-	$(SIM) im3 cmloop --corner ss_cold --at rscale=0.8,1 --out build/headroom/ss_cold_rows -j 3
 
-plots: layout
+plots: layout trim-codes model-plots
 	$(SIM) ac --corner tt,ss_cold,ff_hot --samples 0 --out build/plots
 	python3 doc/plots.py build/plots doc
+	python3 doc/trim_plots.py build/trim doc
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/ppf_stage3_layout.py
 
 # MISMATCH, OUTSIDE CI
@@ -84,3 +85,29 @@ mismatch-stages:
 	  python3 design/mismatch_summary.py build/mismatch_stages/runs/$$label/spec/values.csv \
 	    --samples 20 --label $$label || exit 1; \
 	done
+
+# POLE TRIM LOGIC
+# The register through the kit's OpenROAD flow, and the reports' figures
+.PHONY: flow
+flow:
+	flow/flow.sh build/flow
+	python3 benches/trim_flow.py --read build/flow
+
+# POLE TRIM SWEEP, OUTSIDE CI
+# Stage 2's null at every code at tt, and the 35 dB band and band rows at every code at the
+# three corners.
+.PHONY: trim-codes
+TRIM_CODES := $(shell seq -s, 0 31)
+trim-codes: layout
+	$(CROSS) trim_null --corner tt --at code=$(TRIM_CODES) --out build/trim/null_tt -j 2
+	$(CROSS) band --corner tt,ss_cold,ff_hot --at code=$(TRIM_CODES) --samples 0 --out build/trim/band -j 2
+
+# MODEL PLOTS, OUTSIDE CI
+# The model against the transistors at the three corners, and the model's mismatch spread on the
+# schematic beside the 300 samples of 'make mismatch'.
+.PHONY: model-plots
+model-plots: layout
+	$(SIM) model --corner tt,ss_cold,ff_hot --out build/model/plots -j 1
+	$(SIM) model --corner tt --schematic --out build/model/plots_schematic -j 1
+	python3 doc/model_plots.py build/model/plots/spec/model build/model/plots_schematic/spec/model/tt \
+	  build/mismatch/spec/values.csv doc

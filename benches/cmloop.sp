@@ -1,6 +1,6 @@
 ppf cmloop, common-mode loop gain of each stage by Tian's method
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6 rscale=1
+.param vcm=0.6 code=17
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -16,9 +16,12 @@ rin sin in_in 500
 rqp sqp in_qp 500
 rqn sqn in_qn 500
 
+* POLE TRIM CODE, STATIC
+.include $ROOT/benches/trim_code.inc
+
 * FILTER AND LOAD, LOOPS OPEN AT THE CMFB INPUTS
 X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm
-+ ib1 ib2 ib3 ib1 ib2 ib3 cs1 cf1 cs2 cf2 cs3 cf3 ppf_core rscale={rscale}
++ ib1 ib2 ib3 ib1 ib2 ib3 cs1 cf1 cs2 cf2 cs3 cf3 trim0 trim1 trim2 trim3 trim4 ppf_core
 cli out_ip out_in 2p
 clq out_qp out_qn 2p
 

@@ -1,6 +1,6 @@
 ppf im3, two wanted-sequence tones at 9.5 and 10.5 MHz
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6 rscale=1 amp=50m f1=9.5meg f2=10.5meg
+.param vcm=0.6 amp=50m f1=9.5meg f2=10.5meg code=17
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -20,8 +20,12 @@ rin sin in_in 500
 rqp sqp in_qp 500
 rqn sqn in_qn 500
 
+* POLE TRIM CODE, STATIC
+* Each bit follows the supply, as the register's outputs do.
+.include $ROOT/benches/trim_code.inc
+
 * FILTER AND LOAD
-X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm ppf rscale={rscale}
+X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm trim0 trim1 trim2 trim3 trim4 ppf
 cli out_ip out_in 2p
 clq out_qp out_qn 2p
 

@@ -9,6 +9,8 @@ import numpy as np
 
 BAND_LOW = 4e6
 BAND_HIGH = 12e6
+# the datasheet's band: rejection of at least 35 dB
+BAND_FLOOR_DB = 35.0
 EDGE_TOLERANCE = 1e-9
 
 TRAN_WINDOW = 1e-6
@@ -29,8 +31,8 @@ HALF_POWER_DB = 10 * math.log10(2)
 
 HEADROOM_WINDOW = 2e-6
 HEADROOM_SHORTEST = 3e-6
-# Start-up devices of the bias sit in triode or off by design.
-START_UP = ("xb.xmp10", "xb.xmn15", "xb.xmn16")
+# The bias's start-up devices and trim switches sit in triode or off by design.
+TRIODE_BY_DESIGN = ("xb.xmp10", "xb.xmn15", "xb.xmn16", "xb.xmt0", "xb.xmt1", "xb.xmt2", "xb.xmt3", "xb.xmt4")
 BLOCKS = {"xb": "bias", "x1": "s1", "x2": "s2", "x3": "s3"}
 
 
@@ -224,7 +226,8 @@ def read_sequence_runs(folder, prefix):
 
 # KINDS
 
-def measure_ac(folder):
+def band_rejection(folder):
+    # image rejection of the ac bench on the band grid, worse of the I and Q outputs
     frequency, wanted, image, wanted_path = read_sequence_runs(folder, "ac")
 
     grid = band_grid(frequency, wanted_path)
@@ -233,7 +236,11 @@ def measure_ac(folder):
 
     irr_i = np.abs(wanted["out_i"]) / np.abs(image["out_i"])
     irr_q = np.abs(wanted["out_q"]) / np.abs(image["out_q"])
-    irr_db = db(np.minimum(irr_i, irr_q))
+    return grid, wanted, db(np.minimum(irr_i, irr_q))
+
+
+def measure_ac(folder):
+    grid, wanted, irr_db = band_rejection(folder)
     worst = int(np.argmin(irr_db))
 
     gain_i = np.abs(wanted["out_i"] / wanted["in_i"])
@@ -247,6 +254,29 @@ def measure_ac(folder):
         "gain_min_db": np.min(db(np.minimum(gain_i, gain_q))),
         "gain_max_db": np.max(db(np.maximum(gain_i, gain_q))),
     }
+
+
+def measure_band(folder):
+    # The band is the run of the sweep at or above the floor that holds the deepest rejection.
+    frequency, wanted, image, wanted_path = read_sequence_runs(folder, "ac")
+    irr_db = db(np.minimum(np.abs(wanted["out_i"]) / np.abs(image["out_i"]),
+                           np.abs(wanted["out_q"]) / np.abs(image["out_q"])))
+    best = int(np.argmax(irr_db))
+    if irr_db[best] < BAND_FLOOR_DB:
+        raise MeasureError(f"{wanted_path}: rejection never reaches {BAND_FLOOR_DB:g} dB")
+    below = np.nonzero(irr_db < BAND_FLOOR_DB)[0]
+    lower, upper = below[below < best], below[below > best]
+    if lower.size == 0 or upper.size == 0:
+        raise MeasureError(f"{wanted_path}: the {BAND_FLOOR_DB:g} dB band runs off the sweep")
+    log_frequency = np.log(frequency)
+
+    def crossing(outside, inside):
+        fraction = (BAND_FLOOR_DB - irr_db[outside]) / (irr_db[inside] - irr_db[outside])
+        return math.exp(log_frequency[outside] + fraction * (log_frequency[inside] - log_frequency[outside]))
+
+    low = crossing(lower[-1], lower[-1] + 1)
+    high = crossing(upper[0], upper[0] - 1)
+    return {"band_low_mhz": low / 1e6, "band_high_mhz": high / 1e6, "band_ratio": high / low}
 
 
 def measure_tran(folder):
@@ -340,8 +370,7 @@ def measure_cmloop(folder):
     return figures
 
 
-def measure_one_stage(folder, stage):
-    ac_path = folder / f"stage{stage}_ac.dat"
+def measure_stage_ac(ac_path):
     frequency, columns = read_table(ac_path, "frequency", complex_names=("in_i", "out_i", "out_q"))
     lowpass = columns["out_i"] / columns["in_i"]
     highpass = -columns["out_q"] / columns["in_i"]
@@ -367,10 +396,6 @@ def measure_one_stage(folder, stage):
         raise MeasureError(f"{ac_path}: sweep does not reach 12 MHz")
     wanted_12 = interpolate(BAND_HIGH, frequency, lowpass - 1j * highpass)
 
-    im3_dbc, _, time, columns = two_tone(folder / f"stage{stage}_im3.dat", extra=("split",))
-    start = time[-1] - IM3_WINDOW
-    split = np.concatenate(([np.interp(start, time, columns["split"])], columns["split"][time > start]))
-
     return {
         "lp_gain_db": lowpass_db[0],
         "lp_pole_mhz": pole / 1e6,
@@ -379,9 +404,24 @@ def measure_one_stage(folder, stage):
         "null_irr_db": -db(null_ratio),
         "vector_error_pct": 100 * abs(highpass_null / (1j * lowpass_null) - 1),
         "gain_12mhz_db": db(abs(wanted_12)),
-        "stage_im3_dbc": im3_dbc,
-        "split_swing_mv": 0.5 * (split.max() - split.min()) * 1e3,
     }
+
+
+def measure_one_stage(folder, stage):
+    figures = measure_stage_ac(folder / f"stage{stage}_ac.dat")
+
+    im3_dbc, _, time, columns = two_tone(folder / f"stage{stage}_im3.dat", extra=("split",))
+    start = time[-1] - IM3_WINDOW
+    split = np.concatenate(([np.interp(start, time, columns["split"])], columns["split"][time > start]))
+
+    figures["stage_im3_dbc"] = im3_dbc
+    figures["split_swing_mv"] = 0.5 * (split.max() - split.min()) * 1e3
+    return figures
+
+
+def measure_null(folder):
+    # stage 2 alone in the trim bench's deck
+    return measure_stage_ac(folder / "stage2_ac.dat")
 
 
 def measure_stage(folder):
@@ -467,7 +507,7 @@ def measure_headroom(folder):
     figures = {}
     worst = {}
     for name, margin in margins.items():
-        if any(f".{device}." in name for device in START_UP):
+        if any(f".{device}." in name for device in TRIODE_BY_DESIGN):
             continue
         block = block_of(name)
         if block not in worst or margin < worst[block][0]:
@@ -531,14 +571,27 @@ def measure_stage3(folder):
 
 KINDS = {
     "ac": measure_ac,
+    "band": measure_band,
     "tran": measure_tran,
     "im3": measure_im3,
     "noise": measure_noise,
     "cmloop": measure_cmloop,
     "stage": measure_stage,
+    "null": measure_null,
     "stage3": measure_stage3,
     "headroom": measure_headroom,
 }
+
+
+def check_finite(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"figure {name} is not finite")
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.7g}")
 
 
 def main(argv=None):
@@ -558,15 +611,12 @@ def main(argv=None):
             raise MeasureError(f"{folder}: run folder does not exist")
         with np.errstate(all="raise", under="ignore"):
             figures = KINDS[args.kind](folder)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"figure {name} is not finite")
+        check_finite(figures)
     except (MeasureError, FloatingPointError) as error:
         print(f"measure.py {args.kind}: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.7g}")
+    print_figures(figures)
     return 0
 
 

@@ -1,6 +1,6 @@
 ppf noise, input-referred over the band
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6
+.param vcm=0.6 code=17
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -17,8 +17,12 @@ rin sin in_in 500 noisy=0
 rqp sqp in_qp 500 noisy=0
 rqn sqn in_qn 500 noisy=0
 
+* POLE TRIM CODE, STATIC
+* Each bit follows the supply, as the register's outputs do.
+.include $ROOT/benches/trim_code.inc
+
 * FILTER AND LOAD
-X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm ppf
+X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm trim0 trim1 trim2 trim3 trim4 ppf
 cli out_ip out_in 2p
 clq out_qp out_qn 2p
 

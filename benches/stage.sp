@@ -1,14 +1,17 @@
 ppf stage, LP and HP paths, split-node swing and IM3 of each stage
-.param vcm=0.6 f1=9.5meg f2=10.5meg
+.param vcm=0.6 f1=9.5meg f2=10.5meg code=17
 * Tone amplitudes (differential peak, each tone) near the level that each stage sees inside the filter at tt.
 .param amp1=50m amp2=65m amp3=80m
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
-XB1 vdd 0 r1 r2 r3 ppf_bias
-XB2 vdd 0 l2 l3 spare ppf_bias
+XB1 vdd 0 r1 r2 r3 trim0 trim1 trim2 trim3 trim4 ppf_bias
+XB2 vdd 0 l2 l3 spare trim0 trim1 trim2 trim3 trim4 ppf_bias
 XMSPARE spare spare 0 0 sg13_lv_nmos w=5u l=2u ng=4
+
+* POLE TRIM CODE, STATIC
+.include $ROOT/benches/trim_code.inc
 
 * STAGE 1, DRIVEN ON I IN AC AND WITH TWO WANTED TONES IN TRAN
 vip11 sip1 xip1 dc {vcm} ac 0.5 0 sin({vcm} {amp1/2} {f1} 0 0 90)

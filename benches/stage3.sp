@@ -1,13 +1,16 @@
 ppf stage3, stage 3 alone behind stage 2, wanted and image sequence
 .include $ROOT/cells/ppf_bias.spice
 .include $ROOT/cells/ppf_stage2.spice
-.param vcm=0.6
+.param vcm=0.6 code=17
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
-XB vdd 0 ib2 ib3 spare ppf_bias
+XB vdd 0 ib2 ib3 spare trim0 trim1 trim2 trim3 trim4 ppf_bias
 XMSPARE spare spare 0 0 sg13_lv_nmos w=5u l=2u ng=4
+
+* POLE TRIM CODE, STATIC
+.include $ROOT/benches/trim_code.inc
 
 * MIXER, 1 KOHM DIFFERENTIAL
 * Q lags I for the wanted sequence; the image run turns vqp and vqn round.

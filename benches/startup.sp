@@ -1,10 +1,14 @@
 ppf_bias start-up from zero on a 1 ms supply ramp
+.param code=17
 
 * SUPPLY
 vdd vdd 0 pwl(0 0 1m {vdd})
 
+* POLE TRIM CODE, STATIC
+.include $ROOT/benches/trim_code.inc
+
 * BIAS AND STAGE LOADS
-xbias vdd 0 iref1 iref2 iref3 ppf_bias
+xbias vdd 0 iref1 iref2 iref3 trim0 trim1 trim2 trim3 trim4 ppf_bias
 vsense1 iref1 load1 0
 vsense2 iref2 load2 0
 vsense3 iref3 load3 0

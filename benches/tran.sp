@@ -1,6 +1,6 @@
 ppf tran, wanted and image tones at 4 and 12 MHz
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6 amp=50m fr=4meg qph=0
+.param vcm=0.6 amp=50m fr=4meg qph=0 code=17
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -17,8 +17,12 @@ rin sin in_in 500
 rqp sqp in_qp 500
 rqn sqn in_qn 500
 
+* POLE TRIM CODE, STATIC
+* Each bit follows the supply, as the register's outputs do.
+.include $ROOT/benches/trim_code.inc
+
 * FILTER AND LOAD
-X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm ppf
+X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm trim0 trim1 trim2 trim3 trim4 ppf
 cli out_ip out_in 2p
 clq out_qp out_qn 2p
 

@@ -1,11 +1,10 @@
-.subckt ppf_bias vdd vss iref1 iref2 iref3
-+ rscale=1  ; scale of R_bias, the hook for the pole trim
+.subckt ppf_bias vdd vss iref1 iref2 iref3 trim0 trim1 trim2 trim3 trim4
 
 * CORE, PMOS DIODE SIDE
 XMP1 top_a pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ 10 uA a unit at 0.5 uA/um, low Vsg leaves room under pbias at ss_cold
 XMP2 top_a pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ second unit, 20 uA in the diode
 XMP3 pbias pcas top_a vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ low-voltage cascode, short and wide for a small Vsd
-XMN1 pbias ncas wide vss sg13_lv_nmos w=8u l=0.5u ng=2  $ 4x the replica cascode's density, wide side drain 0.09 V under nbias
+XMN1 pbias ncas wide vss sg13_lv_nmos w=8u l=0.5u ng=2  $ 8x the replica cascode's density, keeps out of triode at the top code at ss_cold
 XMN2 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit, K = 4 gives eight
 XMN3 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
 XMN4 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
@@ -14,7 +13,48 @@ XMN6 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
 XMN7 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
 XMN8 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
 XMN9 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
-XR resistor vss vss rppd w=2u l={33.7u*rscale} b=0  $ 4.39 kohm, 20 uA at typical
+XR resistor trim_top vss rppd w=2u l=26.13u b=0  $ 3.41 kohm, with the string at code 17 the untrimmed 20 uA at typical
+
+* POLE TRIM STRING
+* R_bias = base + (31 - code) units, binary-weighted segments of equal units shorted by the
+* code's bits, so a higher code raises every pole. The switches sit at the low end, where the
+* string is under 45 mV, so each sees the full supply as Vgs.
+XRT4A trim_top t4_1 vss rppd w=4u l=0.75u b=0
+XRT4B t4_1 t4_2 vss rppd w=4u l=0.75u b=0
+XRT4C t4_2 t4_3 vss rppd w=4u l=0.75u b=0
+XRT4D t4_3 t4_4 vss rppd w=4u l=0.75u b=0
+XRT4E t4_4 t4_5 vss rppd w=4u l=0.75u b=0
+XRT4F t4_5 t4_6 vss rppd w=4u l=0.75u b=0
+XRT4G t4_6 t4_7 vss rppd w=4u l=0.75u b=0
+XRT4H t4_7 t4_8 vss rppd w=4u l=0.75u b=0
+XRT4I t4_8 t4_9 vss rppd w=4u l=0.75u b=0
+XRT4J t4_9 t4_10 vss rppd w=4u l=0.75u b=0
+XRT4K t4_10 t4_11 vss rppd w=4u l=0.75u b=0
+XRT4L t4_11 t4_12 vss rppd w=4u l=0.75u b=0
+XRT4M t4_12 t4_13 vss rppd w=4u l=0.75u b=0
+XRT4N t4_13 t4_14 vss rppd w=4u l=0.75u b=0
+XRT4O t4_14 t4_15 vss rppd w=4u l=0.75u b=0
+XRT4P t4_15 s3 vss rppd w=4u l=0.75u b=0
+XRT3A s3 t3_1 vss rppd w=4u l=0.75u b=0
+XRT3B t3_1 t3_2 vss rppd w=4u l=0.75u b=0
+XRT3C t3_2 t3_3 vss rppd w=4u l=0.75u b=0
+XRT3D t3_3 t3_4 vss rppd w=4u l=0.75u b=0
+XRT3E t3_4 t3_5 vss rppd w=4u l=0.75u b=0
+XRT3F t3_5 t3_6 vss rppd w=4u l=0.75u b=0
+XRT3G t3_6 t3_7 vss rppd w=4u l=0.75u b=0
+XRT3H t3_7 s2 vss rppd w=4u l=0.75u b=0
+XRT2A s2 t2_1 vss rppd w=4u l=0.75u b=0
+XRT2B t2_1 t2_2 vss rppd w=4u l=0.75u b=0
+XRT2C t2_2 t2_3 vss rppd w=4u l=0.75u b=0
+XRT2D t2_3 s1 vss rppd w=4u l=0.75u b=0
+XRT1A s1 t1_1 vss rppd w=4u l=0.75u b=0
+XRT1B t1_1 s0 vss rppd w=4u l=0.75u b=0
+XRT0 s0 vss vss rppd w=4u l=0.75u b=0  $ trim unit, 66 ohm, 1.5 % of R_bias at the reset code
+XMT4 trim_top trim4 s3 vss sg13_lv_nmos w=32u l=0.13u ng=4  $ 18.6 ohm on, 1.8 % of the 16-unit segment
+XMT3 s3 trim3 s2 vss sg13_lv_nmos w=64u l=0.13u ng=8  $ 9.3 ohm on, 1.8 % of its 8 units
+XMT2 s2 trim2 s1 vss sg13_lv_nmos w=128u l=0.13u ng=16  $ 4.7 ohm on, 1.8 % of its 4 units
+XMT1 s1 trim1 s0 vss sg13_lv_nmos w=256u l=0.13u ng=32  $ 2.3 ohm on, 1.8 % of its 2 units
+XMT0 s0 trim0 vss vss sg13_lv_nmos w=512u l=0.13u ng=64  $ 1.2 ohm on, 1.8 % of one unit
 
 * CORE, NMOS DIODE SIDE
 XMP4 top_b pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ same unit as the PMOS diode
@@ -32,7 +72,7 @@ XMN12 pcas nbias vss vss sg13_lv_nmos w=2u l=1u  $ one gm unit, 10 uA
 * wide side's Vds stays close to the diode's. A cascode bias that does not track nbias moves gm*R by
 * about 8 % at ss_cold through the DIBL of the wide side.
 XMP8 ncas pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ one unit, 10 uA; no cascode, since ncas sits too high for one at ss_cold
-XMN13 ncas ncas replica vss sg13_lv_nmos w=16u l=0.5u ng=4  $ a quarter of the core cascode's density
+XMN13 ncas ncas replica vss sg13_lv_nmos w=32u l=0.5u ng=8  $ an eighth of the core cascode's density, gm units keep 21 mV at ff_hot
 XMN14 replica replica vss vss sg13_lv_nmos w=2u l=1u  $ one gm unit at 10 uA, sits at nbias
 
 * START-UP

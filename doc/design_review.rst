@@ -144,38 +144,55 @@ table names.
        by up to 1.56 times. The output PMOS copies and the input tails then
        run out of room, and no row runs at that code.
      - high
-     - ppf_bias takes ``rscale``, the scale of its resistor, which the trim
-       will drive. At ss_cold with rscale = 0.8 the reference current is
-       1.25 times its reset value. Stage 3's input devices are twice as
-       wide, so the tails keep room at the two-tone peak. The bias core's
-       cascodes were reworked (doc/failures/bias_core_headroom.rst).
-     - ``make headroom``: im3 and cmloop at ss_cold with rscale 0.8 and 1,
-       and Vds minus Vdsat of every device at rest and of stage 3's signal
-       devices at the two-tone peak
-     - partly covered: the wide side's cascode in the bias core sits 14 mV
-       inside triode at rscale 0.8 (listed for the trim). im3 reads -52.5 dBc and the CM margin 79.2 deg there
+     - The trim search finds code 30 at ss_cold (reference current 1.39
+       times its reset value). Stage 3's input devices are twice as wide,
+       so the tails keep room at the two-tone peak. The bias core's replica
+       cascode runs at an eighth of the core cascode's density, which takes
+       the wide side's cascode out of triode at codes 30 and 31
+       (doc/failures/bias_core_headroom.rst, doc/failures/trim_top_headroom.rst).
+     - rows im3_centred_ss_cold and cm_phase_margin_centred_ss_cold in
+       signoff/ppf.toml (im3 and cmloop at code 30), and ``make headroom``
+       (Vds minus Vdsat of every device at codes 17 and 30 at ss_cold)
+     - covered: -52.3 dBc and 79.2 deg at code 30, every device at least
+       5.0 mV out of triode at rest and stage 3's signal devices 17.8 mV
+       at the two-tone peak (schematic)
    * - T2
      - The trim code moves gain, linearity and power as well as the poles.
      - medium
-     - Trim range 0.80 to 1.25; gain, IM3 and power to be shown at the
-       extreme codes.
-     - ac, im3 and power at the extreme codes (waits for the trim)
-     - open
+     - Trim range 0.80 to 1.25 of the reset pole, binary rppd string with
+       NMOS switches. Gain, IM3 and power are rows at the end codes at tt,
+       and the datasheet gives the codes at which every row holds.
+     - rows gain_trim_ends, im3_trim_ends and power_trim_ends (codes 0 and
+       31 at tt), and ``make trim-codes`` (band rows at every code and
+       corner)
+     - covered: at code 0 gain 2.17 dB, IM3 -49.2 dBc, 3.43 mW; at code 31
+       gain 6.91 dB, IM3 -57.3 dBc, 6.86 mW (schematic runs, stage 3
+       extracted)
    * - T3
      - The worst-band figure is flat against a common pole scale, so a
        search for the best rejection picks an arbitrary code.
      - medium
      - The trim search bisects on the stage 2 null against its tt reset
-       value.
-     - trim search at each corner (waits for the trim)
-     - open
+       value (7.008 MHz), a figure that rises with the code, and checks
+       that every probed null rises with the code. The 42 dB claim is
+       withdrawn.
+     - trim bench at each corner, printing code, null and worst-band
+       rejection
+     - covered: codes 17, 30 and 3 at tt, ss_cold and ff_hot, six stage
+       runs each
    * - T4
      - A synchronised reset release eats the first edges of the first
        frame after reset.
      - medium
-     - Reset released asynchronously, sclk idle while cs_n is high.
-     - testbench case and mixed-signal bench (wait for the trim logic)
-     - open
+     - Reset released asynchronously with no synchroniser, sclk idle while
+       cs_n is high, and a word taken only from a frame of exactly five
+       bits.
+     - testbench cases of a frame written at once after a reset release
+       (trim_logic), and the mixed-signal bench trim_write, which writes
+       the centring code through ppf_trim in Icarus directly after a reset
+       release and measures the filter after the write
+     - covered: 0 failures in the testbench; trim_write holds the written
+       code at every corner (row trim_write_code)
    * - T5
      - ABAB placement is not common-centroid, so a linear gradient leaves
        an I/Q offset that no bench sees.

@@ -38,6 +38,9 @@ def main(run_folder, out_folder):
     bottom.axhline(0, color="k", linestyle="--", linewidth=0.8)
     bottom.set_ylabel("wanted gain (dB)")
     bottom.set_xlabel("frequency (MHz)")
+    bottom.set_xscale("log")
+    bottom.set_xlim(1, 30)
+    top.set_ylim(0, 70)
     top.set_title("ppf, ac bench, stages 1 and 2 schematic, stage 3 extracted")
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)

@@ -197,6 +197,71 @@ def test_ac_real_column_where_complex_expected(tmp_path):
     assert_fails("ac", tmp_path, "expected complex")
 
 
+# BAND CASE
+# Rejection 50 dB at the centre, falling as 15 dB times the square of the octaves away from it,
+# so the 35 dB band runs from half to twice the centre.
+
+BAND_FREQUENCY = np.geomspace(0.5e6, 60e6, 1000)
+
+
+def make_band(folder, centre_i, centre_q, frequency=BAND_FREQUENCY):
+    wanted = np.full(frequency.size, 1.5 - 0.5j)
+    octaves_i = np.log2(frequency / centre_i)
+    octaves_q = np.log2(frequency / centre_q)
+    image_i = wanted / 10 ** ((50 - 15 * octaves_i ** 2) / 20) * 1j
+    image_q = wanted / 10 ** ((50 - 15 * octaves_q ** 2) / 20) * -1j
+    write_table(folder / "ac_wanted.dat", "frequency", frequency,
+                in_i=wanted, in_q=wanted, out_i=wanted, out_q=wanted)
+    write_table(folder / "ac_image.dat", "frequency", frequency,
+                in_i=wanted, in_q=wanted, out_i=image_i, out_q=image_q)
+
+
+def test_band_known_answer(tmp_path):
+    make_band(tmp_path, 7e6, 7e6)
+    values = figures("band", tmp_path)
+    assert values["band_low_mhz"] == pytest.approx(3.5, rel=2e-3)
+    assert values["band_high_mhz"] == pytest.approx(14.0, rel=2e-3)
+    assert values["band_ratio"] == pytest.approx(4.0, rel=4e-3)
+
+
+def test_band_follows_a_doubled_centre(tmp_path):
+    make_band(tmp_path, 14e6, 14e6)
+    values = figures("band", tmp_path)
+    assert values["band_low_mhz"] == pytest.approx(7.0, rel=2e-3)
+    assert values["band_high_mhz"] == pytest.approx(28.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("centre_i, centre_q", [(7e6, 8e6), (8e6, 7e6)])
+def test_band_takes_the_worse_output(tmp_path, centre_i, centre_q):
+    # each edge belongs to a different output: the low one to the 8 MHz centre, the high one to 7 MHz
+    make_band(tmp_path, centre_i, centre_q)
+    values = figures("band", tmp_path)
+    assert values["band_low_mhz"] == pytest.approx(4.0, rel=2e-3)
+    assert values["band_high_mhz"] == pytest.approx(14.0, rel=2e-3)
+
+
+def test_band_off_the_sweep(tmp_path):
+    make_band(tmp_path, 7e6, 7e6, frequency=np.geomspace(4e6, 60e6, 500))
+    assert_fails("band", tmp_path, "runs off the sweep")
+
+
+def test_band_never_reached(tmp_path):
+    make_band(tmp_path, 7e6, 7e6)
+    text = (tmp_path / "ac_image.dat").read_text()
+    image = np.loadtxt(tmp_path / "ac_image.dat", skiprows=1)
+    image[:, 5:] *= 10 ** (20 / 20)
+    header = text.splitlines()[0]
+    (tmp_path / "ac_image.dat").write_text(header + "\n" + "\n".join(
+        " ".join(f"{number: .9e}" for number in row) for row in image) + "\n")
+    assert_fails("band", tmp_path, "never reaches")
+
+
+def test_band_missing_image(tmp_path):
+    make_band(tmp_path, 7e6, 7e6)
+    (tmp_path / "ac_image.dat").unlink()
+    assert_fails("band", tmp_path, "missing")
+
+
 # TRAN CASE
 
 def tran_record(path, tone, amplitude_i, amplitude_q, seed):
@@ -565,6 +630,24 @@ def test_stage_wrong_sign_or_order(tmp_path, change):
 def test_stage_short_record(tmp_path):
     make_stage(tmp_path, record=2.9e-6)
     assert_fails("stage", tmp_path, "record is")
+
+
+def test_null_known_answer(tmp_path):
+    write_stage(tmp_path, 2, math.radians(0.5), 3.2e-6, False, False)
+    values = figures("null", tmp_path)
+    assert values["null_mhz"] == pytest.approx(10.0 / 1.01, rel=1e-3)
+    assert values["lp_pole_mhz"] == pytest.approx(10.0, rel=2e-3)
+
+
+def test_null_reads_stage_2_only(tmp_path):
+    write_stage(tmp_path, 1, math.radians(0.5), 3.2e-6, False, False)
+    assert_fails("null", tmp_path, "stage2_ac.dat")
+
+
+@pytest.mark.parametrize("change", [{"flip_q": True}, {"swap": True}])
+def test_null_wrong_sign_or_order(tmp_path, change):
+    write_stage(tmp_path, 2, math.radians(0.5), 3.2e-6, **{"flip_q": False, "swap": False, **change})
+    assert_fails("null", tmp_path)
 
 
 # FILE FAULTS

@@ -26,9 +26,6 @@ Fix
    - The PMOS cascodes of the core and the reference outputs are 20 um
      wide (1 uA/um), and XMN1 and its replica XMN13 are twice as wide.
 
-Still open
-   With the bias resistor at 0.8 of its value at ss_cold (the top trim
-   code), XMN1 sits 14 mV inside triode. Lowering the wide side's drain
-   to give it room takes XMN2 to XMN9 into triode at ff, 85 C, 1.08 V,
-   because the offset between the two cascode gates does not track over
-   the corners. The trim must take it up.
+Later
+   At the trim's top codes at ss_cold XMN1 still sat inside triode. That
+   case and its fix are in trim_top_headroom.rst.

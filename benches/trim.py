@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, measure_ac, measure_stage_ac  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+NULL_DECK = ROOT / "benches" / "trim_null.sp"
+FILTER_DECK = ROOT / "benches" / "ac.sp"
+
+CODES = 32
+RESET_CODE = 17
+# Stage 2 null at tt and the reset code (stage bench, stage 3 extracted)
+TARGET_NULL_MHZ = 7.008
+
+
+class TrimError(Exception):
+    pass
+
+
+# DECKS
+
+def deck_text(template, code, header, netlist):
+    # The run's header and netlist stand in for the deck's own copies of the leaf cells.
+    lines = template.read_text().splitlines()
+    leaf = re.compile(r"^\.include\s+\$ROOT/cells/ppf_(bias|stage\d)\.spice\s*$", re.IGNORECASE)
+    kept = [line for line in lines[1:] if not leaf.match(line)]
+    body = "\n".join(kept).replace("$ROOT", str(ROOT))
+    body, count = re.subn(r"(?m)^(\.param\b.*\bcode=)\d+", rf"\g<1>{code}", body)
+    if count != 1:
+        raise TrimError(f"{template}: expected one .param line with code=, found {count}")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body, ""])
+
+
+def simulate(template, code, folder, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(deck_text(template, code, header, netlist))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
+        raise TrimError(f"{deck}: ngspice failed (exit {result.returncode}), see run.log")
+
+
+# SEARCH
+
+def nearest_code(null_of, target, codes=CODES):
+    # The null rises with the code, so bisect for the lowest code at or above the target, then
+    # take the nearer of it and the code below.
+    probed = {}
+
+    def probe(code):
+        probed[code] = null_of(code)
+        return probed[code]
+
+    low, high = 0, codes - 1
+    if probe(high) < target:
+        low = high
+    while low < high:
+        middle = (low + high) // 2
+        if probe(middle) >= target:
+            high = middle
+        else:
+            low = middle + 1
+    code = low
+    if 0 < low < codes - 1 or (low == codes - 1 and probed[low] >= target):
+        above, below = probe(low), probe(low - 1)
+        code = low if above - target <= target - below else low - 1
+
+    ordered = sorted(probed)
+    for first, second in zip(ordered, ordered[1:]):
+        if probed[second] <= probed[first]:
+            raise TrimError(f"stage 2 null does not rise from code {first} to {second}: "
+                            f"{probed[first]:.4f} to {probed[second]:.4f} MHz")
+    return code
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim search: the code whose stage 2 null is nearest its tt reset value.")
+    parser.add_argument("--target-mhz", type=float, default=TARGET_NULL_MHZ)
+    args = parser.parse_args(argv)
+
+    try:
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise TrimError(f"{', '.join(missing)} not set")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+        nulls = {}
+
+        def null_of(code):
+            if code not in nulls:
+                run = folder / f"null_code{code:02d}"
+                simulate(NULL_DECK, code, run, header, netlist)
+                nulls[code] = measure_stage_ac(run / "stage2_ac.dat")["null_mhz"]
+            return nulls[code]
+
+        code = nearest_code(null_of, args.target_mhz)
+        run = folder / f"filter_code{code:02d}"
+        simulate(FILTER_DECK, code, run, header, netlist)
+        figures = measure_ac(run)
+    except (TrimError, MeasureError, FloatingPointError, OSError) as error:
+        print(f"trim.py: error: {error}", file=sys.stderr)
+        return 1
+
+    for searched in sorted(nulls):
+        print(f"# code {searched:2d}: stage 2 null {nulls[searched]:.4f} MHz", file=sys.stderr)
+    print(f"code = {code}")
+    print(f"null_mhz = {nulls[code]:.6g}")
+    print(f"null_scale = {nulls[code] / args.target_mhz:.6g}")
+    print(f"irr_min_db = {figures['irr_min_db']:.6g}")
+    print(f"gain_min_db = {figures['gain_min_db']:.6g}")
+    print(f"stage_runs = {len(nulls)}")
+    return 0
+
+
+if __name__ == "__main__":
+    with np.errstate(all="raise", under="ignore"):
+        sys.exit(main())

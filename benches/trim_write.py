@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import TRAN_TONES, MeasureError, measure_tran  # noqa: E402
+
+DECK = Path("benches/trim_write.sp")
+COSIM_SOURCES = (Path("rtl/ppf_trim_cosim.sv"), Path("rtl/ppf_trim.sv"))
+COSIM_IMAGE = "ppf_trim_cosim.vvp"
+SEQUENCES = {"wanted": 0, "image": 180}
+CODE_HELD = re.compile(r"^code_held = (\S+)$", re.MULTILINE)
+# Centring codes that the trim bench finds at each corner; --at code=N overrides them
+CENTRING_CODES = {"tt": 17, "ss_cold": 30, "ff_hot": 3}
+
+
+class WriteError(Exception):
+    pass
+
+
+# DECKS
+
+def deck_text(template, root, header, netlist, settings):
+    # The run's header and netlist come first. The settings follow the deck, where ngspice takes
+    # the last definition of a parameter.
+    lines = template.read_text().rstrip().splitlines()
+    if len(lines) < 2 or lines[-1].strip().lower() != ".end":
+        raise WriteError(f"{template}: the last line is not .end")
+    body = "\n".join(lines[1:-1]).replace("$ROOT", str(root))
+    params = " ".join(f"{name}={value}" for name, value in settings.items())
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body,
+                      f".param {params}", ".end", ""])
+
+
+def read_code_held(log_text, log_path):
+    values = CODE_HELD.findall(log_text)
+    if len(values) != 1:
+        raise WriteError(f"{log_path}: {len(values)} 'code_held' lines, expected one")
+    try:
+        code = float(values[0])
+    except ValueError:
+        raise WriteError(f"{log_path}: code_held '{values[0]}' is not a number") from None
+    if code != round(code) or not 0 <= code <= 31:
+        raise WriteError(f"{log_path}: code_held {code:g} is not a 5-bit code")
+    return int(code)
+
+
+def written_code(code, corner):
+    if code:
+        try:
+            value = float(code)
+        except ValueError:
+            raise WriteError(f"code '{code}' is not a number") from None
+    elif corner in CENTRING_CODES:
+        value = CENTRING_CODES[corner]
+    else:
+        raise WriteError(f"no centring code for corner '{corner}' and no code given")
+    if value != round(value) or not 0 <= value <= 31:
+        raise WriteError(f"code {value:g} is not a 5-bit code")
+    return int(value)
+
+
+# RUNS
+
+def compile_register(root, folder):
+    result = subprocess.run(["iverilog", "-g2012", "-o", COSIM_IMAGE]
+                            + [str(root / source) for source in COSIM_SOURCES],
+                            cwd=folder, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise WriteError(f"iverilog exited with {result.returncode}, see {folder / 'iverilog.log'}")
+
+
+def simulate(root, folder, run_name, header, netlist, settings):
+    # Each tone run is its own ngspice process, because d_cosim cannot start Icarus twice.
+    run = folder / run_name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / COSIM_IMAGE).write_bytes((folder / COSIM_IMAGE).read_bytes())
+    (run / "run.sp").write_text(deck_text(root / DECK, root, header, netlist, settings))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    log_text = result.stdout + result.stderr
+    (run / "run.log").write_text(log_text)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", log_text):
+        raise WriteError(f"{run / 'run.sp'}: ngspice failed (exit {result.returncode}), see run.log")
+    return run, read_code_held(log_text, run / "run.log")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the trim code through ppf_trim after a reset release "
+                                                 "and measure the filter's image rejection.")
+    parser.parse_args(argv)
+
+    try:
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise WriteError(f"{', '.join(missing)} not set")
+        root = Path.cwd()
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        written = written_code(os.environ.get("SIGNOFF_CODE"), os.environ.get("SIGNOFF_CORNER"))
+        settings = {"code": written}
+
+        compile_register(root, folder)
+        codes = {}
+        for label, tone in TRAN_TONES.items():
+            for sequence, phase in SEQUENCES.items():
+                run_name = f"{sequence}_{label}"
+                run, codes[run_name] = simulate(root, folder, run_name, header, netlist,
+                                                {**settings, "fr": f"{tone:g}", "qph": phase})
+                (folder / f"tran_{run_name}.dat").write_bytes((run / "tran_run.dat").read_bytes())
+        if len(set(codes.values())) != 1:
+            raise WriteError(f"the runs hold different codes: {codes}")
+        with np.errstate(all="raise", under="ignore"):
+            figures = measure_tran(folder)
+    except (WriteError, MeasureError, FloatingPointError, OSError) as error:
+        print(f"trim_write.py: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    print(f"code_held = {codes['wanted_4']}")
+    print(f"code_written = {written}")
+    print(f"code_error = {abs(codes['wanted_4'] - written)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+ppf trim write, code written through ppf_trim after a reset release, then one tone run
+.include $ROOT/cells/ppf.spice
+.param vcm=0.6 amp=50m fr=4meg qph=0 code=30
+.param edge=3n release=100n select=110n half=50n
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vcm vcm 0 {vcm}
+
+* MIXER, 1 KOHM DIFFERENTIAL
+* I is a cosine. Q is a sine (qph=0) for the wanted sequence and its negative (qph=180) for the image.
+vip sip 0 dc {vcm} sin({vcm} {amp/2} {fr} 0 0 90)
+vin sin 0 dc {vcm} sin({vcm} {amp/2} {fr} 0 0 270)
+vqp sqp 0 dc {vcm} sin({vcm} {amp/2} {fr} 0 0 {qph})
+vqn sqn 0 dc {vcm} sin({vcm} {amp/2} {fr} 0 0 {qph+180})
+rip sip in_ip 500
+rin sin in_in 500
+rqp sqp in_qp 500
+rqn sqn in_qn 500
+
+* SERIAL WRITE
+* The reset is released with sclk idle, and cs_n falls 10 ns later. Five bits follow at 10 MHz,
+* most significant first, changed on the falling sclk edge and sampled on the rising one.
+.param bit4={floor(code/16) - 2*floor(code/32)} bit3={floor(code/8) - 2*floor(code/16)}
+.param bit2={floor(code/4) - 2*floor(code/8)} bit1={floor(code/2) - 2*floor(code/4)}
+.param bit0={code - 2*floor(code/2)}
+.param bit_time={2*half} deselect={select + 11*half}
+vrst rst_n 0 pwl(0 0 {release} 0 {release+edge} {vdd})
+vcs cs_n 0 pwl(0 {vdd} {select} {vdd} {select+edge} 0 {deselect} 0 {deselect+edge} {vdd})
+vsclk sclk 0 pulse(0 {vdd} {select+half} {edge} {edge} {half-edge} {bit_time} 5)
+vsdi sdi 0 pwl(0 0 {select} 0 {select+edge} {bit4*vdd}
++ {select+bit_time} {bit4*vdd} {select+bit_time+edge} {bit3*vdd}
++ {select+2*bit_time} {bit3*vdd} {select+2*bit_time+edge} {bit2*vdd}
++ {select+3*bit_time} {bit2*vdd} {select+3*bit_time+edge} {bit1*vdd}
++ {select+4*bit_time} {bit1*vdd} {select+4*bit_time+edge} {bit0*vdd}
++ {select+5*bit_time} {bit0*vdd} {select+5*bit_time+edge} 0)
+
+* POLE TRIM REGISTER IN ICARUS
+* One threshold at half the supply, because a bridge's band between two thresholds reaches
+* Verilog as x, and 0 to x counts as a rising edge. ppf_trim_cosim.vvp is compiled into the
+* run folder before ngspice starts.
+aadc [rst_n cs_n sdi sclk] [pin_rst_n pin_cs_n pin_sdi pin_sclk] trim_input
+.model trim_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+alogic [pin_rst_n pin_cs_n pin_sdi pin_sclk] [pin_trim4 pin_trim3 pin_trim2 pin_trim1 pin_trim0] trim_logic
+.model trim_logic d_cosim simulation="ivlng" sim_args=["ppf_trim_cosim.vvp"] delay=0.5n
+adac [pin_trim0 pin_trim1 pin_trim2 pin_trim3 pin_trim4] [trim0 trim1 trim2 trim3 trim4] trim_output
+.model trim_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n)
+
+* FILTER AND LOAD
+X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm trim0 trim1 trim2 trim3 trim4 ppf
+cli out_ip out_in 2p
+clq out_qp out_qn 2p
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save out_ip out_in out_qp out_qn vdd trim0 trim1 trim2 trim3 trim4
+
+* The write ends at 0.67 us and the bias settles well before the last microsecond, which
+* is what the tran measurement reads.
+tran 1n 4u 0 2n
+let out_i = v(out_ip) - v(out_in)
+let out_q = v(out_qp) - v(out_qn)
+wrdata tran_run.dat out_i out_q
+
+* CODE ON THE TRIM OUTPUTS
+meas tran held0 find v(trim0) at=3u
+meas tran held1 find v(trim1) at=3u
+meas tran held2 find v(trim2) at=3u
+meas tran held3 find v(trim3) at=3u
+meas tran held4 find v(trim4) at=3u
+let threshold = v(vdd)[0] / 2
+let code_held = (held0 gt threshold) + 2*(held1 gt threshold) + 4*(held2 gt threshold) + 8*(held3 gt threshold) + 16*(held4 gt threshold)
+print code_held
+.endc
+.end

@@ -1,0 +1,12 @@
+// Pole trim register with its pins gathered into one input and one output vector for d_cosim.
+
+`timescale 1ns / 1ps
+
+module ppf_trim_cosim (
+    input  logic [3:0] pins,    // rst_n, cs_n, sdi, sclk from bit 3 down
+    output logic [4:0] code
+);
+
+    ppf_trim register (.sclk(pins[0]), .sdi(pins[1]), .cs_n(pins[2]), .rst_n(pins[3]), .code);
+
+endmodule

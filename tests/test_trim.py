@@ -1,0 +1,98 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trim  # noqa: E402
+
+
+def linear_null(code):
+    # 5 MHz at code 0, 2 % of the reset value a step
+    return 5.0 + 0.1 * code
+
+
+class Counter:
+    def __init__(self, null):
+        self.null = null
+        self.codes = []
+
+    def __call__(self, code):
+        self.codes.append(code)
+        return self.null(code)
+
+
+# SEARCH
+
+def test_nearest_code_known_answer():
+    assert trim.nearest_code(linear_null, 6.04) == 10
+    assert trim.nearest_code(linear_null, 6.06) == 11
+
+
+def test_nearest_code_exact_hit():
+    assert trim.nearest_code(linear_null, 5.0 + 0.1 * 17) == 17
+
+
+def test_nearest_code_falling_null_fails():
+    # the first probe below the top lands on the kink
+    def kinked(code):
+        return 9.0 if code == 15 else linear_null(code)
+    with pytest.raises(trim.TrimError):
+        trim.nearest_code(kinked, 6.04)
+
+
+def test_nearest_code_ends_of_the_range():
+    assert trim.nearest_code(linear_null, 100.0) == 31
+    assert trim.nearest_code(linear_null, 1.0) == 0
+
+
+def test_nearest_code_bisects():
+    counter = Counter(linear_null)
+    trim.nearest_code(counter, 6.04)
+    assert len(set(counter.codes)) <= 7
+
+
+def test_nearest_code_follows_a_doubled_target():
+    # a target twice as high lands elsewhere, so a factor of 2 in the scale cannot pass unseen
+    assert trim.nearest_code(lambda code: 0.2 * (code + 1), 2.0) == 9
+    assert trim.nearest_code(lambda code: 0.2 * (code + 1), 4.0) == 19
+
+
+# DECKS
+
+def test_deck_sets_the_code_and_drops_leaf_cells(tmp_path):
+    text = trim.deck_text(trim.NULL_DECK, 30, "/h/header.spice", "/n/cells.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith("ppf trim null")
+    assert lines[1] == ".include /h/header.spice"
+    assert lines[2] == ".include /n/cells.spice"
+    assert "code=30" in text and "code=17" not in text
+    assert "cells/ppf_stage2.spice" not in text and "cells/ppf_bias.spice" not in text
+    assert "$ROOT" not in text
+    assert f"{ROOT}/benches/trim_code.inc" in text
+
+
+def test_filter_deck_keeps_the_top_level(tmp_path):
+    text = trim.deck_text(trim.FILTER_DECK, 0, "h", "n")
+    assert f"{ROOT}/cells/ppf.spice" in text
+    assert "code=0" in text
+
+
+def test_deck_without_code_parameter_fails(tmp_path):
+    deck = tmp_path / "plain.sp"
+    deck.write_text("title\n.param vcm=0.6\n.end\n")
+    with pytest.raises(trim.TrimError):
+        trim.deck_text(deck, 3, "h", "n")
+
+
+def test_missing_environment_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not set" in result.stderr
+    assert "code =" not in result.stdout
