@@ -82,6 +82,18 @@ def nearest_code(null_of, target, codes=CODES):
     return code
 
 
+def centring_figures(code, nulls, target, filter_figures):
+    return {
+        "code": code,
+        "null_mhz": nulls[code],
+        "null_scale": nulls[code] / target,
+        "null_error_pct": 100 * abs(nulls[code] / target - 1),
+        "irr_min_db": filter_figures["irr_min_db"],
+        "gain_min_db": filter_figures["gain_min_db"],
+        "stage_runs": len(nulls),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim search: the code whose stage 2 null is nearest its tt reset value.")
     parser.add_argument("--target-mhz", type=float, default=TARGET_NULL_MHZ)
@@ -114,12 +126,8 @@ def main(argv=None):
 
     for searched in sorted(nulls):
         print(f"# code {searched:2d}: stage 2 null {nulls[searched]:.4f} MHz", file=sys.stderr)
-    print(f"code = {code}")
-    print(f"null_mhz = {nulls[code]:.6g}")
-    print(f"null_scale = {nulls[code] / args.target_mhz:.6g}")
-    print(f"irr_min_db = {figures['irr_min_db']:.6g}")
-    print(f"gain_min_db = {figures['gain_min_db']:.6g}")
-    print(f"stage_runs = {len(nulls)}")
+    for name, value in centring_figures(code, nulls, args.target_mhz, figures).items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -14,15 +14,42 @@ outputs of a stage form
 which passes the sequence with Q lagging I and puts a null on the image at
 the stage's pole. A constant-gm bias (beta multiplier with an rppd resistor)
 makes the split diodes' gm track 1/R, so the poles move mostly with the RC
-product of the kit.
+product of the kit. A 5-bit code sets that resistor from a string of rppd
+units, which moves every pole by one common scale. The code is held by a
+small register, ppf_trim, written through a three-wire serial port.
 
 Stage 3 is drawn (layout/ppf_stage3.py) and every row of the filter
 simulates its extracted netlist, with the bias and stages 1 and 2 on the
 schematic. The row figures are from the CI run of 2026-12-22 on commit
-b180242 (``bash .ci/run`` in a clean clone, ending SIGNOFF OPEN for ppf and
-SIGNOFF PASS for ppf_stage3). The schematic column and the per-stage,
-mismatch, crossing and headroom figures come from the make targets named
-beside them, run on the same sources.
+{{commit}} (``bash .ci/run`` in a clean clone, ending SIGNOFF PASS for ppf
+and for ppf_stage3). Other figures come from the make targets and
+``signoff sim`` runs named beside them, on the same sources unless said
+otherwise.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of ppf
+     - Direction
+     - Notes
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - in_ip, in_in, in_qp, in_qn
+     - input
+     - common mode 0.60 V, 1 kohm differential source
+   * - vcm
+     - input
+     - 0.60 V reference, gates only
+   * - out_ip, out_in, out_qp, out_qn
+     - output
+     - common mode at vcm, 2 pF differential load on I and on Q
+   * - trim0 to trim4
+     - input
+     - pole trim code, trim0 the LSB, at vdd or vss (from ppf_trim); reset code 17
 
 Operating conditions
 --------------------
@@ -42,15 +69,16 @@ Operating conditions
      - 1 kohm differential (500 ohm a leg)
    * - Load
      - 2 pF differential on I and on Q
-   * - Supply power at tt
-     - 4.80 mW at 1.2 V (power bench, CI run)
+   * - Supply power at tt, reset code
+     - 4.79 mW at 1.2 V (power bench, CI run)
 
 Performance
 -----------
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
-passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Figures are from the
-CI run with stage 3 extracted.
+passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The rows of the
+specification run at the reset code. Figures are from the CI run with
+stage 3 extracted.
 
 .. list-table::
    :header-rows: 1
@@ -64,40 +92,60 @@ CI run with stage 3 extracted.
      - at least 35 dB
      - 38.55 dB
      - 37.85 dB
-     - 38.59 dB
+     - 38.96 dB
    * - Same, worst of 20 mismatch samples (ac)
      - at least 32 dB
-     - 35.05 dB (sample 14)
+     - 34.92 dB (sample 8)
      -
      -
    * - Wanted gain, least over 4 to 12 MHz (ac)
      - at least 0 dB
-     - 4.70 dB
+     - 4.67 dB
      - 3.37 dB
-     - 5.65 dB
+     - 5.60 dB
    * - Image rejection in transient, worse of 4 and 12 MHz (tran)
      - at least 35 dB
-     - 43.25 dB
-     - 37.23 dB
-     - 38.70 dB
+     - 43.10 dB
+     - 37.25 dB
+     - 39.29 dB
    * - IM3, two tones of 50 mV peak (im3)
      - at most -40 dBc
-     - -53.6 dBc
+     - -53.5 dBc
      - -47.4 dBc
      - -57.1 dBc
    * - CM loop phase margin, stages 1, 2, 3 (cmloop)
      - at least 55 deg
      - 82.0, 77.5, 78.1 deg
      - 84.3, 80.0, 79.0 deg
-     - 79.4, 74.9, 76.9 deg
+     - 79.5, 75.0, 76.9 deg
    * - Bias current after a 1 ms supply ramp (startup)
      - at least 5 uA
      - 20.4 uA
      - 13.5 uA
-     - 30.0 uA
+     - 29.7 uA
    * - Supply power (power)
      - at most 7 mW
-     - 4.80 mW
+     - 4.79 mW
+     -
+     -
+   * - Model against transistors, worst-band rejection (model)
+     - at most 3 dB
+     - 0.03 dB
+     -
+     -
+   * - Trim register, testbench failures and unknown outputs after reset (trim_logic)
+     - 0 and 0
+     - 0 and 0
+     -
+     -
+   * - Trim register, routing violations (trim_flow)
+     - 0
+     - 0
+     -
+     -
+   * - Trim register, setup and hold slack, slow and fast corners, 5 % derate (trim_flow)
+     - at least 0 ns
+     - slow 19.11 and 0.379 ns, fast 19.54 and 0.126 ns
      -
      -
    * - Image rejection at typical (ac, stretch)
@@ -111,12 +159,23 @@ CI run with stage 3 extracted.
      -
      -
 
+The rows of the project's own configuration (the trim at its centring and
+end codes, the mixed-signal write and the model's own band row) are in the
+sections below, and every one of them holds.
+
 .. image:: ppf_ac.png
 
-The curves are from ``make plots`` (ac bench, stage 3 extracted).
+The curves are from ``make plots`` (ac bench at the reset code, stage 3
+extracted).
+
+The stage figures, the crossings, the headroom and the 20-sample schematic
+runs of the sections that follow were run before the trim string was added
+to ppf_bias (commit 25e5dc4), unless they say otherwise. At the reset code
+the string moved the stage 2 null at tt by -0.2 %, and the rows by at most
+0.6 dB (tran at ff_hot, from 38.70 to 39.29 dB).
 
 With stage 3 on its schematic instead (``signoff sim signoff/ppf.toml ...
---schematic`` on the same sources) the filter reads as below. The split
+--schematic``, commit 25e5dc4) the filter reads as below. The split
 capacitor of stage 3 is set for the extracted stage, whose wiring lowers the
 null by about 8 %, so on the schematic stage 3's null sits high (14.1 MHz in
 the stage3 bench at tt) and the corner figures are lower.
@@ -160,6 +219,303 @@ the stage3 bench at tt) and the corner figures are lower.
 The stretch row of 42 dB cannot be met by poles that also hold 35 dB at
 the corners, and a common pole scale does not narrow the pole spacing. The
 noise row is recorded and not chased before the binding rows.
+
+Pole trim
+---------
+
+The trim moves every pole by one common scale. ppf_bias sets R_bias from
+a base rppd resistor and a string of 31 equal rppd units (4 by 0.75 um,
+66 ohm at typical) in binary segments of 1, 2, 4, 8 and 16 units. Each
+segment is shorted by an NMOS switch whose gate is a bit of the code, so
+R_bias is the base plus (31 - code) units and a higher code raises every
+pole. The switches sit at the low end of the string, under 45 mV, and
+are sized so that each has under 2 % of its segment's resistance when on.
+The reset code, 17, gives the untrimmed design: the stage 2 null at tt
+moved from 7.008 to 6.995 MHz (-0.2 %) when the string was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Code
+     - 5 bits, binary, trim0 (LSB) to trim4, static during operation
+   * - Reset code
+     - 17 (10001)
+   * - Pole scale at tt, code 0 to 31
+     - 0.794 to 1.250 of the reset value
+   * - Step
+     - 1.29 to 1.78 % a code
+   * - Bias current at tt, code 0 to 31
+     - 0.71 to 1.45 times the reset value
+
+.. image:: ppf_trim.png
+
+The pole scale is stage 2's null over its value at code 17 (trim_null
+deck, ``make trim-codes``, tt, stage 3 extracted). The band edges are where
+the worse output's image rejection crosses 35 dB, on either side of its
+deepest point (ac bench at every code and corner, same run). The bias
+current is from an operating point of ppf_bias alone with stage-like diode
+loads.
+
+Centring
+~~~~~~~~
+
+The trim bench bisects over the code at each corner for the code whose
+stage 2 null lies nearest its value at tt and code 17 (7.008 MHz), which
+rises with the code, and runs the whole filter's AC at that code. The
+worst-band figure itself is flat against a common scale, so it cannot
+steer the search. CI run, stage 3 extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Centring code
+     - Stage 2 null
+     - Image rejection 4 to 12 MHz
+     - Wanted gain, least
+   * - tt
+     - {{trim_code_tt}}
+     - {{trim_null_tt}} MHz
+     - {{trim_irr_tt}} dB
+     - {{trim_gain_tt}} dB
+   * - ss_cold
+     - {{trim_code_ss}}
+     - {{trim_null_ss}} MHz
+     - {{trim_irr_ss}} dB
+     - {{trim_gain_ss}} dB
+   * - ff_hot
+     - {{trim_code_ff}}
+     - {{trim_null_ff}} MHz
+     - {{trim_irr_ff}} dB
+     - {{trim_gain_ff}} dB
+
+With the poles centred the rejection barely moves (37.85 to 37.89 dB at
+ss_cold), because the reset poles were placed for the corners. What the
+trim gives is a band that sits at the same frequencies at every corner
+(about 3.1 to 15 MHz at the centring codes) and a band that a chosen code
+moves.
+
+Codes and rows
+~~~~~~~~~~~~~~
+
+The current follows the code, so gain, linearity, headroom and power move
+with it. These rows of the project's own configuration run at the centring
+and end codes (CI run, stage 3 extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Case
+     - Limit
+     - Figure
+   * - im3_centred_ss_cold
+     - ss_cold, code 30
+     - at most -40 dBc
+     - {{im3_c_ss}} dBc
+   * - cm_phase_margin_centred_ss_cold
+     - ss_cold, code 30
+     - at least 55 deg
+     - {{pm_c_ss}} deg
+   * - im3_centred_ff_hot
+     - ff_hot, code 3
+     - at most -40 dBc
+     - {{im3_c_ff}} dBc
+   * - cm_phase_margin_centred_ff_hot
+     - ff_hot, code 3
+     - at least 55 deg
+     - {{pm_c_ff}} deg
+   * - gain_trim_ends
+     - tt, codes 0 and 31
+     - at least 0 dB
+     - {{gain_e0}} and {{gain_e31}} dB
+   * - im3_trim_ends
+     - tt, codes 0 and 31
+     - at most -40 dBc
+     - {{im3_e0}} and {{im3_e31}} dBc
+   * - power_trim_ends
+     - tt, codes 0 and 31
+     - at most 7 mW
+     - {{pw_e0}} and {{pw_e31}} mW
+
+The band rows (image rejection at least 35 dB and gain at least 0 dB over 4
+to 12 MHz) were run at every code at the three corners by ``make
+trim-codes`` (ac bench, stage 3 extracted). They hold at these codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes at which irr_band and gain_band hold
+     - 35 dB band at code 0
+     - 35 dB band at code 31
+   * - tt
+     - 1 to 31 (34.45 dB at code 0)
+     - 2.48 to 11.90 MHz
+     - 3.91 to 18.71 MHz
+   * - ss_cold
+     - 15 to 31
+     - 1.97 to 9.72 MHz
+     - 3.17 to 15.64 MHz
+   * - ff_hot
+     - 0 to 20
+     - 3.03 to 14.00 MHz
+     - 4.74 to 21.78 MHz
+
+Every row of the specification also holds at the reset code at every
+corner, which is where CI runs them. The headroom bench at ss_cold puts
+every device at least 5.0 mV out of triode at rest at code 30, and stage
+3's signal devices 17.8 mV at the two-tone peak (``make headroom``,
+schematic).
+
+Trim register
+-------------
+
+ppf_trim (rtl/ppf_trim.sv) holds the code. A host writes it through a
+three-wire port, and it drives trim0 to trim4 of ppf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Notes
+   * - sclk
+     - input
+     - serial clock, idle while cs_n is high; sdi is sampled on its rising edge
+   * - sdi
+     - input
+     - data, code[4] first
+   * - cs_n
+     - input
+     - frame select, active low; the word is taken when it rises
+   * - rst_n
+     - input
+     - active low, asynchronous in both directions; returns code 17
+   * - code[4:0]
+     - output
+     - code[i] drives trim<i> of ppf
+
+A frame of exactly five bits is taken when cs_n rises. A shorter or longer
+frame is ignored and the code holds. There is no free-running clock, so the
+reset is released without a synchroniser. A two-flop release clocked by
+sclk would swallow the first two bits of the first frame. The frame's bit
+count starts from the later of cs_n falling and the reset release, so a
+reset in mid-frame drops the bits already shifted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check (CI run)
+     - Figure
+   * - Self-checking testbench against a reference model (trim_logic): the
+       first frame at once after a release with sclk idle, all 32 codes,
+       short and long frames, 600 random frames from a fixed seed, 60
+       resets in mid-frame, 40 releases each followed at once by a frame
+     - {{failures}} failures
+   * - Reset test in Icarus, outputs unknown during and after reset
+     - {{unknown}}
+   * - Kit's stock OpenROAD flow (trim_flow), violations after routing
+     - {{route}}
+   * - Setup and hold slack, slow corner (1.08 V, 125 C), 5 % derate
+     - {{setup_slow}} ns and {{hold_slow}} ns
+   * - Setup and hold slack, fast corner (1.32 V, -40 C), 5 % derate
+     - {{setup_fast}} ns and {{hold_fast}} ns
+
+The flow (flow/flow.sh, ``make flow``) runs with sclk at 10 MHz. cs_n is
+constrained as a clock that rises half an sclk period after the last rising
+sclk edge of a frame, and rst_n moves only while cs_n is high.
+
+The mixed-signal bench trim_write runs ppf_trim's RTL in Icarus through
+ngspice's d_cosim, with 3 ns edges at the bridges, inside the whole filter.
+It releases the reset, writes the corner's centring code at once, and then
+measures the image rejection in transient as the tran bench does (worse of
+4 and 12 MHz, wanted then image). CI run, stage 3 extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code written
+     - Code held
+     - Image rejection after the write
+   * - tt
+     - 17
+     - {{held_tt}}
+     - {{tw_tt}} dB
+   * - ss_cold
+     - 30
+     - {{held_ss}}
+     - {{tw_ss}} dB
+   * - ff_hot
+     - 3
+     - {{held_ff}}
+     - {{tw_ff}} dB
+
+Model
+-----
+
+The model (model/ppf_model.py) describes each LHF block as H_L = A_L
+wp/(s + wp) and H_H = A_H s/(s + wp) with a delay on the high-pass path for
+the vector error, for the I and the Q block of every stage, and multiplies
+the stages for the wanted and the image sequence. Its command bench (model)
+runs at the corner each stage's AC for the I and the Q block, ten mismatch
+samples of the stages for the sigmas of the LP gain, HP gain and pole, each
+stage's .noise, and the whole filter's AC for the transistor figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, CI run, stage 3 extracted)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model, worst image rejection 4 to 12 MHz
+     - {{m_tt}} dB
+     - {{m_ss}} dB
+     - {{m_ff}} dB
+   * - Transistors, same
+     - {{f_tt}} dB
+     - {{f_ss}} dB
+     - {{f_ff}} dB
+   * - Agreement (model_agreement, at most 3 dB at tt)
+     - {{a_tt}} dB
+     - {{a_ss}} dB
+     - {{a_ff}} dB
+
+.. image:: ppf_model_rejection.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage sigma, I against Q (model bench, tt)
+     - LP gain
+     - HP gain
+     - Pole
+   * - Stage 1
+     - {{s1l}} %
+     - {{s1h}} %
+     - {{s1p}} %
+   * - Stage 2
+     - {{s2l}} %
+     - {{s2h}} %
+     - {{s2p}} %
+   * - Stage 3
+     - {{s3l}} %
+     - {{s3h}} %
+     - {{s3p}} %
+
+We draw the three figures of each stage independently. The measured errors
+of gain and pole are strongly correlated (0.72 to 0.96 in the samples), and
+drawing a gain and a pole sigma alone made the spread about 1 dB too
+pessimistic.
+
+The model's noise, each stage's .noise referred to the input through the
+gains of the stages ahead, is {{m_noise}} uV at tt against 185 uV from the
+noise bench. It reads high because the noise that a stage makes at its
+outputs is half image sequence, which the later stages reject.
 
 Pole placement
 --------------
@@ -278,7 +634,7 @@ Stage 3 alone, extracted
 The stage3 bench (signoff/ppf_stage3.toml) drives stage 3 from stage 2
 through the 1 kohm source, loads it with 2 pF, solves stage 3's two-by-two
 response from a wanted and an image run, and gives its rejection at its own
-null. CI run, extracted: 36.74, 36.96 and 37.63 dB at tt, ss_cold and
+null. CI run, extracted: 36.71, 36.95 and 37.23 dB at tt, ss_cold and
 ff_hot, against 35 dB.
 
 .. list-table::
@@ -320,15 +676,15 @@ instance share one draw.
      - Worst irr_min_db
      - At or above 32 dB
    * - 20 samples at tt, stage 3 extracted (CI run)
-     - 35.05 dB (sample 14)
+     - 34.92 dB (sample 8)
      - 20 of 20
    * - 20 samples at tt, schematic (first 20 of ``make mismatch``)
-     - 34.11 dB (sample 3)
+     - 34.04 dB (sample 6)
      - 20 of 20
    * - 300 samples at tt, schematic (``make mismatch``)
-     - 33.29 dB (sample 150)
-     - 300 of 300 (100 %); 293 at or above 34 dB
-   * - 20 samples, mismatch in stage 1 only (``make mismatch-stages``)
+     - 32.81 dB (sample 74)
+     - 300 of 300 (100 %); 292 at or above 34 dB
+   * - 20 samples, mismatch in stage 1 only (``make mismatch-stages``, commit 25e5dc4)
      - 35.03 dB
      - 20 of 20
    * - same, stage 2 only
@@ -341,11 +697,19 @@ instance share one draw.
      - 36.73 dB
      - 20 of 20
 
-The mean of the 300 samples is 35.66 dB and the median 35.73 dB. Stage 1
+The mean of the 300 samples is 35.69 dB and the median 35.84 dB. Stage 1
 sets the floor. Its split branch runs at 1.2 times the input current with
 six units of the bias core's gm unit, which is why stage 1 and stage 2 carry
 25.3 and 13.0 pF of split capacitance a block
 (doc/failures/mismatch_split_ratio.rst).
+
+The model draws 1000 sets of stage errors from the sigmas that its bench
+measures. With stage 3 extracted (CI run, tt) it gives a mean of 37.33 dB,
+a sigma of 0.82 dB, a 1st percentile of 35.11 dB and a worst of 34.34 dB.
+With stage 3 on its schematic (model bench with ``--schematic``, tt) it
+gives {{msch}}, beside the 300 transistor samples on the schematic:
+
+.. image:: ppf_model_mismatch.png
 
 Crossings
 ---------
@@ -406,10 +770,10 @@ Headroom
 
 The headroom bench (design/crossings.toml, run with ``--schematic``) lists
 Vds minus Vdsat of every MOS device at rest and of stage 3's signal devices
-at the two-tone peak. ``make headroom`` runs it at ss_cold with the bias
-resistor at 0.8 of its value (``rscale``, the current that the pole trim
-will set there, 1.25 times the reset value) and at ff, 85 C, 1.08 V.
-Start-up devices are left out.
+at the two-tone peak. ``make headroom`` runs it at ss_cold at the reset
+code and at code 30, the centring code there (1.39 times the reset
+current), and at ff, 85 C, 1.08 V. Start-up devices and the trim switches
+are left out, since they sit in triode by design.
 
 .. list-table::
    :header-rows: 1
@@ -420,47 +784,49 @@ Start-up devices are left out.
      - Stage 2
      - Stage 3
      - Stage 3 at the peak
-   * - ss_cold
+   * - ss_cold, code 17
      - 10.9
      - 5.8
      - 6.4
-     - 5.2
+     - 5.3
      - 43.4
-   * - ss_cold, rscale 0.8
-     - -14.0
-     - 41.6
-     - 41.9
-     - 40.7
-     - 17.0
-   * - ff, 85 C, 1.08 V
+   * - ss_cold, code 30
+     - 5.0
+     - 40.5
+     - 40.8
+     - 39.5
+     - 17.8
+   * - ff, 85 C, 1.08 V (commit 25e5dc4)
      - 27.8
      - 7.1
      - 6.4
      - 9.0
      - -41.1
-   * - ss, -40 C, bcs passives, 1.08 V
+   * - ss, -40 C, bcs passives, 1.08 V (commit 25e5dc4)
      - -8.9
      - 5.1
      - 5.7
      - 4.4
      - 22.6
-   * - ff, 85 C, wcs passives, 1.08 V
+   * - ff, 85 C, wcs passives, 1.08 V (commit 25e5dc4)
      - 33.4
      - -6.5
      - -7.4
      - -5.0
      - -24.1
 
-At ss_cold with rscale 0.8, im3 reads -52.5 dBc and the CM phase margin
-79.2 deg (``make headroom``, stage 3 extracted). The negative entries are listed in
-signoff/pending:
+At ss_cold every device keeps room at both codes. Three negative entries
+remain at crossings that no locked corner holds, and every row holds there
+(``make crossings``):
 
-- the bias core's wide-side cascode XMN1 at the trim's top code and at ss
-  with bcs passives;
 - stage 3's output PMOS cascodes at the two-tone peak at ff, 85 C, 1.08 V,
-  where the copy and its cascode need 0.40 V and 0.39 V is left;
+  where the copy and its cascode need 0.40 V and 0.39 V is left (IM3 there
+  -48.7 dBc);
 - the split-diode cascodes at ff, 85 C with wcs passives, because the
-  IR-drop cascode bias leaves a window of about 10 mV over the corners.
+  IR-drop cascode bias leaves a window of about 10 mV over the corners;
+- the bias core's wide-side cascode XMN1 at ss with bcs passives. This run
+  predates the wider replica cascode, which gave XMN1 19 mV more at ss_cold
+  (doc/failures/trim_top_headroom.rst), and it was not run again.
 
 Sizing
 ------
@@ -532,11 +898,19 @@ Polyphase Filter and Its Application in RF Double-Quadrature Receivers"
 Limits of this version
 ----------------------
 
-- The Python model, the digital pole trim and its logic are not built. The
-  bias has only the ``rscale`` parameter that the trim will drive.
-- Stage 3's vector error on the extracted stage is above the 1.5 % budget.
-- The headroom margins listed above are negative at the trim's top code and
-  at some crossings. Every row holds there.
-- Noise is 185 uV against the 100 uV stretch goal.
-- Stages 1 and 2 are not drawn. Their split capacitors alone take about
-  0.1 mm2 of cmim.
+- The stretch rows are missed: 38.55 dB against 42 dB at typical, and
+  185 uV of noise against 100 uV. Poles that hold 35 dB at every corner
+  cannot give 42 dB, and a common pole scale does not narrow their
+  spacing.
+- Stage 3's vector error on the extracted stage is 2.1 %, above the plan's
+  1.5 % budget. It costs under 0.2 dB of worst-band rejection, because
+  stage 3's null lies above the band.
+- The negative headroom entries above, all at crossings that no locked
+  corner holds. Every row holds there.
+- At the lowest code the 4 to 12 MHz rejection at tt is 34.45 dB, because
+  that code moves the band down by design (2.48 to 11.90 MHz).
+- Stages 1 and 2 and the bias are not drawn. The split capacitors of
+  stages 1 and 2 alone take about 0.1 mm2 of cmim.
+- ppf_trim has been through the flow as a block of its own. It is not
+  placed beside the filter, and trim_write simulates its RTL, not its
+  gate-level netlist.

@@ -50,7 +50,7 @@ def main(trim_folder, out_folder):
     bottom.set_yticklabels(["2", "3", "4", "6", "8", "12", "16", "20", "30"])
     bottom.set_ylabel("35 dB band edges (MHz)")
     bottom.set_xlabel("trim code")
-    bottom.legend()
+    bottom.legend(loc="center left")
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -62,6 +62,18 @@ def test_nearest_code_follows_a_doubled_target():
     assert trim.nearest_code(lambda code: 0.2 * (code + 1), 4.0) == 19
 
 
+def test_centring_figures_known_answer():
+    filter_figures = {"irr_min_db": 37.9, "gain_min_db": 5.7}
+    above = trim.centring_figures(30, {29: 6.86, 30: 7.07}, 7.0, filter_figures)
+    below = trim.centring_figures(29, {29: 6.93, 30: 7.07}, 7.0, filter_figures)
+    assert above["null_error_pct"] == pytest.approx(1.0)
+    assert below["null_error_pct"] == pytest.approx(1.0)
+    assert above["null_scale"] == pytest.approx(1.01)
+    assert below["null_scale"] == pytest.approx(0.99)
+    assert above["code"] == 30 and above["stage_runs"] == 2
+    assert above["irr_min_db"] == 37.9 and above["gain_min_db"] == 5.7
+
+
 # DECKS
 
 def test_deck_sets_the_code_and_drops_leaf_cells(tmp_path):
