@@ -21,7 +21,7 @@ small register, ppf_trim, written through a three-wire serial port.
 Stage 3 is drawn (layout/ppf_stage3.py) and every row of the filter
 simulates its extracted netlist, with the bias and stages 1 and 2 on the
 schematic. The row figures are from the CI run of 2026-12-22 on commit
-{{commit}} (``bash .ci/run`` in a clean clone, ending SIGNOFF PASS for ppf
+20b31c3 (``bash .ci/run`` in a clean clone, ending SIGNOFF PASS for ppf
 and for ppf_stage3). Other figures come from the make targets and
 ``signoff sim`` runs named beside them, on the same sources unless said
 otherwise.
@@ -228,8 +228,8 @@ a base rppd resistor and a string of 31 equal rppd units (4 by 0.75 um,
 66 ohm at typical) in binary segments of 1, 2, 4, 8 and 16 units. Each
 segment is shorted by an NMOS switch whose gate is a bit of the code, so
 R_bias is the base plus (31 - code) units and a higher code raises every
-pole. The switches sit at the low end of the string, under 45 mV, and
-are sized so that each has under 2 % of its segment's resistance when on.
+pole. The switches sit at the low end of the string, which drops under
+45 mV at any code (computed), and are sized so that each has under 2 % of its segment's resistance when on.
 The reset code, 17, gives the untrimmed design: the stage 2 null at tt
 moved from 7.008 to 6.995 MHz (-0.2 %) when the string was added.
 
@@ -246,24 +246,24 @@ moved from 7.008 to 6.995 MHz (-0.2 %) when the string was added.
      - 0.794 to 1.250 of the reset value
    * - Step
      - 1.29 to 1.78 % a code
-   * - Bias current at tt, code 0 to 31
-     - 0.71 to 1.45 times the reset value
+   * - Supply power at tt, code 0 and 31
+     - 3.43 and 6.86 mW (power bench, CI run), 4.79 mW at code 17
 
 .. image:: ppf_trim.png
 
 The pole scale is stage 2's null over its value at code 17 (trim_null
 deck, ``make trim-codes``, tt, stage 3 extracted). The band edges are where
 the worse output's image rejection crosses 35 dB, on either side of its
-deepest point (ac bench at every code and corner, same run). The bias
-current is from an operating point of ppf_bias alone with stage-like diode
-loads.
+deepest point (ac bench at every code and corner, same run).
 
 Centring
 ~~~~~~~~
 
 The trim bench bisects over the code at each corner for the code whose
-stage 2 null lies nearest its value at tt and code 17 (7.008 MHz), which
-rises with the code, and runs the whole filter's AC at that code. The
+stage 2 null lies nearest 7.008 MHz, the null of the untrimmed design at tt
+(stage bench, commit 25e5dc4; 6.995 MHz with the string at code 17). The
+null rises with the code, and the bench checks that it does at every code
+it probes. It then runs the whole filter's AC at that code. The
 worst-band figure itself is flat against a common scale, so it cannot
 steer the search. CI run, stage 3 extracted:
 
@@ -276,20 +276,20 @@ steer the search. CI run, stage 3 extracted:
      - Image rejection 4 to 12 MHz
      - Wanted gain, least
    * - tt
-     - {{trim_code_tt}}
-     - {{trim_null_tt}} MHz
-     - {{trim_irr_tt}} dB
-     - {{trim_gain_tt}} dB
+     - 17
+     - 6.995 MHz
+     - 38.55 dB
+     - 4.67 dB
    * - ss_cold
-     - {{trim_code_ss}}
-     - {{trim_null_ss}} MHz
-     - {{trim_irr_ss}} dB
-     - {{trim_gain_ss}} dB
+     - 30
+     - 6.959 MHz
+     - 37.89 dB
+     - 5.71 dB
    * - ff_hot
-     - {{trim_code_ff}}
-     - {{trim_null_ff}} MHz
-     - {{trim_irr_ff}} dB
-     - {{trim_gain_ff}} dB
+     - 3
+     - 7.052 MHz
+     - 38.99 dB
+     - 3.77 dB
 
 With the poles centred the rejection barely moves (37.85 to 37.89 dB at
 ss_cold), because the reset poles were placed for the corners. What the
@@ -314,31 +314,31 @@ and end codes (CI run, stage 3 extracted):
    * - im3_centred_ss_cold
      - ss_cold, code 30
      - at most -40 dBc
-     - {{im3_c_ss}} dBc
+     - -52.3 dBc
    * - cm_phase_margin_centred_ss_cold
      - ss_cold, code 30
      - at least 55 deg
-     - {{pm_c_ss}} deg
+     - 79.2 deg
    * - im3_centred_ff_hot
      - ff_hot, code 3
      - at most -40 dBc
-     - {{im3_c_ff}} dBc
+     - -54.2 dBc
    * - cm_phase_margin_centred_ff_hot
      - ff_hot, code 3
      - at least 55 deg
-     - {{pm_c_ff}} deg
+     - 75.8 deg
    * - gain_trim_ends
      - tt, codes 0 and 31
      - at least 0 dB
-     - {{gain_e0}} and {{gain_e31}} dB
+     - 2.17 and 6.91 dB
    * - im3_trim_ends
      - tt, codes 0 and 31
      - at most -40 dBc
-     - {{im3_e0}} and {{im3_e31}} dBc
+     - -49.2 and -57.3 dBc
    * - power_trim_ends
      - tt, codes 0 and 31
      - at most 7 mW
-     - {{pw_e0}} and {{pw_e31}} mW
+     - 3.43 and 6.86 mW
 
 The band rows (image rejection at least 35 dB and gain at least 0 dB over 4
 to 12 MHz) were run at every code at the three corners by ``make
@@ -414,15 +414,15 @@ reset in mid-frame drops the bits already shifted.
        first frame at once after a release with sclk idle, all 32 codes,
        short and long frames, 600 random frames from a fixed seed, 60
        resets in mid-frame, 40 releases each followed at once by a frame
-     - {{failures}} failures
+     - 0 failures
    * - Reset test in Icarus, outputs unknown during and after reset
-     - {{unknown}}
+     - 0
    * - Kit's stock OpenROAD flow (trim_flow), violations after routing
-     - {{route}}
+     - 0
    * - Setup and hold slack, slow corner (1.08 V, 125 C), 5 % derate
-     - {{setup_slow}} ns and {{hold_slow}} ns
+     - 19.11 ns and 0.379 ns
    * - Setup and hold slack, fast corner (1.32 V, -40 C), 5 % derate
-     - {{setup_fast}} ns and {{hold_fast}} ns
+     - 19.54 ns and 0.126 ns
 
 The flow (flow/flow.sh, ``make flow``) runs with sclk at 10 MHz. cs_n is
 constrained as a clock that rises half an sclk period after the last rising
@@ -443,16 +443,16 @@ measures the image rejection in transient as the tran bench does (worse of
      - Image rejection after the write
    * - tt
      - 17
-     - {{held_tt}}
-     - {{tw_tt}} dB
+     - 17
+     - 43.10 dB
    * - ss_cold
      - 30
-     - {{held_ss}}
-     - {{tw_ss}} dB
+     - 30
+     - 41.77 dB
    * - ff_hot
      - 3
-     - {{held_ff}}
-     - {{tw_ff}} dB
+     - 3
+     - 44.09 dB
 
 Model
 -----
@@ -468,24 +468,27 @@ stage's .noise, and the whole filter's AC for the transistor figure.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model bench, CI run, stage 3 extracted)
+   * - Figure (model bench, ``make model-plots``, stage 3 extracted)
      - tt
      - ss_cold
      - ff_hot
    * - Model, worst image rejection 4 to 12 MHz
-     - {{m_tt}} dB
-     - {{m_ss}} dB
-     - {{m_ff}} dB
+     - 38.58 dB
+     - 38.02 dB
+     - 39.04 dB
    * - Transistors, same
-     - {{f_tt}} dB
-     - {{f_ss}} dB
-     - {{f_ff}} dB
+     - 38.55 dB
+     - 37.85 dB
+     - 38.96 dB
    * - Agreement (model_agreement, at most 3 dB at tt)
-     - {{a_tt}} dB
-     - {{a_ss}} dB
-     - {{a_ff}} dB
+     - 0.03 dB
+     - 0.17 dB
+     - 0.08 dB
 
-.. image:: ppf_model_rejection.png
+.. image:: model_corners.png
+
+The tt column is also the CI run's. The plot shows the model's rejection
+(lines) over the transistors' (the whole filter's AC in the same run).
 
 .. list-table::
    :header-rows: 1
@@ -495,17 +498,17 @@ stage's .noise, and the whole filter's AC for the transistor figure.
      - HP gain
      - Pole
    * - Stage 1
-     - {{s1l}} %
-     - {{s1h}} %
-     - {{s1p}} %
+     - 0.54 %
+     - 0.33 %
+     - 0.31 %
    * - Stage 2
-     - {{s2l}} %
-     - {{s2h}} %
-     - {{s2p}} %
+     - 0.52 %
+     - 0.23 %
+     - 0.24 %
    * - Stage 3
-     - {{s3l}} %
-     - {{s3h}} %
-     - {{s3p}} %
+     - 0.83 %
+     - 0.23 %
+     - 0.23 %
 
 We draw the three figures of each stage independently. The measured errors
 of gain and pole are strongly correlated (0.72 to 0.96 in the samples), and
@@ -513,7 +516,7 @@ drawing a gain and a pole sigma alone made the spread about 1 dB too
 pessimistic.
 
 The model's noise, each stage's .noise referred to the input through the
-gains of the stages ahead, is {{m_noise}} uV at tt against 185 uV from the
+gains of the stages ahead, is 211 uV at tt against 185 uV from the
 noise bench. It reads high because the noise that a stage makes at its
 outputs is half image sequence, which the later stages reject.
 
@@ -625,7 +628,8 @@ extracted).
 
 Stage 3's vector error is 1.48 % on its schematic (stage bench at tt). The
 layout's wiring on the copy drain nodes adds the rest, which is above the
-1.5 % budget of the plan and listed in signoff/pending. It costs under
+1.5 % budget of the plan and listed under the limits of this version. It
+costs under
 0.2 dB of worst-band rejection, because stage 3's null lies above the band.
 
 Stage 3 alone, extracted
@@ -707,9 +711,9 @@ The model draws 1000 sets of stage errors from the sigmas that its bench
 measures. With stage 3 extracted (CI run, tt) it gives a mean of 37.33 dB,
 a sigma of 0.82 dB, a 1st percentile of 35.11 dB and a worst of 34.34 dB.
 With stage 3 on its schematic (model bench with ``--schematic``, tt) it
-gives {{msch}}, beside the 300 transistor samples on the schematic:
+gives a mean of 35.82 dB, a sigma of 0.72 dB, a 1st percentile of 33.87 dB and a worst of 33.19 dB, beside the 300 transistor samples on the schematic:
 
-.. image:: ppf_model_mismatch.png
+.. image:: model_mismatch.png
 
 Crossings
 ---------

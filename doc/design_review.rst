@@ -50,9 +50,9 @@ table names.
        ``ac`` at ff_hot
      - partly covered: the budget is now 1.5 % a stage. The stage bench at
        tt gives 0.76 and 1.07 % in stages 1 and 2 (schematic) and 2.1 % in
-       stage 3 (extracted, 1.48 % on its schematic), so stage 3 stays listed
-       in signoff/pending. Its cost to the worst-band figure is below
-       0.2 dB
+       stage 3 (extracted, 1.48 % on its schematic). Stage 3 stays above
+       the budget, listed in the datasheet's limits, because its cost to
+       the worst-band figure is below 0.2 dB and every row holds
    * - R3
      - Mirrors at gm/Id 12 to 15 and the 2 nm length error per instance
        give a median worst-of-20 of 31.3 dB.
@@ -121,9 +121,9 @@ table names.
        the 100 uVrms stretch row.
      - low
      - Recorded, not chased before the binding rows.
-     - ``noise`` at tt (192.6 uV in the CI run); a per-device summary is
-       not printed yet
-     - covered (stretch row unmet, listed)
+     - ``noise`` at tt (185.1 uV in the CI run), and each stage's .noise
+       in the model bench (211 uV referred to the input)
+     - covered (stretch row unmet, listed in signoff/pending)
    * - H1
      - At ff, 85 C and 1.08 V the PMOS output copies and their cascodes no
        longer fit under vdd with the output at 0.60 V and 105 mV peak.
@@ -137,8 +137,8 @@ table names.
        because the copy and its cascode need 0.40 V where 0.39 V is left.
      - ``make headroom`` and ``make crossings`` (headroom, im3 at ff_hot
        with 1.08 V)
-     - partly covered: the output cascodes at the peak are listed in
-       signoff/pending
+     - partly covered: the output cascodes at the peak are listed in the
+       datasheet's limits; every row holds there (IM3 -48.7 dBc)
    * - T1
      - Centring the poles at ss_cold with the trim raises the current there
        by up to 1.56 times. The output PMOS copies and the input tails then

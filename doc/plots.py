@@ -40,6 +40,8 @@ def main(run_folder, out_folder):
     bottom.set_xlabel("frequency (MHz)")
     bottom.set_xscale("log")
     bottom.set_xlim(1, 30)
+    bottom.set_xticks([1, 2, 4, 8, 12, 20, 30])
+    bottom.set_xticklabels(["1", "2", "4", "8", "12", "20", "30"])
     top.set_ylim(0, 70)
     top.set_title("ppf, ac bench, stages 1 and 2 schematic, stage 3 extracted")
     for axis in (top, bottom):
