@@ -15,9 +15,21 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# The configurations run side by side, since the drawn blocks' DRC is single-threaded. Each log
+# is printed whole once all have ended, with its run time, and any failure fails the target.
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
-	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+	@mkdir -p build/runs
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/runs/$$name.log 2>&1; status=$$?; \
+	    echo "signoff run $$config: exit $$status after $$(( $$(date +%s) - start )) s" >> build/runs/$$name.log; \
+	    exit $$status ) & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/runs/$$name.log; done; \
+	exit $$failed
 
 # STAGE 3 LAYOUT
 .PHONY: layout
