@@ -19,11 +19,13 @@ signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-# STAGE 3 LAYOUT
+# LAYOUTS OF THE DRAWN BLOCKS
 .PHONY: layout
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 layout:
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ppf_stage3.py
+	$(KLAYOUT) layout/ppf_stage3.py
+	$(KLAYOUT) layout/ppf_bias.py
 
 # DESIGN AIDS
 stage:
@@ -58,7 +60,7 @@ plots: layout trim-codes model-plots
 	$(SIM) ac --corner tt,ss_cold,ff_hot --samples 0 --out build/plots
 	python3 doc/plots.py build/plots doc
 	python3 doc/trim_plots.py build/trim doc
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/ppf_stage3_layout.py
+	$(KLAYOUT) doc/layout_plots.py
 
 # MISMATCH, OUTSIDE CI
 # 300 fixed-seed samples of the whole filter on the schematic, and 20 with mismatch in one block

@@ -1,8 +1,8 @@
 .subckt ppf_bias vdd vss iref1 iref2 iref3 trim0 trim1 trim2 trim3 trim4
 
 * CORE, PMOS DIODE SIDE
-XMP1 top_a pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ 10 uA a unit at 0.5 uA/um, low Vsg leaves room under pbias at ss_cold
-XMP2 top_a pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ second unit, 20 uA in the diode
+XMP1 top_a pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ 10 uA a unit at 0.5 uA/um, low Vsg leaves room under pbias at ss_cold, two fingers keep the well tie in reach
+XMP2 top_a pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ second unit, 20 uA in the diode
 XMP3 pbias pcas top_a vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ low-voltage cascode, short and wide for a small Vsd
 XMN1 pbias ncas wide vss sg13_lv_nmos w=8u l=0.5u ng=2  $ 8x the replica cascode's density, keeps out of triode at the top code at ss_cold
 XMN2 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit, K = 4 gives eight
@@ -57,8 +57,8 @@ XMT1 s1 trim1 s0 vss sg13_lv_nmos w=256u l=0.13u ng=32  $ 2.3 ohm on, 1.8 % of i
 XMT0 s0 trim0 vss vss sg13_lv_nmos w=512u l=0.13u ng=64  $ 1.2 ohm on, 1.8 % of one unit
 
 * CORE, NMOS DIODE SIDE
-XMP4 top_b pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ same unit as the PMOS diode
-XMP5 top_b pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ second unit
+XMP4 top_b pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ same unit as the PMOS diode
+XMP5 top_b pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ second unit
 XMP6 nbias pcas top_b vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ cascode holds the copy at the diode's Vsd
 XMN10 nbias nbias vss vss sg13_lv_nmos w=2u l=1u  $ 10 uA a unit, 5 uA/um, same as the split diode
 XMN11 nbias nbias vss vss sg13_lv_nmos w=2u l=1u  $ second unit
@@ -71,7 +71,7 @@ XMN12 pcas nbias vss vss sg13_lv_nmos w=2u l=1u  $ one gm unit, 10 uA
 * The replica diode runs at the core diode's density, so ncas follows nbias over the corners and the
 * wide side's Vds stays close to the diode's. A cascode bias that does not track nbias moves gm*R by
 * about 8 % at ss_cold through the DIBL of the wide side.
-XMP8 ncas pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ one unit, 10 uA; no cascode, since ncas sits too high for one at ss_cold
+XMP8 ncas pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ one unit, 10 uA; no cascode, since ncas sits too high for one at ss_cold
 XMN13 ncas ncas replica vss sg13_lv_nmos w=32u l=0.5u ng=8  $ an eighth of the core cascode's density, gm units keep 21 mV at ff_hot
 XMN14 replica replica vss vss sg13_lv_nmos w=2u l=1u  $ one gm unit at 10 uA, sits at nbias
 
@@ -83,14 +83,14 @@ XMN15 start nbias vss vss sg13_lv_nmos w=2u l=1u  $ one gm unit, outruns the pul
 XMN16 pbias start nbias vss sg13_lv_nmos w=2u l=0.5u  $ short, injects from pbias into nbias while start is high
 
 * OUTPUTS
-XMP11 top1 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ two units give 20 uA
-XMP12 top1 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ second unit
+XMP11 top1 pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ two units give 20 uA
+XMP12 top1 pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ second unit
 XMP13 iref1 pcas top1 vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ cascode, keeps iref off the load voltage and the supply
-XMP14 top2 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ two units give 20 uA
-XMP15 top2 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ second unit
+XMP14 top2 pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ two units give 20 uA
+XMP15 top2 pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ second unit
 XMP16 iref2 pcas top2 vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ cascode, as for iref1
-XMP17 top3 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ two units give 20 uA
-XMP18 top3 pbias vdd vdd sg13_lv_pmos w=20u l=2u  $ second unit
+XMP17 top3 pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ two units give 20 uA
+XMP18 top3 pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ second unit
 XMP19 iref3 pcas top3 vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ cascode, as for iref1
 
 .ends
