@@ -150,7 +150,8 @@ class Block:
             name, dummy = like, True
         else:
             dummy = False
-        base, _, index = name.partition('.')
+        turned = name.endswith('~')  # a resistor drawn with its second node at the bottom
+        base, _, index = name.rstrip('~').partition('.')
         device = self.devices[base]
         params = device['params']
         if device['model'] == 'rppd':
@@ -165,6 +166,8 @@ class Block:
                 length = self.segment_length(base, index)
             else:
                 low, high, length = a, b, um(params['l'])
+            if turned:
+                low, high = high, low
             if dummy:
                 low = high = rail
             elif previous and (low == previous.top_pins[0][1] or high == previous.bottom_pins[0][1]):

@@ -12,8 +12,7 @@ GDS = 'build/gds/ppf_bias.gds'  # doc/layout_plots.py draws the PNG from it
 # Rows run bottom to top. The core's mirror units are in common centroid about the row's
 # middle, the trim string runs from its top (trim_top, left) to vss (right) above its switches.
 
-SEGMENTS = {'XR': 6}
-CORE = -55.0  # centre of the core's rows, towards the base resistor
+CORE = -45.0  # centre of the core's rows, towards the base resistor
 
 TRIM_STRING = (['XRT4' + letter for letter in 'ABCDEFGHIJKLMNOP']
                + ['XRT3' + letter for letter in 'ABCDEFGH']
@@ -22,15 +21,16 @@ TRIM_STRING = (['XRT4' + letter for letter in 'ABCDEFGHIJKLMNOP']
 
 ROWS = [
     # trim switches under the string's low end
-    dict(kind='nmos', units=['XMT4', 'XMT3', 'XMT2', 'XMT1', 'XMT0'], shift=52.0,
+    dict(kind='nmos', units=['XMT4', 'XMT3', 'XMT2', 'XMT1', 'XMT0'], shift=48.0,
          top=['vss', 'trim_top', 's3', 's2', 's1', 's0'],
          bottom=['trim4 trim3 trim2 trim1 trim0']),
 
     # base resistor and trim string, one row of units between dummies
-    dict(kind='res', units=['DUMMY'] + ['XR.%d' % index for index in range(1, 7)] + TRIM_STRING
-         + ['DUMMY'], joined=True,
-         top=['vss'],
-         bottom=['resistor trim_top s3 s2 s1 s0', 'vss']),
+    # The base resistor is one unit, because each extra pair of heads would add its contact
+    # resistance to R_bias.
+    dict(kind='res', units=['DUMMY', 'XR~'] + TRIM_STRING + ['DUMMY'], joined=True,
+         top=['resistor', 'vss'],
+         bottom=['trim_top s3 s2 s1 s0', 'vss']),
 
     # gm units with the core diode and the replica diode, ABBA about the middle
     dict(kind='nmos', units=['DUMMY', 'XMN14', 'XMN2', 'XMN3', 'XMN10', 'XMN4', 'XMN5',
@@ -59,10 +59,10 @@ ROWS = [
 ]
 
 STRAPS = {
-    'resistor': [-86.0], 'trim_top': [-69.0], 'replica': [-64.0], 'ncas': [-62.5], 'top1': [-61.0],
-    'top_a': [-58.0], 'top2': [-55.0], 'top_b': [-52.0], 'wide': [-51.0], 'top3': [-49.0],
-    'pbias': [-46.0], 'nbias': [-44.5], 'pcas': [-41.0], 'start': [-36.5],
-    's3': [10.5], 's2': [50.5], 's1': [70.5], 's0': [80.5],
+    'resistor': [-78.5], 'trim_top': [-76.5], 'replica': [-54.0], 'ncas': [-52.5], 'top1': [-51.0],
+    'top_a': [-48.0], 'top2': [-45.0], 'top_b': [-42.0], 'wide': [-41.0], 'top3': [-39.0],
+    'pbias': [-36.0], 'nbias': [-34.5], 'pcas': [-31.0], 'start': [-26.5], 's3': [3.0],
+    's2': [43.0], 's1': [63.0], 's0': [73.0],
 }
 
 # The string's taps and the base resistor's foot carry the reference current, so their lanes,
@@ -72,7 +72,7 @@ WIDE = {'resistor': 1.5, 'trim_top': 2.0, 's3': 1.5, 's2': 1.5, 's1': 1.5, 's0':
 
 # LAYOUT
 
-block = Block('ppf_bias', SCHEMATIC, SEGMENTS, power_strap=2.0, wide_lanes=WIDE)
+block = Block('ppf_bias', SCHEMATIC, power_strap=2.0, wide_lanes=WIDE)
 rows = block.add_rows(ROWS)
 
 
