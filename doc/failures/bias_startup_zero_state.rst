@@ -10,9 +10,9 @@ Seen
    not the .ic values (pbias 0.45 V instead of 1.2 V at tt).
 
 Cause
-   Under uic ngspice takes .ic values only through the initial
-   conditions of the devices, which the kit's OSDI MOS models do not use,
-   so the values were dropped without a warning in the run log. Once
+   Under uic the .ic values did not reach nodes that only the kit's MOS
+   models touch (those models are OSDI devices), and the run log gave no
+   warning. Once
    the .ic values held, the gate slip was still not caught at two
    corners: with the injector off, the core leaves the zero-current
    state through leakage by itself, in 63 us at tt and 1.7 us at ff_hot
