@@ -130,6 +130,14 @@ def check_same_grid(first, second, first_name, second_name):
 
 # HELPERS
 
+def signoff_environment(names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")):
+    # what signoff hands a command bench
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set")
+    return [os.environ[name] for name in names]
+
+
 def interpolate(x_new, x, y):
     if np.iscomplexobj(y):
         return np.interp(x_new, x, y.real) + 1j * np.interp(x_new, x, y.imag)
@@ -319,6 +327,25 @@ def measure_noise(folder):
         "onoise_rms_uv": 1e6 * math.sqrt(output_power),
         "vin_rms_uv": 1e6 * math.sqrt(input_power),
     }
+
+
+SUPPLY_FREQUENCIES = {"1mhz": 1e6, "8mhz": 8e6}
+
+
+def measure_supply(folder):
+    # differential output per volt on vdd, worse of I and Q
+    path = folder / "supply.dat"
+    frequency, columns = read_table(path, "frequency", complex_names=("supply", "out_i", "out_q"))
+    figures = {}
+    for label, point in SUPPLY_FREQUENCIES.items():
+        if not frequency[0] * (1 - EDGE_TOLERANCE) <= point <= frequency[-1] * (1 + EDGE_TOLERANCE):
+            raise MeasureError(f"{path}: sweep does not reach {point / 1e6:g} MHz")
+        supply = abs(interpolate(point, frequency, columns["supply"]))
+        output = max(abs(interpolate(point, frequency, columns[name])) for name in ("out_i", "out_q"))
+        if output == 0:
+            raise MeasureError(f"{path}: no output at {point / 1e6:g} MHz, rejection undefined")
+        figures[f"supply_gain_{label}_db"] = db(output / supply)
+    return figures
 
 
 def tian_loop_gain(folder, stage):
@@ -575,6 +602,7 @@ KINDS = {
     "tran": measure_tran,
     "im3": measure_im3,
     "noise": measure_noise,
+    "supply": measure_supply,
     "cmloop": measure_cmloop,
     "stage": measure_stage,
     "null": measure_null,

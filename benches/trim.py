@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -9,15 +8,16 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, measure_ac, measure_stage_ac  # noqa: E402
+from centring import CODES, CentringError, typed_code  # noqa: E402
+from measure import MeasureError, measure_ac, measure_stage_ac, signoff_environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 NULL_DECK = ROOT / "benches" / "trim_null.sp"
 FILTER_DECK = ROOT / "benches" / "ac.sp"
 
-CODES = 32
-RESET_CODE = 17
-# Stage 2 null at tt and the reset code (stage bench, stage 3 extracted)
+# The search aims at stage 2's null at tt and the reset code on the current design, as the
+# trim_null deck measures it (stage 3 extracted, the rest schematic). It must be set again
+# whenever a stage or the bias changes.
 TARGET_NULL_MHZ = 7.008
 
 
@@ -82,9 +82,10 @@ def nearest_code(null_of, target, codes=CODES):
     return code
 
 
-def centring_figures(code, nulls, target, filter_figures):
+def centring_figures(code, nulls, target, filter_figures, typed):
     return {
         "code": code,
+        "code_offset": code - typed,
         "null_mhz": nulls[code],
         "null_scale": nulls[code] / target,
         "null_error_pct": 100 * abs(nulls[code] / target - 1),
@@ -95,17 +96,16 @@ def centring_figures(code, nulls, target, filter_figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trim search: the code whose stage 2 null is nearest its tt reset value.")
+    parser = argparse.ArgumentParser(description="Trim search: the code whose stage 2 null is nearest the target, "
+                                                 "its value at tt and the reset code.")
     parser.add_argument("--target-mhz", type=float, default=TARGET_NULL_MHZ)
     args = parser.parse_args(argv)
 
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise TrimError(f"{', '.join(missing)} not set")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, header, netlist, corner = signoff_environment(
+            ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"))
+        folder = Path(folder)
+        typed = typed_code(corner)
 
         nulls = {}
 
@@ -120,13 +120,13 @@ def main(argv=None):
         run = folder / f"filter_code{code:02d}"
         simulate(FILTER_DECK, code, run, header, netlist)
         figures = measure_ac(run)
-    except (TrimError, MeasureError, FloatingPointError, OSError) as error:
+    except (TrimError, CentringError, MeasureError, FloatingPointError, OSError) as error:
         print(f"trim.py: error: {error}", file=sys.stderr)
         return 1
 
     for searched in sorted(nulls):
         print(f"# code {searched:2d}: stage 2 null {nulls[searched]:.4f} MHz", file=sys.stderr)
-    for name, value in centring_figures(code, nulls, args.target_mhz, figures).items():
+    for name, value in centring_figures(code, nulls, args.target_mhz, figures, typed).items():
         print(f"{name} = {value:.6g}")
     return 0
 

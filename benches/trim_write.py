@@ -9,15 +9,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import TRAN_TONES, MeasureError, measure_tran  # noqa: E402
+from centring import CODES, RESET_CODE, CentringError, typed_code  # noqa: E402
+from measure import TRAN_TONES, MeasureError, measure_tran, signoff_environment  # noqa: E402
 
 DECK = Path("benches/trim_write.sp")
 COSIM_SOURCES = (Path("rtl/ppf_trim_cosim.sv"), Path("rtl/ppf_trim.sv"))
 COSIM_IMAGE = "ppf_trim_cosim.vvp"
 SEQUENCES = {"wanted": 0, "image": 180}
-CODE_HELD = re.compile(r"^code_held = (\S+)$", re.MULTILINE)
-# Centring codes that the trim bench finds at each corner; --at code=N overrides them
-CENTRING_CODES = {"tt": 17, "ss_cold": 30, "ff_hot": 3}
+# the code on the trim outputs inside the frame and after it
+CODE_LINES = ("code_before", "code_held")
 
 
 class WriteError(Exception):
@@ -38,32 +38,40 @@ def deck_text(template, root, header, netlist, settings):
                       f".param {params}", ".end", ""])
 
 
-def read_code_held(log_text, log_path):
-    values = CODE_HELD.findall(log_text)
+def read_code(log_text, log_path, name):
+    values = re.findall(rf"^{name} = (\S+)$", log_text, re.MULTILINE)
     if len(values) != 1:
-        raise WriteError(f"{log_path}: {len(values)} 'code_held' lines, expected one")
+        raise WriteError(f"{log_path}: {len(values)} '{name}' lines, expected one")
     try:
         code = float(values[0])
     except ValueError:
-        raise WriteError(f"{log_path}: code_held '{values[0]}' is not a number") from None
-    if code != round(code) or not 0 <= code <= 31:
-        raise WriteError(f"{log_path}: code_held {code:g} is not a 5-bit code")
+        raise WriteError(f"{log_path}: {name} '{values[0]}' is not a number") from None
+    if code != round(code) or not 0 <= code < CODES:
+        raise WriteError(f"{log_path}: {name} {code:g} is not a 5-bit code")
     return int(code)
 
 
 def written_code(code, corner):
+    # Where the centring code is the reset code (tt), writing it would change nothing on the
+    # outputs, so the code one step up is written instead. 18 (10010) against 17 (10001) clears
+    # one bit and sets another, and one step keeps the poles within half a step of centred at
+    # either side, where the band rows still hold.
     if code:
         try:
             value = float(code)
         except ValueError:
             raise WriteError(f"code '{code}' is not a number") from None
-    elif corner in CENTRING_CODES:
-        value = CENTRING_CODES[corner]
     else:
-        raise WriteError(f"no centring code for corner '{corner}' and no code given")
-    if value != round(value) or not 0 <= value <= 31:
+        value = typed_code(corner)
+        if value == RESET_CODE:
+            value += 1
+    if value != round(value) or not 0 <= value < CODES:
         raise WriteError(f"code {value:g} is not a 5-bit code")
     return int(value)
+
+
+def code_error(before, held, written):
+    return abs(before - RESET_CODE) + abs(held - written)
 
 
 # RUNS
@@ -88,7 +96,7 @@ def simulate(root, folder, run_name, header, netlist, settings):
     (run / "run.log").write_text(log_text)
     if result.returncode != 0 or re.search(r"(?im)^\s*error", log_text):
         raise WriteError(f"{run / 'run.sp'}: ngspice failed (exit {result.returncode}), see run.log")
-    return run, read_code_held(log_text, run / "run.log")
+    return run, tuple(read_code(log_text, run / "run.log", name) for name in CODE_LINES)
 
 
 def main(argv=None):
@@ -97,14 +105,10 @@ def main(argv=None):
     parser.parse_args(argv)
 
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise WriteError(f"{', '.join(missing)} not set")
+        folder, header, netlist = signoff_environment()
         root = Path.cwd()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        written = written_code(os.environ.get("SIGNOFF_CODE"), os.environ.get("SIGNOFF_CORNER"))
+        folder = Path(folder).resolve()
+        written = written_code(os.environ.get("SIGNOFF_CODE"), os.environ.get("SIGNOFF_CORNER", ""))
         settings = {"code": written}
 
         compile_register(root, folder)
@@ -119,15 +123,17 @@ def main(argv=None):
             raise WriteError(f"the runs hold different codes: {codes}")
         with np.errstate(all="raise", under="ignore"):
             figures = measure_tran(folder)
-    except (WriteError, MeasureError, FloatingPointError, OSError) as error:
+    except (WriteError, CentringError, MeasureError, FloatingPointError, OSError) as error:
         print(f"trim_write.py: error: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.7g}")
-    print(f"code_held = {codes['wanted_4']}")
+    before, held = codes["wanted_4"]
+    print(f"code_before = {before}")
+    print(f"code_held = {held}")
     print(f"code_written = {written}")
-    print(f"code_error = {abs(codes['wanted_4'] - written)}")
+    print(f"code_error = {code_error(before, held, written)}")
     return 0
 
 

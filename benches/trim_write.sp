@@ -65,13 +65,12 @@ let out_q = v(out_qp) - v(out_qn)
 wrdata tran_run.dat out_i out_q
 
 * CODE ON THE TRIM OUTPUTS
-meas tran held0 find v(trim0) at=3u
-meas tran held1 find v(trim1) at=3u
-meas tran held2 find v(trim2) at=3u
-meas tran held3 find v(trim3) at=3u
-meas tran held4 find v(trim4) at=3u
+* Inside the frame the outputs must still hold the reset code, and after it the written one.
 let threshold = v(vdd)[0] / 2
-let code_held = (held0 gt threshold) + 2*(held1 gt threshold) + 4*(held2 gt threshold) + 8*(held3 gt threshold) + 16*(held4 gt threshold)
+let bits = (v(trim0) gt threshold) + 2*(v(trim1) gt threshold) + 4*(v(trim2) gt threshold) + 8*(v(trim3) gt threshold) + 16*(v(trim4) gt threshold)
+meas tran code_before find bits at=0.5u
+meas tran code_held find bits at=3u
+print code_before
 print code_held
 .endc
 .end

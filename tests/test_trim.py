@@ -64,13 +64,14 @@ def test_nearest_code_follows_a_doubled_target():
 
 def test_centring_figures_known_answer():
     filter_figures = {"irr_min_db": 37.9, "gain_min_db": 5.7}
-    above = trim.centring_figures(30, {29: 6.86, 30: 7.07}, 7.0, filter_figures)
-    below = trim.centring_figures(29, {29: 6.93, 30: 7.07}, 7.0, filter_figures)
+    above = trim.centring_figures(30, {29: 6.86, 30: 7.07}, 7.0, filter_figures, 28)
+    below = trim.centring_figures(29, {29: 6.93, 30: 7.07}, 7.0, filter_figures, 31)
     assert above["null_error_pct"] == pytest.approx(1.0)
     assert below["null_error_pct"] == pytest.approx(1.0)
     assert above["null_scale"] == pytest.approx(1.01)
     assert below["null_scale"] == pytest.approx(0.99)
     assert above["code"] == 30 and above["stage_runs"] == 2
+    assert above["code_offset"] == 2 and below["code_offset"] == -2
     assert above["irr_min_db"] == 37.9 and above["gain_min_db"] == 5.7
 
 
@@ -101,10 +102,26 @@ def test_deck_without_code_parameter_fails(tmp_path):
         trim.deck_text(deck, 3, "h", "n")
 
 
-def test_missing_environment_fails(tmp_path):
+def run_without(tmp_path, dropped, corner="tt"):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], env=env,
-                            capture_output=True, text=True)
+    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_CORNER=corner)
+    env.pop(dropped, None)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], env=env,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"])
+def test_missing_environment_fails(tmp_path, name):
+    result = run_without(tmp_path, name)
     assert result.returncode != 0
-    assert "not set" in result.stderr
-    assert "code =" not in result.stdout
+    assert f"{name} not set" in result.stderr
+    assert result.stdout == ""
+
+
+def test_corner_without_centring_code_fails(tmp_path):
+    # fails before any simulation, because the offset could not be printed
+    result = run_without(tmp_path, None, corner="nokit_corner")
+    assert result.returncode != 0
+    assert "no centring code" in result.stderr
+    assert result.stdout == ""
+    assert not list(tmp_path.iterdir())

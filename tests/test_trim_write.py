@@ -1,4 +1,7 @@
 import importlib.util
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -14,13 +17,14 @@ spec.loader.exec_module(trim_write)
 
 # CODE ON THE TRIM OUTPUTS
 
-def read(case):
+def read(case, name="code_held"):
     path = CASES / case
-    return trim_write.read_code_held(path.read_text(), path)
+    return trim_write.read_code(path.read_text(), path, name)
 
 
-def test_known_code():
+def test_known_codes():
     assert read("run_known.txt") == 27
+    assert read("run_known.txt", "code_before") == 17
 
 
 @pytest.mark.parametrize("case", [
@@ -59,7 +63,10 @@ def test_deck_without_end_fails(case):
 def test_centring_code_of_each_corner():
     assert trim_write.written_code(None, "ss_cold") == 30
     assert trim_write.written_code(None, "ff_hot") == 3
-    assert trim_write.written_code(None, "tt") == 17
+
+
+def test_reset_code_is_not_written_at_tt():
+    assert trim_write.written_code(None, "tt") == 18
 
 
 def test_given_code_overrides_the_corner():
@@ -71,5 +78,69 @@ def test_given_code_overrides_the_corner():
     (None, "nokit_corner"), (None, None), ("32", "tt"), ("-1", "tt"), ("2.5", "tt"), ("ten", "tt"),
 ])
 def test_bad_code_or_corner_fails(code, corner):
-    with pytest.raises(trim_write.WriteError):
+    with pytest.raises((trim_write.WriteError, trim_write.CentringError)):
         trim_write.written_code(code, corner)
+
+
+# CODE ERROR
+
+def test_code_error_counts_both_reads():
+    assert trim_write.code_error(17, 18, 18) == 0
+    assert trim_write.code_error(18, 18, 18) == 1
+    assert trim_write.code_error(17, 17, 18) == 1
+    assert trim_write.code_error(16, 20, 18) == 3
+    assert trim_write.code_error(20, 16, 18) == 5
+
+
+# WHOLE SCRIPT
+# Stand-ins for iverilog and ngspice let the script run without a simulation.
+
+FAKE_IVERILOG = """#!/bin/sh
+while [ $# -gt 0 ]; do [ "$1" = -o ] && : > "$2"; shift; done
+"""
+
+FAKE_NGSPICE_NO_DATA = """#!/bin/sh
+echo "code_before = 1.700000e+01"
+echo "code_held = 1.800000e+01"
+"""
+
+FAKE_NGSPICE_NO_CODE = """#!/bin/sh
+printf 'time out_i out_q\n0 0 0\n1e-6 0 0\n' > tran_run.dat
+"""
+
+
+def run_script(tmp_path, ngspice, drop=None):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for name, text in (("iverilog", FAKE_IVERILOG), ("ngspice", ngspice)):
+        (tools / name).write_text(text)
+        (tools / name).chmod(0o755)
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(PATH=f"{tools}:{env['PATH']}", SIGNOFF_DIR=str(tmp_path / "run"),
+               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+               SIGNOFF_CORNER="tt")
+    (tmp_path / "run").mkdir()
+    env.pop(drop, None)
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_missing_variable_fails(tmp_path, name):
+    result = run_script(tmp_path, FAKE_NGSPICE_NO_DATA, drop=name)
+    assert result.returncode != 0
+    assert f"{name} not set" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_corner_fails(tmp_path):
+    result = run_script(tmp_path, FAKE_NGSPICE_NO_DATA, drop="SIGNOFF_CORNER")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("ngspice", [FAKE_NGSPICE_NO_DATA, FAKE_NGSPICE_NO_CODE])
+def test_missing_output_fails(tmp_path, ngspice):
+    result = run_script(tmp_path, ngspice)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert result.stdout == ""

@@ -1,0 +1,9 @@
+[[spec]]
+name = "im3_centred_ss_cold"
+corners = ["ss_cold"]
+at = {code = 29}
+
+[[spec]]
+name = "cm_phase_margin_centred_ss_cold"
+corners = ["ss_cold"]
+at = {code = 30}

@@ -1,0 +1,4 @@
+[[spec]]
+name = "gain_trim_ends"
+corners = ["tt"]
+at = {code = [0, 31]}

@@ -1,0 +1,4 @@
+[[spec]]
+name = "im3_centred_ss_cold"
+corners = ["ss_cold"]
+at = {code = "30"}

@@ -1,0 +1,59 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import centring  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "centring"
+
+
+def test_known_codes():
+    assert centring.typed_codes(CASES / "known.toml") == {"tt": 17, "ss_cold": 29, "ff_hot": 4}
+
+
+def test_tt_is_the_reset_code():
+    assert centring.typed_code("tt", CASES / "known.toml") == centring.RESET_CODE
+
+
+def test_project_configuration_has_every_locked_corner():
+    assert set(centring.typed_codes()) == {"tt", "ss_cold", "ff_hot"}
+
+
+@pytest.mark.parametrize("case", [
+    "disagree.toml", "garbled.toml", "out_of_range.toml", "not_integer.toml", "two_corners.toml",
+    "wrong_corner.toml", "no_rows.toml", "no_such_file.toml",
+])
+def test_bad_configuration_fails(case):
+    with pytest.raises(centring.CentringError):
+        centring.typed_codes(CASES / case)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(centring.CentringError):
+        centring.typed_code("nokit_corner", CASES / "known.toml")
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "centring.py"), *arguments],
+                          capture_output=True, text=True)
+
+
+def test_command_prints_the_code():
+    result = run("ff_hot", "--config", str(CASES / "known.toml"))
+    assert result.returncode == 0
+    assert result.stdout == "4\n"
+
+
+@pytest.mark.parametrize("arguments", [
+    ("nokit_corner", "--config", str(CASES / "known.toml")),
+    ("ss_cold", "--config", str(CASES / "garbled.toml")),
+])
+def test_command_fails_without_a_code(arguments):
+    result = run(*arguments)
+    assert result.returncode != 0
+    assert result.stdout == ""
