@@ -53,38 +53,45 @@ def test_log_of_the_other_testbench_fails():
 
 
 # WHOLE SCRIPT
+# Small case designs and testbenches stand in for the register's, so the counts are known.
 
-def project_copy(folder):
-    shutil.copytree(ROOT / "rtl", folder / "rtl")
+DESIGNS = CASES / "designs"
+
+
+def project(folder, design, testbench, reset_testbench="reset_checks.sv"):
+    (folder / "rtl").mkdir(parents=True)
     (folder / "benches").mkdir()
     shutil.copy(SCRIPT, folder / "benches")
+    for source, target in ((design, "ppf_trim.sv"), (testbench, "ppf_trim_tb.sv"),
+                           (reset_testbench, "ppf_trim_reset_tb.sv")):
+        if source:
+            shutil.copy(DESIGNS / source, folder / "rtl" / target)
     return folder
 
 
-def run_script(project, run_folder):
-    return subprocess.run([sys.executable, "benches/trim_logic.py", "--dir", str(run_folder)],
-                          cwd=project, capture_output=True, text=True)
+def run_script(tmp_path, *files):
+    folder = project(tmp_path / "project", *files)
+    return subprocess.run([sys.executable, "benches/trim_logic.py", "--dir", str(tmp_path / "run")],
+                          cwd=folder, capture_output=True, text=True)
 
 
-def test_script_on_the_rtl(tmp_path):
-    project = project_copy(tmp_path / "project")
-    result = run_script(project, tmp_path / "run")
+@pytest.mark.parametrize("files, expected", [
+    (("register.sv", "checks_clean.sv"), ["failures = 0", "unknown_outputs = 0"]),
+    (("register.sv", "checks_three.sv"), ["failures = 3", "unknown_outputs = 0"]),
+    (("register_no_reset.sv", "checks_clean.sv"), ["failures = 4", "unknown_outputs = 5"]),
+])
+def test_known_counts(tmp_path, files, expected):
+    result = run_script(tmp_path, *files)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0"]
+    assert result.stdout.splitlines() == expected
 
 
-def test_compile_error_fails(tmp_path):
-    project = project_copy(tmp_path / "project")
-    design = project / "rtl" / "ppf_trim.sv"
-    design.write_text(design.read_text().replace("endmodule", ""))
-    result = run_script(project, tmp_path / "run")
-    assert result.returncode != 0
-    assert "failures" not in result.stdout
-
-
-def test_missing_testbench_fails(tmp_path):
-    project = project_copy(tmp_path / "project")
-    (project / "rtl" / "ppf_trim_reset_tb.sv").unlink()
-    result = run_script(project, tmp_path / "run")
+@pytest.mark.parametrize("files", [
+    ("register_broken.sv", "checks_clean.sv"),
+    ("register.sv", "checks_silent.sv"),
+    ("register.sv", "checks_clean.sv", None),
+])
+def test_run_without_a_count_fails(tmp_path, files):
+    result = run_script(tmp_path, *files)
     assert result.returncode != 0
     assert result.stdout == ""
