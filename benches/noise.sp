@@ -30,10 +30,13 @@ clq out_qp out_qn 2p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-noise v(out_ip,out_in) vip lin 81 4meg 12meg
+* One summary a point makes ngspice keep each device's share (onoise_DEVICE) for the budget.
+noise v(out_ip,out_in) vip lin 81 4meg 12meg 1
 setplot noise1
 let onoise = onoise_spectrum
 wrdata noise.dat onoise
+set filetype=ascii
+write noise_devices.raw
 ac lin 81 4meg 12meg
 let in_i = v(in_ip) - v(in_in)
 let out_i = v(out_ip) - v(out_in)
