@@ -4,9 +4,11 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: sim test pytest signoff stage crossings poles headroom plots
 
-# MAIN JOB: the whole filter at typical
+# MAIN JOB: the whole filter at typical and the reset code, as signoff/ppf.toml simulates it
+AIDS := signoff sim design/aids.toml
 sim: layout
-	$(SIM) ac --corner tt
+	$(AIDS) curve --corner tt -j 1 --out build/sim
+	@echo "curve in build/sim/spec/curve/tt/curve.csv"
 
 # WHAT CI RUNS
 test: pytest signoff
@@ -49,7 +51,7 @@ poles:
 	python3 benches/poles.py build/poles/*/spec/stage
 
 # Device margins at ss_cold at the reset code and at its centring code, and at ff, 85 C, 1.08 V
-CENTRING_CODE_SS_COLD := 30
+CENTRING_CODE_SS_COLD = $(or $(shell python3 benches/centring.py ss_cold),$(error no centring code for ss_cold in signoff/ppf.toml))
 headroom:
 	$(CROSS) headroom --schematic --corner ss_cold --at code=17,$(CENTRING_CODE_SS_COLD) --out build/headroom/ss_cold -j 2
 	$(CROSS) headroom --schematic --corner ff_hot --at vdd=1.08 --out build/headroom/ff_hot_1v08 -j 1
@@ -59,6 +61,25 @@ plots: layout trim-codes model-plots
 	python3 doc/plots.py build/plots doc
 	python3 doc/trim_plots.py build/trim doc
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/ppf_stage3_layout.py
+
+# NOISE BUDGET, OUTSIDE CI
+# One noise run of the whole filter at tt on the schematic, each device's share by stage and role
+.PHONY: noise-budget
+noise-budget:
+	$(SIM) noise --corner tt --schematic -j 1 --out build/noise_budget
+	python3 benches/noise_budget.py build/noise_budget/spec/noise/tt --detail
+
+# INPUT COMMON MODE AND SUPPLY REJECTION, OUTSIDE CI
+# The rows of the filter's benches at other input common modes, at the reset code and the centring
+# code of each corner, and the differential output per volt on vdd.
+.PHONY: vcm-range supply
+VCM := 0.55,0.65
+VCM_BENCHES := ac,tran,im3,cmloop,power
+vcm-range: layout
+	python3 design/vcm_range.py --vcm $(VCM) --benches $(VCM_BENCHES) --out build/vcm -j 2
+
+supply: layout
+	$(AIDS) supply --corner tt,ss_cold,ff_hot -j 2 --out build/supply
 
 # MISMATCH, OUTSIDE CI
 # 300 fixed-seed samples of the whole filter on the schematic, and 20 with mismatch in one block
