@@ -40,13 +40,14 @@ crossings:
 	$(CROSS) $(CROSS_BENCHES) --corner ss_bcs,ff_wcs --samples 0 --out build/crossings/passives -j 3
 	$(CROSS) headroom --schematic --corner ff_hot,ss_bcs,ff_wcs --at vdd=1.08 --out build/crossings/headroom -j 3
 
-# Stage poles for the worst of the locked corners and the crossings, from the stage bench.
+# Stage poles for the worst of the locked corners and the crossings, from the stage bench's AC part
+# (tran=0). Stage 3 is drawn, so its pole stays where its layout puts it.
 poles:
-	$(CROSS) stage --corner tt,ss_cold,ff_hot,ss_bcs,ff_wcs --out build/poles/corners -j 3
-	$(CROSS) stage --corner ff_hot --at vdd=1.08 --out build/poles/ff_hot_1v08 -j 3
-	$(CROSS) stage --corner ss_cold --at vdd=1.32 --out build/poles/ss_cold_1v32 -j 3
-	$(CROSS) stage --corner tt --at temp=-40,85 --out build/poles/tt_temp -j 3
-	python3 benches/poles.py build/poles/*/spec/stage
+	$(CROSS) stage --corner tt,ss_cold,ff_hot,ss_bcs,ff_wcs --at tran=0 --out build/poles/corners -j 3
+	$(CROSS) stage --corner ff_hot --at vdd=1.08 --at tran=0 --out build/poles/ff_hot_1v08 -j 3
+	$(CROSS) stage --corner ss_cold --at vdd=1.32 --at tran=0 --out build/poles/ss_cold_1v32 -j 3
+	$(CROSS) stage --corner tt --at temp=-40,85 --at tran=0 --out build/poles/tt_temp -j 3
+	python3 benches/poles.py --hold 3 build/poles/*/spec/stage
 
 # Device margins at ss_cold at the reset code and at its centring code, and at ff, 85 C, 1.08 V
 CENTRING_CODE_SS_COLD := 30

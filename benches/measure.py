@@ -35,6 +35,10 @@ HEADROOM_SHORTEST = 3e-6
 TRIODE_BY_DESIGN = ("xb.xmp10", "xb.xmn15", "xb.xmn16", "xb.xmt0", "xb.xmt1", "xb.xmt2", "xb.xmt3", "xb.xmt4")
 BLOCKS = {"xb": "bias", "x1": "s1", "x2": "s2", "x3": "s3"}
 
+# Split nodes that the stage bench probes by their schematic names (stage 3 is extracted)
+SPLIT_STAGES = (1, 2)
+SPLIT_VALUES = ("cmim", "gate", "rest", "gm", "margin_diode", "margin_cascode")
+
 
 class MeasureError(Exception):
     pass
@@ -424,10 +428,55 @@ def measure_null(folder):
     return measure_stage_ac(folder / "stage2_ac.dat")
 
 
-def measure_stage(folder):
+def read_figures(path):
+    # lines of 'name = number', as ngspice's 'print line' writes them
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
     figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        if not equals or not name.strip():
+            raise MeasureError(f"{path}: line {number}: not 'name = number'")
+        figures[name.strip().lower()] = parse_number(value.strip(), path, number)
+    return figures
+
+
+def split_node(path, stages=SPLIT_STAGES):
+    # Shares of each split node's capacitance, and the margins of its diode and cascode.
+    values = read_figures(path)
+    for key in ["tran_run"] + [f"{name}_s{stage}" for stage in stages for name in SPLIT_VALUES]:
+        if key not in values:
+            raise MeasureError(f"{path}: {key} missing")
+    if values["tran_run"] not in (0.0, 1.0):
+        raise MeasureError(f"{path}: tran_run is {values['tran_run']:g}, not 0 or 1")
+    figures = {}
+    for stage in stages:
+        cmim, gate, rest = (values[f"{name}_s{stage}"] for name in ("cmim", "gate", "rest"))
+        if min(cmim, gate, rest) < 0 or cmim <= 0:
+            raise MeasureError(f"{path}: stage {stage} has a negative or no capacitance")
+        total = cmim + gate + rest
+        figures[f"split_c_pf_s{stage}"] = total * 1e12
+        figures[f"split_cmim_pct_s{stage}"] = 100 * cmim / total
+        figures[f"split_gate_pct_s{stage}"] = 100 * gate / total
+        figures[f"split_rest_pct_s{stage}"] = 100 * rest / total
+        figures[f"split_gm_pole_mhz_s{stage}"] = values[f"gm_s{stage}"] / (2 * math.pi * total) / 1e6
+        figures[f"margin_diode_mv_s{stage}"] = 1e3 * values[f"margin_diode_s{stage}"]
+        figures[f"margin_cascode_mv_s{stage}"] = 1e3 * values[f"margin_cascode_s{stage}"]
+    return values["tran_run"] == 1.0, figures
+
+
+def measure_stage(folder):
+    # A run with tran=0 has no two-tone records, and then gives no IM3 or swing figures.
+    with_tran, figures = split_node(folder / "stage_op.txt")
     for stage in (1, 2, 3):
-        for name, value in measure_one_stage(folder, stage).items():
+        if with_tran:
+            stage_figures = measure_one_stage(folder, stage)
+        else:
+            stage_figures = measure_stage_ac(folder / f"stage{stage}_ac.dat")
+        for name, value in stage_figures.items():
             figures[f"{name}_s{stage}"] = value
     return figures
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -40,19 +41,25 @@ def worst_band_db(poles, ratios, frequency):
     return np.min(figures, axis=0)
 
 
-def place(ratios, stages=len(STAGES), search=SEARCH):
+def place(ratios, stages=len(STAGES), search=SEARCH, held=None):
+    # held maps a stage index (0 for stage 1) to a pole that stays where it is
+    held = dict(held or {})
     frequency = np.linspace(BAND_LOW, BAND_HIGH, BAND_POINTS)
     ratios = np.asarray(ratios, dtype=float)
-    axes = [np.geomspace(low, high, COARSE_POINTS) for low, high in search[:stages]]
+    axes = [np.array([held[index]], dtype=float) if index in held else np.geomspace(low, high, COARSE_POINTS)
+            for index, (low, high) in enumerate(search[:stages])]
     best = None
+    refined = False
     for _ in range(4):
         grid = np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, stages)
         figures = np.concatenate([worst_band_db(chunk, ratios, frequency)
                                   for chunk in np.array_split(grid, max(1, grid.shape[0] // 4000))])
         index = int(np.argmax(figures))
         best = (grid[index], figures[index])
-        span = FINE_SPAN if len(axes[0]) == FINE_POINTS else 1.1
-        axes = [np.geomspace(pole / span, pole * span, FINE_POINTS) for pole in best[0]]
+        span = FINE_SPAN if refined else 1.1
+        refined = True
+        axes = [np.array([pole]) if index in held else np.geomspace(pole / span, pole * span, FINE_POINTS)
+                for index, pole in enumerate(best[0])]
     return best[0], float(best[1])
 
 
@@ -88,9 +95,11 @@ def read_nulls(folders):
             if not figures[key] > 0:
                 raise PoleError(f"{log}: {key} is {figures[key]}, not a frequency")
             nulls.append(figures[key] * 1e6)
-        if log.parent.name in runs:
-            raise PoleError(f"{log}: a second run named {log.parent.name}")
-        runs[log.parent.name] = np.array(nulls)
+        # the AC-only setting is no part of the corner's name
+        name = re.sub(r"_tran_0(\.0*)?(?=_|$)", "", log.parent.name)
+        if name in runs:
+            raise PoleError(f"{log}: a second run named {name}")
+        runs[name] = np.array(nulls)
     if REFERENCE not in runs:
         raise PoleError(f"no '{REFERENCE}' run among {', '.join(runs)}")
     return runs
@@ -99,6 +108,8 @@ def read_nulls(folders):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Place the stage poles for the worst measured corner.")
     parser.add_argument("folders", nargs="+", help="folders of stage bench runs, one a corner (spec/stage)")
+    parser.add_argument("--hold", type=int, action="append", default=[], choices=STAGES, metavar="STAGE",
+                        help="keep this stage's pole at its measured tt null (repeatable)")
     args = parser.parse_args(argv)
     try:
         runs = read_nulls(args.folders)
@@ -110,7 +121,8 @@ def main(argv=None):
     names = sorted(runs)
     ratios = np.array([runs[name] / reference for name in names])
     frequency = np.linspace(BAND_LOW, BAND_HIGH, BAND_POINTS)
-    poles, figure = place(ratios)
+    held = {STAGES.index(stage): reference[STAGES.index(stage)] for stage in args.hold}
+    poles, figure = place(ratios, held=held)
 
     print("run                     " + "".join(f"  null s{stage} / tt" for stage in STAGES)
           + "   now dB   placed dB")
@@ -120,8 +132,9 @@ def main(argv=None):
         print(f"{name:24s}" + "".join(f"{value:14.3f}" for value in ratio) + f"{now:9.2f}{placed:12.2f}")
     print()
     for stage, now, new in zip(STAGES, reference, poles):
+        note = ", held" if stage in args.hold else ""
         print(f"stage {stage}: null {now / 1e6:.3f} MHz at tt, place at {new / 1e6:.3f} MHz "
-              f"(scale {new / now:.4f})")
+              f"(scale {new / now:.4f}{note})")
     print(f"worst = {figure:.2f} dB over {len(names)} runs, ideal first-order stages")
     return 0
 

@@ -1,5 +1,7 @@
 ppf stage, LP and HP paths, split-node swing and IM3 of each stage
 .param vcm=0.6 f1=9.5meg f2=10.5meg code=17
+* tran=0 leaves out the two-tone run, for the pole placement at many corners
+.param tran=1
 * Tone amplitudes (differential peak, each tone) near the level that each stage sees inside the filter at tt.
 .param amp1=50m amp2=65m amp3=80m
 
@@ -9,6 +11,8 @@ vcm vcm 0 {vcm}
 XB1 vdd 0 r1 r2 r3 trim0 trim1 trim2 trim3 trim4 ppf_bias
 XB2 vdd 0 l2 l3 spare trim0 trim1 trim2 trim3 trim4 ppf_bias
 XMSPARE spare spare 0 0 sg13_lv_nmos w=5u l=2u ng=4
+
+vtran tran_flag 0 {tran}
 
 * POLE TRIM CODE, STATIC
 .include $ROOT/benches/trim_code.inc
@@ -70,6 +74,24 @@ clq4 lqp3 lqn3 2p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* SPLIT NODE OF STAGES 1 AND 2, P SIDE OF THE I BLOCK
+* Gate and drain capacitances from the operating point; gm is that of the split diode.
+op
+let tran_run = v(tran_flag)
+let cmim_s1 = @c.xs1.x0.xi.xcp1.c1[capacitance] + @c.xs1.x0.xi.xcp2.c1[capacitance] + @c.xs1.x0.xi.xcp3.c1[capacitance] + @c.xs1.x0.xi.xcp4.c1[capacitance]
+let gate_s1 = @n.xs1.x0.xi.xmlp1.nsg13_lv_nmos[cgg] + @n.xs1.x0.xi.xmlp2.nsg13_lv_nmos[cgg] + @n.xs1.x0.xi.xmop1.nsg13_lv_nmos[cgg] + @n.xs1.x0.xi.xmop2.nsg13_lv_nmos[cgg] + @n.xs1.x0.xi.xmop3.nsg13_lv_nmos[cgg] + @n.xs1.x0.xi.xmop4.nsg13_lv_nmos[cgg] + @n.xs1.x0.xi.xmop5.nsg13_lv_nmos[cgg] + @n.xs1.x0.xi.xmkp1.nsg13_lv_nmos[cgg] + @n.xs1.x0.xi.xmkp2.nsg13_lv_nmos[cgg] + @n.xs1.x0.xi.xmkp3.nsg13_lv_nmos[cgg] + @n.xs1.x0.xi.xmkp4.nsg13_lv_nmos[cgg] + @n.xs1.x0.xi.xmkp5.nsg13_lv_nmos[cgg]
+let rest_s1 = @n.xs1.x0.xi.xmlpc.nsg13_lv_nmos[cdd] + @n.xs1.x0.xi.xmlpc.nsg13_lv_nmos[cjd] + @n.xs1.x0.xi.xmspc.nsg13_lv_pmos[cdd] + @n.xs1.x0.xi.xmspc.nsg13_lv_pmos[cjd]
+let gm_s1 = @n.xs1.x0.xi.xmlp1.nsg13_lv_nmos[gm] + @n.xs1.x0.xi.xmlp2.nsg13_lv_nmos[gm]
+let cmim_s2 = @c.xs2.x0.xi.xcp1.c1[capacitance] + @c.xs2.x0.xi.xcp2.c1[capacitance] + @c.xs2.x0.xi.xcp3.c1[capacitance] + @c.xs2.x0.xi.xcp4.c1[capacitance]
+let gate_s2 = @n.xs2.x0.xi.xmlp1.nsg13_lv_nmos[cgg] + @n.xs2.x0.xi.xmlp2.nsg13_lv_nmos[cgg] + @n.xs2.x0.xi.xmop1.nsg13_lv_nmos[cgg] + @n.xs2.x0.xi.xmop2.nsg13_lv_nmos[cgg] + @n.xs2.x0.xi.xmop3.nsg13_lv_nmos[cgg] + @n.xs2.x0.xi.xmop4.nsg13_lv_nmos[cgg] + @n.xs2.x0.xi.xmop5.nsg13_lv_nmos[cgg] + @n.xs2.x0.xi.xmkp1.nsg13_lv_nmos[cgg] + @n.xs2.x0.xi.xmkp2.nsg13_lv_nmos[cgg] + @n.xs2.x0.xi.xmkp3.nsg13_lv_nmos[cgg] + @n.xs2.x0.xi.xmkp4.nsg13_lv_nmos[cgg] + @n.xs2.x0.xi.xmkp5.nsg13_lv_nmos[cgg]
+let rest_s2 = @n.xs2.x0.xi.xmlpc.nsg13_lv_nmos[cdd] + @n.xs2.x0.xi.xmlpc.nsg13_lv_nmos[cjd] + @n.xs2.x0.xi.xmspc.nsg13_lv_pmos[cdd] + @n.xs2.x0.xi.xmspc.nsg13_lv_pmos[cjd]
+let gm_s2 = @n.xs2.x0.xi.xmlp1.nsg13_lv_nmos[gm] + @n.xs2.x0.xi.xmlp2.nsg13_lv_nmos[gm]
+let margin_diode_s1 = @n.xs1.x0.xi.xmlp1.nsg13_lv_nmos[vds] - @n.xs1.x0.xi.xmlp1.nsg13_lv_nmos[vdss]
+let margin_cascode_s1 = @n.xs1.x0.xi.xmlpc.nsg13_lv_nmos[vds] - @n.xs1.x0.xi.xmlpc.nsg13_lv_nmos[vdss]
+let margin_diode_s2 = @n.xs2.x0.xi.xmlp1.nsg13_lv_nmos[vds] - @n.xs2.x0.xi.xmlp1.nsg13_lv_nmos[vdss]
+let margin_cascode_s2 = @n.xs2.x0.xi.xmlpc.nsg13_lv_nmos[vds] - @n.xs2.x0.xi.xmlpc.nsg13_lv_nmos[vdss]
+print line tran_run cmim_s1 gate_s1 rest_s1 gm_s1 cmim_s2 gate_s2 rest_s2 gm_s2 margin_diode_s1 margin_cascode_s1 margin_diode_s2 margin_cascode_s2 > stage_op.txt
+
 ac dec 100 100k 300meg
 let in_i = v(ip1) - v(in1)
 let out_i = v(oip1) - v(oin1)
@@ -83,6 +105,8 @@ let in_i = v(ip3) - v(in3)
 let out_i = v(oip3) - v(oin3)
 let out_q = v(oqp3) - v(oqn3)
 wrdata stage3_ac.dat in_i out_i out_q
+
+if op1.tran_run > 0.5
 save oip1 oin1 oqp1 oqn1 oip2 oin2 oqp2 oqn2 oip3 oin3 oqp3 oqn3 xs1.x0.xi.np xs2.x0.xi.np xs3.nip
 tran 0.5n 5u 0 1n
 let out_i = v(oip1) - v(oin1)
@@ -97,5 +121,6 @@ let out_i = v(oip3) - v(oin3)
 let out_q = v(oqp3) - v(oqn3)
 let split = v(xs3.nip)
 wrdata stage3_im3.dat out_i out_q split
+end
 .endc
 .end

@@ -18,7 +18,7 @@ FILTER_DECK = ROOT / "benches" / "ac.sp"
 CODES = 32
 RESET_CODE = 17
 # Stage 2 null at tt and the reset code (stage bench, stage 3 extracted)
-TARGET_NULL_MHZ = 7.008
+TARGET_NULL_MHZ = 6.973
 
 
 class TrimError(Exception):

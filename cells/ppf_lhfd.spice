@@ -1,8 +1,8 @@
 .subckt ppf_lhfd vdd vss inp inn lp_p lp_n hp_p hp_n vbn vbnc vbpc
 + rs=6k      ; source-to-source degeneration
-+ cs=2p      ; split capacitor, from the simulated diode gm
++ cs=2p      ; split capacitor, from the simulated diode gm, four unit instances a half
 
-* Currents are fixed: 50 uA a half, split ratio ks = 1.2 and copy ratio M = 1. Matched mirror
+* Currents are fixed: 50 uA a half, split ratio ks = 0.4 and copy ratio M = 1. Matched mirror
 * devices are unit instances, because the fingers of one instance share its mismatch draw and
 * its length error.
 
@@ -28,52 +28,44 @@ XMDN5 xn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMDN1
 XMDNC dn vbpc xn vdd sg13_lv_pmos w=50u l=0.5u ng=5  ; matches XMDPC
 
 * SPLIT BRANCH COPIES
-XMSP1 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; six units of the input diode, ks = 1.2 for the split diode's area
+XMSP1 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; two units of the input diode, ks = 0.4
 XMSP2 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSP1
-XMSP3 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSP1
-XMSP4 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSP1
-XMSP5 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSP1
-XMSP6 yp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSP1
-XMSPC np vbpc yp vdd sg13_lv_pmos w=60u l=0.5u ng=6  ; cascode, same density
+XMSPC np vbpc yp vdd sg13_lv_pmos w=20u l=0.5u ng=2  ; cascode, same density
 XMSN1 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; matches XMSP1
 XMSN2 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSN1
-XMSN3 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSN1
-XMSN4 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSN1
-XMSN5 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSN1
-XMSN6 yn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMSN1
-XMSNC nn vbpc yn vdd sg13_lv_pmos w=60u l=0.5u ng=6  ; matches XMSPC
+XMSNC nn vbpc yn vdd sg13_lv_pmos w=20u l=0.5u ng=2  ; matches XMSPC
 
 * SPLIT DIODES AND CAPACITORS
-* The split diode keeps the bias core's gm unit (w=2u l=1u at 10 uA), so its gm tracks 1/R.
-XMLP1 zp np vss vss sg13_lv_nmos w=2u l=1u  ; gm unit of the bias core, 5 uA/um; six units for matching
-XMLP2 zp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLP1
-XMLP3 zp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLP1
-XMLP4 zp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLP1
-XMLP5 zp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLP1
-XMLP6 zp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLP1
-XMLPC np vbnc zp vss sg13_lv_nmos w=60u l=0.35u ng=30  ; cascode at 1 uA/um, leaves the split diode room at ff, 85 C, 1.08 V
-XMLN1 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; matches XMLP1
-XMLN2 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLN1
-XMLN3 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLN1
-XMLN4 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLN1
-XMLN5 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLN1
-XMLN6 zn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMLN1
-XMLNC nn vbnc zn vss sg13_lv_nmos w=60u l=0.35u ng=30  ; matches XMLPC
-XCP np vss cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}  ; square cmim, 1.5 fF/um2
-XCN nn vss cap_cmim w={sqrt(cs/1.5e-3)} l={sqrt(cs/1.5e-3)}  ; matches XCP
+* The split unit (w=4u l=2u at 10 uA) runs at the bias core's 5 uA a square with four times its gate
+* area, so a third of the old split current buys back the matching. Its gate and those of its ten
+* copies add about 0.8 pF to the node, which the split capacitor leaves out.
+XMLP1 zp np vss vss sg13_lv_nmos w=4u l=2u  ; split unit, 5 uA a square
+XMLP2 zp np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMLP1
+XMLPC np vbnc zp vss sg13_lv_nmos w=20u l=0.35u ng=10  ; cascode at 1 uA/um, biased from a replica of the split unit
+XMLN1 zn nn vss vss sg13_lv_nmos w=4u l=2u  ; matches XMLP1
+XMLN2 zn nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMLN1
+XMLNC nn vbnc zn vss sg13_lv_nmos w=20u l=0.35u ng=10  ; matches XMLPC
+XCP1 np vss cap_cmim w={sqrt(cs/6e-3)} l={sqrt(cs/6e-3)}  ; a quarter of cs, 1.5 fF/um2, common-centroid array with the other halves
+XCP2 np vss cap_cmim w={sqrt(cs/6e-3)} l={sqrt(cs/6e-3)}  ; unit of XCP1
+XCP3 np vss cap_cmim w={sqrt(cs/6e-3)} l={sqrt(cs/6e-3)}  ; unit of XCP1
+XCP4 np vss cap_cmim w={sqrt(cs/6e-3)} l={sqrt(cs/6e-3)}  ; unit of XCP1
+XCN1 nn vss cap_cmim w={sqrt(cs/6e-3)} l={sqrt(cs/6e-3)}  ; unit of XCP1
+XCN2 nn vss cap_cmim w={sqrt(cs/6e-3)} l={sqrt(cs/6e-3)}  ; unit of XCP1
+XCN3 nn vss cap_cmim w={sqrt(cs/6e-3)} l={sqrt(cs/6e-3)}  ; unit of XCP1
+XCN4 nn vss cap_cmim w={sqrt(cs/6e-3)} l={sqrt(cs/6e-3)}  ; unit of XCP1
 
 * LOW-PASS OUTPUTS
-XMOP1 up np vss vss sg13_lv_nmos w=2u l=1u  ; five split diode units for M/ks, 50 uA
-XMOP2 up np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMOP1
-XMOP3 up np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMOP1
-XMOP4 up np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMOP1
-XMOP5 up np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMOP1
+XMOP1 up np vss vss sg13_lv_nmos w=4u l=2u  ; five split units for M/ks, 50 uA
+XMOP2 up np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMOP1
+XMOP3 up np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMOP1
+XMOP4 up np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMOP1
+XMOP5 up np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMOP1
 XMOPC lp_p vbnc up vss sg13_lv_nmos w=50u l=0.35u ng=25  ; cascode
-XMON1 un nn vss vss sg13_lv_nmos w=2u l=1u  ; matches XMOP1
-XMON2 un nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMON1
-XMON3 un nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMON1
-XMON4 un nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMON1
-XMON5 un nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMON1
+XMON1 un nn vss vss sg13_lv_nmos w=4u l=2u  ; matches XMOP1
+XMON2 un nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMON1
+XMON3 un nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMON1
+XMON4 un nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMON1
+XMON5 un nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMON1
 XMONC lp_n vbnc un vss sg13_lv_nmos w=50u l=0.35u ng=25  ; matches XMOPC
 
 * HIGH-PASS OUTPUTS, INPUT COPY MINUS DIODE COPY
@@ -89,16 +81,16 @@ XMHN3 vn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMHN1
 XMHN4 vn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMHN1
 XMHN5 vn dn vdd vdd sg13_lv_pmos w=10u l=1u  ; unit of XMHN1
 XMHNC hp_n vbpc vn vdd sg13_lv_pmos w=50u l=0.5u ng=5  ; matches XMHPC
-XMKP1 wp np vss vss sg13_lv_nmos w=2u l=1u  ; removes the low-pass part, five split diode units
-XMKP2 wp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKP1
-XMKP3 wp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKP1
-XMKP4 wp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKP1
-XMKP5 wp np vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKP1
+XMKP1 wp np vss vss sg13_lv_nmos w=4u l=2u  ; removes the low-pass part, five split units
+XMKP2 wp np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKP1
+XMKP3 wp np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKP1
+XMKP4 wp np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKP1
+XMKP5 wp np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKP1
 XMKPC hp_p vbnc wp vss sg13_lv_nmos w=50u l=0.35u ng=25  ; cascode
-XMKN1 wn nn vss vss sg13_lv_nmos w=2u l=1u  ; matches XMKP1
-XMKN2 wn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKN1
-XMKN3 wn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKN1
-XMKN4 wn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKN1
-XMKN5 wn nn vss vss sg13_lv_nmos w=2u l=1u  ; unit of XMKN1
+XMKN1 wn nn vss vss sg13_lv_nmos w=4u l=2u  ; matches XMKP1
+XMKN2 wn nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKN1
+XMKN3 wn nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKN1
+XMKN4 wn nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKN1
+XMKN5 wn nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKN1
 XMKNC hp_n vbnc wn vss sg13_lv_nmos w=50u l=0.35u ng=25  ; matches XMKPC
 .ends ppf_lhfd

@@ -585,8 +585,23 @@ def write_stage(folder, stage, phase_error, record, flip_q, swap):
     write_table(folder / f"stage{stage}_im3.dat", "time", time, **columns)
 
 
+# Split node of stage 1: 8 pF cmim, 1.5 pF gate, 0.5 pF rest; stage 2 has half the cmim.
+SPLIT_OP = {"cmim": (8e-12, 4e-12), "gate": (1.5e-12, 1.5e-12), "rest": (0.5e-12, 0.5e-12),
+            "gm": (2e-4, 2e-4), "margin_diode": (0.030, -0.005), "margin_cascode": (0.020, 0.040)}
+
+
+def write_split_op(folder, tran_run=1, leave_out=None):
+    lines = [f"tran_run = {tran_run:.10e}"]
+    for stage in (1, 2):
+        for name, values in SPLIT_OP.items():
+            if f"{name}_s{stage}" != leave_out:
+                lines.append(f"{name}_s{stage} = {values[stage - 1]:.10e}")
+    (folder / "stage_op.txt").write_text("\n".join(lines) + "\n")
+
+
 def make_stage(folder, phase_error=math.radians(0.5), record=3.2e-6, flip_q=False, swap=False, faulty=2):
     """Three stages with equal data, except that the given faults go to stage `faulty` alone."""
+    write_split_op(folder)
     for stage in (1, 2, 3):
         if stage == faulty:
             write_stage(folder, stage, phase_error, record, flip_q, swap)
@@ -610,6 +625,48 @@ def test_stage_known_answer(tmp_path):
         assert values[f"gain_12mhz_db_s{stage}"] == pytest.approx(db(abs(lowpass[0] - 1j * highpass[0])), abs=1e-3)
         assert values[f"stage_im3_dbc_s{stage}"] == pytest.approx(-46.0, abs=0.01)
         assert values[f"split_swing_mv_s{stage}"] == pytest.approx(30.0, rel=1e-4)
+
+
+def test_stage_split_node(tmp_path):
+    make_stage(tmp_path)
+    values = figures("stage", tmp_path)
+    assert values["split_c_pf_s1"] == pytest.approx(10.0, rel=1e-6)
+    assert values["split_cmim_pct_s1"] == pytest.approx(80.0, rel=1e-6)
+    assert values["split_gate_pct_s1"] == pytest.approx(15.0, rel=1e-6)
+    assert values["split_rest_pct_s1"] == pytest.approx(5.0, rel=1e-6)
+    assert values["split_cmim_pct_s2"] == pytest.approx(200 / 3, rel=1e-6)
+    assert values["split_gm_pole_mhz_s2"] == pytest.approx(2e-4 / (2 * math.pi * 6e-12) / 1e6, rel=1e-6)
+    assert values["margin_diode_mv_s2"] == pytest.approx(-5.0, rel=1e-6)
+    assert values["margin_cascode_mv_s1"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_stage_ac_only(tmp_path):
+    make_stage(tmp_path)
+    write_split_op(tmp_path, tran_run=0)
+    for stage in (1, 2, 3):
+        (tmp_path / f"stage{stage}_im3.dat").unlink()
+    values = figures("stage", tmp_path)
+    assert values["null_mhz_s2"] == pytest.approx(10.0 / 1.01, rel=1e-3)
+    assert "stage_im3_dbc_s1" not in values
+
+
+def test_stage_tran_records_missing(tmp_path):
+    make_stage(tmp_path)
+    (tmp_path / "stage2_im3.dat").unlink()
+    assert_fails("stage", tmp_path, "stage2_im3.dat")
+
+
+@pytest.mark.parametrize("leave_out", ["gate_s2", "margin_cascode_s1"])
+def test_stage_split_entry_missing(tmp_path, leave_out):
+    make_stage(tmp_path)
+    write_split_op(tmp_path, leave_out=leave_out)
+    assert_fails("stage", tmp_path, leave_out)
+
+
+def test_stage_op_missing(tmp_path):
+    make_stage(tmp_path)
+    (tmp_path / "stage_op.txt").unlink()
+    assert_fails("stage", tmp_path, "stage_op.txt")
 
 
 def test_stage_gain_error_only(tmp_path):

@@ -62,6 +62,31 @@ def test_a_moved_pole_moves_the_figure():
     assert centred - halved > 5
 
 
+def test_held_stage_stays():
+    ratios = [[1.0, 1.0, 1.0], [0.85, 0.85, 0.84], [1.15, 1.16, 1.16]]
+    placed, figure = poles.place(ratios, held={2: 14.5e6})
+    free, free_figure = poles.place(ratios)
+    assert placed[2] == 14.5e6
+    assert placed[2] != pytest.approx(free[2], rel=0.01)
+    assert figure <= free_figure + 1e-9
+    assert figure == pytest.approx(poles.worst_band_db(placed, ratios, BAND), abs=1e-9)
+
+
+def test_script_holds_stage_3(tmp_path):
+    write_runs(tmp_path, {"tt": (3.5, 6.9, 13.5), "ss_cold": (2.8, 5.5, 11.2), "ff_hot": (4.3, 8.4, 15.9)})
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "poles.py"), "--hold", "3", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert "stage 3: null 13.500 MHz at tt, place at 13.500 MHz (scale 1.0000, held)" in result.stdout
+
+
+def test_script_reads_ac_only_runs(tmp_path):
+    write_runs(tmp_path, {"tt_tran_0.0": (3.5, 6.9, 13.5), "ff_hot_vdd_1.08_tran_0.0": (4.3, 8.4, 15.9)})
+    runs = poles.read_nulls([tmp_path])
+    assert sorted(runs) == ["ff_hot_vdd_1.08", "tt"]
+    assert runs["ff_hot_vdd_1.08"] / 1e6 == pytest.approx([4.3, 8.4, 15.9])
+
+
 def test_script_reads_runs(tmp_path):
     write_runs(tmp_path, {"tt": (3.5, 6.9, 13.5), "ss_cold": (2.8, 5.5, 11.2), "ff_hot": (4.3, 8.4, 15.9)})
     result = run_script(tmp_path)
