@@ -41,10 +41,10 @@ XMSNC nn vbpc yn vdd sg13_lv_pmos w=20u l=0.5u ng=2  ; matches XMSPC
 * copies add about 0.8 pF to the node, which the split capacitor leaves out.
 XMLP1 zp np vss vss sg13_lv_nmos w=4u l=2u  ; split unit, 5 uA a square
 XMLP2 zp np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMLP1
-XMLPC np vbnc zp vss sg13_lv_nmos w=20u l=0.35u ng=10  ; cascode at 1 uA/um, biased from a replica of the split unit
+XMLPC np vbnc zp vss sg13_lv_nmos w=40u l=0.35u ng=20  ; cascode at 0.5 uA/um for a low Vdsat, biased from a replica of the split unit
 XMLN1 zn nn vss vss sg13_lv_nmos w=4u l=2u  ; matches XMLP1
 XMLN2 zn nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMLN1
-XMLNC nn vbnc zn vss sg13_lv_nmos w=20u l=0.35u ng=10  ; matches XMLPC
+XMLNC nn vbnc zn vss sg13_lv_nmos w=40u l=0.35u ng=20  ; matches XMLPC
 XCP1 np vss cap_cmim w={sqrt(cs/6e-3)} l={sqrt(cs/6e-3)}  ; a quarter of cs, 1.5 fF/um2, common-centroid array with the other halves
 XCP2 np vss cap_cmim w={sqrt(cs/6e-3)} l={sqrt(cs/6e-3)}  ; unit of XCP1
 XCP3 np vss cap_cmim w={sqrt(cs/6e-3)} l={sqrt(cs/6e-3)}  ; unit of XCP1
@@ -60,13 +60,13 @@ XMOP2 up np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMOP1
 XMOP3 up np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMOP1
 XMOP4 up np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMOP1
 XMOP5 up np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMOP1
-XMOPC lp_p vbnc up vss sg13_lv_nmos w=50u l=0.35u ng=25  ; cascode
+XMOPC lp_p vbnc up vss sg13_lv_nmos w=100u l=0.35u ng=50  ; cascode
 XMON1 un nn vss vss sg13_lv_nmos w=4u l=2u  ; matches XMOP1
 XMON2 un nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMON1
 XMON3 un nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMON1
 XMON4 un nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMON1
 XMON5 un nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMON1
-XMONC lp_n vbnc un vss sg13_lv_nmos w=50u l=0.35u ng=25  ; matches XMOPC
+XMONC lp_n vbnc un vss sg13_lv_nmos w=100u l=0.35u ng=50  ; matches XMOPC
 
 * HIGH-PASS OUTPUTS, INPUT COPY MINUS DIODE COPY
 XMHP1 vp dp vdd vdd sg13_lv_pmos w=10u l=1u  ; five input diode units, M = 1
@@ -86,11 +86,11 @@ XMKP2 wp np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKP1
 XMKP3 wp np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKP1
 XMKP4 wp np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKP1
 XMKP5 wp np vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKP1
-XMKPC hp_p vbnc wp vss sg13_lv_nmos w=50u l=0.35u ng=25  ; cascode
+XMKPC hp_p vbnc wp vss sg13_lv_nmos w=100u l=0.35u ng=50  ; cascode
 XMKN1 wn nn vss vss sg13_lv_nmos w=4u l=2u  ; matches XMKP1
 XMKN2 wn nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKN1
 XMKN3 wn nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKN1
 XMKN4 wn nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKN1
 XMKN5 wn nn vss vss sg13_lv_nmos w=4u l=2u  ; unit of XMKN1
-XMKNC hp_n vbnc wn vss sg13_lv_nmos w=50u l=0.35u ng=25  ; matches XMKPC
+XMKNC hp_n vbnc wn vss sg13_lv_nmos w=100u l=0.35u ng=50  ; matches XMKPC
 .ends ppf_lhfd

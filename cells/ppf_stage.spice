@@ -19,15 +19,15 @@ XMBS vbp iref vss vss sg13_lv_nmos w=10u l=2u ng=2    ; 10 uA sink
 XMBP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1      ; 1 uA/um, like the mirrors
 
 * NMOS CASCODE BIAS
-* The cascode sources sit at 0.41 of a split-unit replica's Vgs plus a share of the bias current
-* in 5.6 kohm. The l = 2 um split diode leaves almost no room at ff, 85 C, so the blend keeps the
-* split diode and its cascode about equally close to saturation at every corner.
+* The cascode sources sit at 0.38 of a split-unit replica's Vgs plus the cascode current in 4.6 kohm.
+* The l = 2 um split diode leaves almost no room at ff, 85 C, so the blend keeps the split diode and
+* its cascode about equally close to saturation at every corner.
 XMCP vbnc vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1     ; 10 uA source
-XMCN vbnc vbnc zc vss sg13_lv_nmos w=10u l=0.35u ng=5  ; replica of the NMOS cascodes at 1 uA/um, short for a small delay in the copies
-XMRS rc vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2      ; 20 uA source
+XMCN vbnc vbnc zc vss sg13_lv_nmos w=20u l=0.35u ng=10 ; replica of the NMOS cascodes at 0.5 uA/um, short for a small delay in the copies
+XMRS rc vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4      ; 40 uA, about half of it into the divider
 XMRD rc rc vss vss sg13_lv_nmos w=8u l=2u ng=2       ; two split units, follows the split node
-XRC1 zc vss vss rppd w=1u l=36.9u b=0            ; 9.6 kohm
-XRC2 rc zc vss rppd w=1u l=52.7u b=0             ; 13.7 kohm
+XRC1 zc vss vss rppd w=1u l=28.85u b=0           ; 7.5 kohm
+XRC2 rc zc vss rppd w=1u l=46.15u b=0            ; 12 kohm
 
 * PMOS CASCODE BIAS
 XMCS vbpc iref vss vss sg13_lv_nmos w=10u l=2u ng=2   ; 10 uA sink
