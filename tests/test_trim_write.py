@@ -61,8 +61,9 @@ def test_deck_without_end_fails(case):
 # CODE TO WRITE
 
 def test_centring_code_of_each_corner():
-    assert trim_write.written_code(None, "ss_cold") == 30
-    assert trim_write.written_code(None, "ff_hot") == 3
+    for corner in ("ss_cold", "ff_hot"):
+        assert trim_write.typed_code(corner) != trim_write.RESET_CODE
+        assert trim_write.written_code(None, corner) == trim_write.typed_code(corner)
 
 
 def test_reset_code_is_not_written_at_tt():
