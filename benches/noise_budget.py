@@ -30,10 +30,10 @@ ROLES = (
     ("subtraction copies", r"x0\.x[iq]\.xmk[pn]\d|xhn[iq][pn]\d"),
     ("cascodes", r"x0\.x[iq]\.xm[dslohk][pn]c|x0\.xm[fg]\dc|x(dic|scc|sdc|lpc|hpc|hnc|ofc|ogc)[iq][pn]"),
     ("output sources", r"x0\.xm[fg]\d|xo[fg][iq][pn]"),
-    ("split capacitors", r"x0\.x[iq]\.xc[pn]|xcs[iq][pn]\d"),
+    ("split capacitors", r"x0\.x[iq]\.xc[pn]\d?|xcs[iq][pn]\d"),
     ("loads", r"x0\.xrl\d|xrl[iq][pn]"),
     ("CMFB", r"x0\.xcm\.\w+|xc(ea|eb|et|la|lb|rz|cc)"),
-    ("reference and bias", r"x0\.xm(r\d|bs|bp|cp|cn|cs|cq|os|osc|od|odc)|x0\.xr(cn|cp)|xrd\d|"
+    ("reference and bias", r"x0\.xm(r\d|bs|bp|cp|cn|cs|cq|os|osc|od|odc|rs|rd)|x0\.xr(cn|cp|c1|c2)|xrd\d|"
                            r"xb(s|p|cp|cn|rn|cs|cq|rp|os|oc|od|odc)"),
 )
 
