@@ -135,9 +135,10 @@ flow:
 # three corners.
 .PHONY: trim-codes
 TRIM_CODES := $(shell seq -s, 0 31)
+TRIM_CORES := 2
 trim-codes: layout
-	$(CROSS) trim_null --corner tt --at code=$(TRIM_CODES) --out build/trim/null_tt -j 2
-	$(CROSS) band --corner tt,ss_cold,ff_hot --at code=$(TRIM_CODES) --samples 0 --out build/trim/band -j 2
+	$(CROSS) trim_null --corner tt --at code=$(TRIM_CODES) --out build/trim/null_tt -j $(TRIM_CORES)
+	$(CROSS) band --corner tt,ss_cold,ff_hot --at code=$(TRIM_CODES) --samples 0 --out build/trim/band -j $(TRIM_CORES)
 
 # MODEL PLOTS, OUTSIDE CI
 # The model against the transistors at the three corners, and the model's mismatch spread on the
