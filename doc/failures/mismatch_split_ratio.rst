@@ -114,3 +114,14 @@ Result
    a later stage 3 schematic whose nominal rejection is 0.8 dB lower). With
    that later stage 3 the whole filter reads 33.98 dB in the worst of 20
    against 32.98 dB before the change.
+
+Later
+   To halve the filter's cmim, stages 1 and 2 went back to a split ratio
+   of 0.4, now with split diodes, low-pass copies and subtraction copies
+   of w = 4 um, l = 2 um units (8 um2 each, 5 uA a square), and split
+   capacitors of 7.76 and 3.71 pF a half. On the schematic at tt the worst
+   of 20 samples reads 35.05 dB (sample 13), and ``make mismatch`` gives a
+   worst of 32.71 dB (sample 35), 300 of 300 at or above 32 dB, 297 at or
+   above 34 dB and a mean of 36.32 dB, against 32.81 dB, 292 and 35.69 dB
+   with the split ratio of 1.2 (doc/failures/split_cascode_headroom.rst
+   for the cascode bias that the longer units needed).
