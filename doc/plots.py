@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's curves from a `make plots` run of the ac bench (stage 3 extracted)."""
+"""Writes the datasheet's curves from a `make plots` run of the ac bench (stage 3 and the bias extracted)."""
 import sys
 from pathlib import Path
 
@@ -43,7 +43,7 @@ def main(run_folder, out_folder):
     bottom.set_xticks([1, 2, 4, 8, 12, 20, 30])
     bottom.set_xticklabels(["1", "2", "4", "8", "12", "20", "30"])
     top.set_ylim(0, 70)
-    top.set_title("ppf, ac bench, stages 1 and 2 schematic, stage 3 extracted")
+    top.set_title("ppf, ac bench, stages 1 and 2 schematic, stage 3 and bias extracted")
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's trim curves from a `make trim-codes` run (stage 3 extracted)."""
+"""Writes the datasheet's trim curves from a `make trim-codes` run (stage 3 and the bias extracted)."""
 import re
 import sys
 from pathlib import Path
