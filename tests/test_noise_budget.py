@@ -12,19 +12,33 @@ import noise_budget  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases" / "noise_budget"
 
 
+# The device shares are kept as text under another name, and laid out as a noise run here.
+def run_folder(case, tmp_path):
+    folder = tmp_path / case
+    folder.mkdir()
+    source = CASES / case
+    if source.is_dir():
+        for path in source.iterdir():
+            name = noise_budget.DEVICES_FILE if path.name == "noise_devices.txt" else path.name
+            (folder / name).write_bytes(path.read_bytes())
+    else:
+        folder.rmdir()
+    return folder
+
+
 # KNOWN ANSWER
 # Three devices of 30, 120 and 40 uV at the input behind a gain of 2 over 8 MHz, and a silent one
 
-def test_known_budget():
-    by_stage, by_role, _ = noise_budget.budget(noise_budget.input_powers(CASES / "known"))
+def test_known_budget(tmp_path):
+    by_stage, by_role, _ = noise_budget.budget(noise_budget.input_powers(run_folder("known", tmp_path)))
     uv = {stage: noise_budget.rms_uv(power) for stage, power in by_stage.items()}
     assert uv == pytest.approx({"s1": 30, "s2": 120, "s3": 40, "bias": 0}, abs=1e-6)
     assert noise_budget.rms_uv(by_role["degeneration"]) == pytest.approx(120)
     assert noise_budget.rms_uv(by_role["split copies"]) == pytest.approx(40)
 
 
-def test_command_prints_both_totals():
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_budget.py"), str(CASES / "known")],
+def test_command_prints_both_totals(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_budget.py"), str(run_folder("known", tmp_path))],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
@@ -53,8 +67,8 @@ def test_roles_from_names(device, stage, role):
     "garbled", "truncated", "complex", "unknown_device", "unknown_block", "no_devices", "shares_short",
     "no_gain", "no_such_run",
 ])
-def test_bad_run_fails(case):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_budget.py"), str(CASES / case)],
+def test_bad_run_fails(case, tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_budget.py"), str(run_folder(case, tmp_path))],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "error" in result.stderr
