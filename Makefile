@@ -144,8 +144,16 @@ trim-codes: layout
 # The model against the transistors at the three corners, and the model's mismatch spread on the
 # schematic beside the 300 samples of 'make mismatch'.
 .PHONY: model-plots
-model-plots: layout
+model-plots: layout mismatch
 	$(SIM) model --corner tt,ss_cold,ff_hot --out build/model/plots -j 1
 	$(SIM) model --corner tt --schematic --out build/model/plots_schematic -j 1
 	python3 doc/model_plots.py build/model/plots/spec/model build/model/plots_schematic/spec/model/tt \
 	  build/mismatch/spec/values.csv doc
+
+# SIMULATED DEVICE COUNT
+# MOS devices of the whole filter as ppf.toml simulates it: extracted fingers of the drawn blocks and
+# schematic instances of the others
+.PHONY: device-count
+device-count: layout
+	$(SIM) power --corner tt -j 1 --out build/devices
+	python3 design/device_count.py build/devices/spec/power/tt/cells.spice cells/ppf.spice --top ppf

@@ -17,6 +17,13 @@ TRAN_WINDOW = 1e-6
 TRAN_SHORTEST = 2e-6
 TRAN_POINTS = 2000
 TRAN_TONES = {"4": 4e6, "12": 12e6}
+# Three runs: the wanted tone at 12 MHz shares a run with the image tone at 4 MHz. The wanted tone at
+# 4 MHz runs alone, because its third harmonic is an image-sequence tone at exactly 12 MHz.
+TRAN_RUNS = {
+    "mixed": {"wanted": "12", "image": "4"},
+    "wanted_4": {"wanted": "4"},
+    "image_12": {"image": "12"},
+}
 
 IM3_WINDOW = 2e-6
 IM3_SHORTEST = 3e-6
@@ -292,21 +299,21 @@ def measure_band(folder):
 
 
 def measure_tran(folder):
-    figures = {}
-    irr = {}
-    for label, tone in TRAN_TONES.items():
-        amplitude = {}
-        for sequence in ("wanted", "image"):
-            path = folder / f"tran_{sequence}_{label}.dat"
-            time, columns = read_table(path, "time", real_names=("out_i", "out_q"))
-            offset, window = uniform_window(time, columns, TRAN_WINDOW, TRAN_SHORTEST, TRAN_POINTS, path)
+    amplitude = {}
+    for run, tones in TRAN_RUNS.items():
+        path = folder / f"tran_{run}.dat"
+        time, columns = read_table(path, "time", real_names=("out_i", "out_q"))
+        offset, window = uniform_window(time, columns, TRAN_WINDOW, TRAN_SHORTEST, TRAN_POINTS, path)
+        for sequence, label in tones.items():
             for output in ("out_i", "out_q"):
-                amplitude[sequence, output] = tone_amplitude(offset, window[output], tone)
-        irr[label] = min(db(amplitude["wanted", output] / amplitude["image", output])
-                         for output in ("out_i", "out_q"))
-        figures[f"irr_{label}mhz_db"] = irr[label]
-        figures[f"out_{label}mhz_mv"] = amplitude["wanted", "out_i"] * 1e3
-    figures["irr_db"] = min(irr.values())
+                amplitude[sequence, label, output] = tone_amplitude(offset, window[output], TRAN_TONES[label])
+
+    figures = {}
+    for label in TRAN_TONES:
+        figures[f"irr_{label}mhz_db"] = min(db(amplitude["wanted", label, output] / amplitude["image", label, output])
+                                            for output in ("out_i", "out_q"))
+        figures[f"out_{label}mhz_mv"] = amplitude["wanted", label, "out_i"] * 1e3
+    figures["irr_db"] = min(figures[f"irr_{label}mhz_db"] for label in TRAN_TONES)
     return figures
 
 

@@ -10,12 +10,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from centring import CODES, RESET_CODE, CentringError, typed_code  # noqa: E402
-from measure import TRAN_TONES, MeasureError, measure_tran, signoff_environment  # noqa: E402
+from measure import TRAN_RUNS, TRAN_TONES, MeasureError, measure_tran, signoff_environment  # noqa: E402
 
 DECK = Path("benches/trim_write.sp")
 COSIM_SOURCES = (Path("rtl/ppf_trim_cosim.sv"), Path("rtl/ppf_trim.sv"))
 COSIM_IMAGE = "ppf_trim_cosim.vvp"
-SEQUENCES = {"wanted": 0, "image": 180}
 # the code on the trim outputs inside the frame and after it
 CODE_LINES = ("code_before", "code_held")
 
@@ -70,6 +69,16 @@ def written_code(code, corner):
     return int(value)
 
 
+def tone_settings(tones):
+    # deck parameters of one tran run: the wanted tone on fw, the image tone on fi
+    settings = {"won": 0, "ion": 0}
+    for sequence, label in tones.items():
+        key = {"wanted": "w", "image": "i"}[sequence]
+        settings[f"f{key}"] = f"{TRAN_TONES[label]:g}"
+        settings[f"{key}on"] = 1
+    return settings
+
+
 def code_error(before, held, written):
     return abs(before - RESET_CODE) + abs(held - written)
 
@@ -113,12 +122,10 @@ def main(argv=None):
 
         compile_register(root, folder)
         codes = {}
-        for label, tone in TRAN_TONES.items():
-            for sequence, phase in SEQUENCES.items():
-                run_name = f"{sequence}_{label}"
-                run, codes[run_name] = simulate(root, folder, run_name, header, netlist,
-                                                {**settings, "fr": f"{tone:g}", "qph": phase})
-                (folder / f"tran_{run_name}.dat").write_bytes((run / "tran_run.dat").read_bytes())
+        for run_name, tones in TRAN_RUNS.items():
+            run, codes[run_name] = simulate(root, folder, run_name, header, netlist,
+                                            {**settings, **tone_settings(tones)})
+            (folder / f"tran_{run_name}.dat").write_bytes((run / "tran_run.dat").read_bytes())
         if len(set(codes.values())) != 1:
             raise WriteError(f"the runs hold different codes: {codes}")
         with np.errstate(all="raise", under="ignore"):
@@ -129,7 +136,7 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.7g}")
-    before, held = codes["wanted_4"]
+    before, held = codes["mixed"]
     print(f"code_before = {before}")
     print(f"code_held = {held}")
     print(f"code_written = {written}")

@@ -1,6 +1,7 @@
 ppf trim write, code written through ppf_trim after a reset release, then one tone run
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6 amp=50m fr=4meg qph=0 code=30
+.param vcm=0.6 amp=50m code=30
+.param fw=12meg won=1 fi=4meg ion=1
 .param edge=3n release=100n select=110n half=50n
 
 * SUPPLY AND REFERENCE
@@ -8,11 +9,16 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 
 * MIXER, 1 KOHM DIFFERENTIAL
-* I is a cosine. Q is a sine (qph=0) for the wanted sequence and its negative (qph=180) for the image.
-vip sip 0 dc {vcm} sin({vcm} {amp/2} {fr} 0 0 90)
-vin sin 0 dc {vcm} sin({vcm} {amp/2} {fr} 0 0 270)
-vqp sqp 0 dc {vcm} sin({vcm} {amp/2} {fr} 0 0 {qph})
-vqn sqn 0 dc {vcm} sin({vcm} {amp/2} {fr} 0 0 {qph+180})
+* I is a cosine on both tones. Q is a sine for the wanted tone (fw) and its negative for the image
+* tone (fi); won=0 or ion=0 leaves a tone out.
+vip1 sip xip dc {vcm} sin({vcm} {won*amp/2} {fw} 0 0 90)
+vip2 xip 0 dc 0 sin(0 {ion*amp/2} {fi} 0 0 90)
+vin1 sin xin dc {vcm} sin({vcm} {won*amp/2} {fw} 0 0 270)
+vin2 xin 0 dc 0 sin(0 {ion*amp/2} {fi} 0 0 270)
+vqp1 sqp xqp dc {vcm} sin({vcm} {won*amp/2} {fw} 0 0 0)
+vqp2 xqp 0 dc 0 sin(0 {ion*amp/2} {fi} 0 0 180)
+vqn1 sqn xqn dc {vcm} sin({vcm} {won*amp/2} {fw} 0 0 180)
+vqn2 xqn 0 dc 0 sin(0 {ion*amp/2} {fi} 0 0 0)
 rip sip in_ip 500
 rin sin in_in 500
 rqp sqp in_qp 500
@@ -57,9 +63,9 @@ set wr_vecnames
 set wr_singlescale
 save out_ip out_in out_qp out_qn vdd trim0 trim1 trim2 trim3 trim4
 
-* The write ends at 0.67 us and the bias settles well before the last microsecond, which
-* is what the tran measurement reads.
-tran 1n 4u 0 2n
+* The write ends at 0.67 us. The record runs 2 us past it, and the tran measurement reads the
+* last microsecond.
+tran 1n 2.7u 0 2n
 let out_i = v(out_ip) - v(out_in)
 let out_q = v(out_qp) - v(out_qn)
 wrdata tran_run.dat out_i out_q
@@ -69,7 +75,7 @@ wrdata tran_run.dat out_i out_q
 let threshold = v(vdd)[0] / 2
 let bits = (v(trim0) gt threshold) + 2*(v(trim1) gt threshold) + 4*(v(trim2) gt threshold) + 8*(v(trim3) gt threshold) + 16*(v(trim4) gt threshold)
 meas tran code_before find bits at=0.5u
-meas tran code_held find bits at=3u
+meas tran code_held find bits at=2.6u
 print code_before
 print code_held
 .endc

@@ -1,11 +1,14 @@
 import math
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-BAND_LOW = 4e6
-BAND_HIGH = 12e6
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from measure import BAND_HIGH, BAND_LOW  # noqa: E402
+
 BAND_POINTS = 801
 DRAWS = 1000
 SEED = 1

@@ -264,27 +264,34 @@ def test_band_missing_image(tmp_path):
 
 # TRAN CASE
 
-def tran_record(path, tone, amplitude_i, amplitude_q, seed):
+def tran_record(path, tones, seed):
+    # tones: (frequency, amplitude on I, amplitude on Q, +1 for the wanted sequence or -1 for the image)
     # The first 1.3 us carry twice the amplitude to show that only the last 1 us is used.
     time = time_grid(2.5e-6, seed)
     settle = np.where(time < 1.3e-6, 2.0, 1.0)
-    spur = 8e6 if tone == 4e6 else 5e6
-    out_i = 0.31 + settle * amplitude_i * np.cos(2 * np.pi * tone * time + 0.3) \
-        + 4e-3 * np.cos(2 * np.pi * spur * time)
-    out_q = -0.27 + settle * amplitude_q * np.sin(2 * np.pi * tone * time + 0.3) \
-        + 3e-3 * np.sin(2 * np.pi * spur * time + 1.0)
+    out_i = 0.31 + 4e-3 * np.cos(2 * np.pi * 8e6 * time)
+    out_q = -0.27 + 3e-3 * np.sin(2 * np.pi * 8e6 * time + 1.0)
+    for tone, amplitude_i, amplitude_q, sequence in tones:
+        out_i = out_i + settle * amplitude_i * np.cos(2 * np.pi * tone * time + 0.3)
+        out_q = out_q + sequence * settle * amplitude_q * np.sin(2 * np.pi * tone * time + 0.3)
     write_table(path, "time", time, out_i=out_i, out_q=out_q)
 
 
 def make_tran(folder, irr=None, wanted=None):
     irr = irr or {("4", "out_i"): 45.0, ("4", "out_q"): 43.0, ("12", "out_i"): 41.0, ("12", "out_q"): 44.0}
     wanted = wanted or {"4": (0.120, 0.118), "12": (0.095, 0.097)}
-    for seed, (label, tone) in enumerate((("4", 4e6), ("12", 12e6))):
+    tones = {"4": 4e6, "12": 12e6}
+
+    def tone(label, sequence):
         amplitude_i, amplitude_q = wanted[label]
-        tran_record(folder / f"tran_wanted_{label}.dat", tone, amplitude_i, amplitude_q, 10 + seed)
-        tran_record(folder / f"tran_image_{label}.dat", tone,
-                    amplitude_i / 10 ** (irr[label, "out_i"] / 20),
-                    amplitude_q / 10 ** (irr[label, "out_q"] / 20), 20 + seed)
+        if sequence < 0:
+            amplitude_i /= 10 ** (irr[label, "out_i"] / 20)
+            amplitude_q /= 10 ** (irr[label, "out_q"] / 20)
+        return tones[label], amplitude_i, amplitude_q, sequence
+
+    tran_record(folder / "tran_mixed.dat", [tone("12", 1), tone("4", -1)], 10)
+    tran_record(folder / "tran_wanted_4.dat", [tone("4", 1)], 11)
+    tran_record(folder / "tran_image_12.dat", [tone("12", -1)], 12)
 
 
 def test_tran_known_answer(tmp_path):
@@ -307,10 +314,11 @@ def test_tran_4mhz_worse(tmp_path):
 
 
 def test_tran_swapped_records(tmp_path):
+    # the image run at 12 MHz read as the shared run leaves no wanted tone at 12 MHz
     make_tran(tmp_path)
-    shutil.copy(tmp_path / "tran_image_4.dat", tmp_path / "tran_wanted_4.dat")
+    shutil.copy(tmp_path / "tran_image_12.dat", tmp_path / "tran_mixed.dat")
     values = figures("tran", tmp_path)
-    assert values["irr_4mhz_db"] < 1.0
+    assert values["irr_12mhz_db"] < 1.0
 
 
 def test_tran_short_record(tmp_path):
@@ -728,7 +736,7 @@ def make_any(kind, folder):
 
 FILES = [
     ("ac", "ac_wanted.dat"), ("ac", "ac_image.dat"),
-    ("tran", "tran_wanted_4.dat"), ("tran", "tran_image_12.dat"),
+    ("tran", "tran_mixed.dat"), ("tran", "tran_wanted_4.dat"), ("tran", "tran_image_12.dat"),
     ("im3", "im3.dat"),
     ("noise", "noise.dat"), ("noise", "noise_gain.dat"),
     ("cmloop", "cmloop_s1_v.dat"), ("cmloop", "cmloop_s3_i.dat"),

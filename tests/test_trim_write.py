@@ -83,6 +83,27 @@ def test_bad_code_or_corner_fails(code, corner):
         trim_write.written_code(code, corner)
 
 
+# TONES OF EACH RUN
+
+def test_tone_settings_of_the_three_runs():
+    assert trim_write.tone_settings({"wanted": "12", "image": "4"}) == {"fw": "1.2e+07", "won": 1,
+                                                                         "fi": "4e+06", "ion": 1}
+    assert trim_write.tone_settings({"wanted": "4"}) == {"fw": "4e+06", "won": 1, "ion": 0}
+    assert trim_write.tone_settings({"image": "12"}) == {"fi": "1.2e+07", "ion": 1, "won": 0}
+
+
+def test_every_tone_is_measured_once_for_each_sequence():
+    pairs = [(sequence, label) for tones in trim_write.TRAN_RUNS.values() for sequence, label in tones.items()]
+    assert sorted(pairs) == sorted((sequence, label) for sequence in ("wanted", "image")
+                                   for label in trim_write.TRAN_TONES)
+
+
+@pytest.mark.parametrize("tones", [{"mirror": "4"}, {"wanted": "8"}])
+def test_unknown_tone_fails(tones):
+    with pytest.raises(KeyError):
+        trim_write.tone_settings(tones)
+
+
 # CODE ERROR
 
 def test_code_error_counts_both_reads():

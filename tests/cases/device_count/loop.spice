@@ -1,0 +1,3 @@
+.subckt top a b
+X1 a b top
+.ends top

@@ -1,0 +1,3 @@
+.subckt top a b
+X1 a b b b nokit_nmos w=1u l=1u
+.ends top
