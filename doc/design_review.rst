@@ -7,10 +7,12 @@ reading of the plan and the specification added case H1. A second round,
 after the first cut was measured, added T1 to T5 for the stage 3 layout and
 the pole trim. A third round, after the filter was signed off, added U1 to
 U5 (noise), W1 to W5 (every block drawn) and X1 to X5 (half the capacitor
-area). The table keeps each failing case, its severity, what we
+area). A fourth round, before stages 1 and 2 are drawn, added Y1 to Y5
+(room at rest, trim switches, the tran records, the CI budget and the
+schematic rows). The table keeps each failing case, its severity, what we
 changed and the bench that shows it. The status column says whether that
-bench runs in CI now (covered), runs only as a design aid (partly covered)
-or waits for a later part (open).
+bench runs in CI now (covered), runs only as a make target outside CI
+(partly covered, with the target) or waits for a later part (open).
 
 Stage 3 and the bias are drawn, so the filter's rows simulate their
 extracted netlists, with stages 1 and 2 on the schematic. Figures are at tt unless a
@@ -34,9 +36,10 @@ table names.
        two-tone peak and stage 3 alone gives about -38 dBc.
      - high
      - Source-to-source rppd between the two input sources with one tail
-       each, so Rs drops no DC. The stages use 2/gm + Rs of 8k, 10.4k and
-       7.2k, so the signal current stays below 25 % of each tail at the
-       in-filter two-tone level.
+       each, so Rs drops no DC. The stages use 2/gm + Rs of 8.6k, 11.2k and
+       about 7.2k (rs of 6.3k, 8.8k and 6k in cells/ppf_stage1.spice,
+       ppf_stage2.spice and ppf_stage3.spice), so the signal current stays
+       below 25 % of each tail at the in-filter two-tone level.
      - ``im3`` at every corner; ``stage`` prints each stage's own IM3 and
        split-node swing
      - covered
@@ -94,7 +97,9 @@ table names.
      - The ``tran`` bench runs wanted and image tones at 4 and 12 MHz and
        prints the worse.
      - ``tran`` at every corner; planted fault ``stage3_hp_copies`` (stage 3
-       HP copies at 0.7) must fail function_typical
+       HP copies at 0.7), aimed at irr_band, the short bench that sees the
+       same slip at 12 MHz (30.46 dB at tt in a ``signoff sim`` run on a
+       patched copy)
      - covered
    * - R6
      - Internal poles take the gain at ss_cold and 12 MHz toward 0 dB.
@@ -269,8 +274,8 @@ table names.
        (w = l = sqrt(cs/(4 1.5e-3)), 36.0 and 24.9 um), each under the
        kit's 5,625 um2.
      - lvs in signoff/ppf_stage1.toml and ppf_stage2.toml
-     - open: the units are listed in the schematic; LVS waits for stages
-       1 and 2 to be drawn
+     - open: the units are listed in the schematic; the LVS run waits for
+       the drawn stages 1 and 2
    * - W2
      - Extraction moves the nulls, and the repair's shields can take
        ss_cold below 35 dB.
