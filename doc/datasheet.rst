@@ -373,8 +373,8 @@ design.
 
 .. image:: ppf_trim.png
 
-The pole scale is stage 2's null over its value at code 17 (trim_null
-deck, ``make trim-codes``, tt, stage 3 and the bias extracted). The band
+The curves are drawn by doc/trim_plots.py (``make plots``). The pole scale
+is stage 2's null over its value at code 17 (trim_null deck, ``make trim-codes``, tt, stage 3 and the bias extracted). The band
 edges are where the worse output's image rejection crosses 35 dB, on either
 side of its deepest point (ac bench at every code and corner, same run).
 
@@ -704,7 +704,8 @@ ff_hot, against 35 dB.
 
 .. image:: ppf_stage3_layout.png
 
-Every matched group is interleaved I against Q in ABBA order, or ABBA over
+The picture is drawn from the GDS of ``make layout`` by doc/layout_plots.py
+(``make plots``). Every matched group is interleaved I against Q in ABBA order, or ABBA over
 BAAB in two rows, with a dummy at each row end. The 16 split capacitor
 units form one common-centroid square with a dummy ring and equal top-plate
 wiring. The single split copy of each half cannot share a centroid, so the
@@ -747,6 +748,7 @@ straps 2 um wide stand in pairs at both sides.
 
 .. image:: ppf_bias_layout.png
 
+The picture is drawn by doc/layout_plots.py from the GDS of ``make layout``.
 The base resistor is drawn as one 26.13 um unit. Drawn as six series
 segments it took the extracted currents about 6 % low, because each pair
 of heads adds the model's head resistance and LVS merges the segments
