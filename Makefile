@@ -65,11 +65,12 @@ poles:
 	$(CROSS) stage --corner tt --at temp=-40,85 --at tran=0 --out build/poles/tt_temp -j 3
 	python3 benches/poles.py --hold 3 build/poles/*/spec/stage
 
-# Device margins at ss_cold at the reset code, its centring code and the top code, and at ff, 85 C,
-# 1.08 V
+# Device margins at tt, at ss_cold at the reset code, its centring code and the top code, at ff_hot,
+# and at ff, 85 C, 1.08 V
 CENTRING_CODE_SS_COLD = $(or $(shell python3 benches/centring.py ss_cold),$(error no centring code for ss_cold in signoff/ppf.toml))
 headroom:
 	$(CROSS) headroom --schematic --corner ss_cold --at code=17,$(CENTRING_CODE_SS_COLD),31 --out build/headroom/ss_cold -j 3
+	$(CROSS) headroom --schematic --corner tt,ff_hot --out build/headroom/tt_ff_hot -j 2
 	$(CROSS) headroom --schematic --corner ff_hot --at vdd=1.08 --out build/headroom/ff_hot_1v08 -j 1
 
 plots: layout trim-codes model-plots

@@ -401,10 +401,17 @@ def measure_cmloop(folder):
     return figures
 
 
-def measure_stage_ac(ac_path):
-    frequency, columns = read_table(ac_path, "frequency", complex_names=("in_i", "out_i", "out_q"))
-    lowpass = columns["out_i"] / columns["in_i"]
-    highpass = -columns["out_q"] / columns["in_i"]
+def measure_stage_ac(ac_path, block="i"):
+    # The I block's LP reaches out_I and its HP reaches out_Q inverted; the Q block's LP reaches
+    # out_Q and its HP reaches out_I.
+    drive = f"in_{block}"
+    frequency, columns = read_table(ac_path, "frequency", complex_names=(drive, "out_i", "out_q"))
+    if block == "i":
+        lowpass = columns["out_i"] / columns[drive]
+        highpass = -columns["out_q"] / columns[drive]
+    else:
+        lowpass = columns["out_q"] / columns[drive]
+        highpass = columns["out_i"] / columns[drive]
     log_frequency = np.log(frequency)
 
     # lowpass corner
@@ -438,8 +445,20 @@ def measure_stage_ac(ac_path):
     }
 
 
-def measure_one_stage(folder, stage):
+def measure_stage_blocks(folder, stage):
+    # The I block's figures keep their plain names; the vector error is printed for both blocks,
+    # and its plain name takes the worse of the two.
     figures = measure_stage_ac(folder / f"stage{stage}_ac.dat")
+    q_block = measure_stage_ac(folder / f"stage{stage}_acq.dat", block="q")
+    figures["null_q_mhz"] = q_block["null_mhz"]
+    figures["vector_error_i_pct"] = figures["vector_error_pct"]
+    figures["vector_error_q_pct"] = q_block["vector_error_pct"]
+    figures["vector_error_pct"] = max(figures["vector_error_i_pct"], figures["vector_error_q_pct"])
+    return figures
+
+
+def measure_one_stage(folder, stage):
+    figures = measure_stage_blocks(folder, stage)
 
     im3_dbc, _, time, columns = two_tone(folder / f"stage{stage}_im3.dat", extra=("split",))
     start = time[-1] - IM3_WINDOW
@@ -502,7 +521,7 @@ def measure_stage(folder):
         if with_tran:
             stage_figures = measure_one_stage(folder, stage)
         else:
-            stage_figures = measure_stage_ac(folder / f"stage{stage}_ac.dat")
+            stage_figures = measure_stage_blocks(folder, stage)
         for name, value in stage_figures.items():
             figures[f"{name}_s{stage}"] = value
     return figures

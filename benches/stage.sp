@@ -17,14 +17,14 @@ vtran tran_flag 0 {tran}
 * POLE TRIM CODE, STATIC
 .include $ROOT/benches/trim_code.inc
 
-* STAGE 1, DRIVEN ON I IN AC AND WITH TWO WANTED TONES IN TRAN
+* STAGE 1, DRIVEN ON I AND THEN ON Q IN AC, WITH TWO WANTED TONES IN TRAN
 vip11 sip1 xip1 dc {vcm} ac 0.5 0 sin({vcm} {amp1/2} {f1} 0 0 90)
 vip21 xip1 0 dc 0 sin(0 {amp1/2} {f2} 0 0 90)
 vin11 sin1 xin1 dc {vcm} ac 0.5 180 sin({vcm} {amp1/2} {f1} 0 0 270)
 vin21 xin1 0 dc 0 sin(0 {amp1/2} {f2} 0 0 270)
-vqp11 sqp1 xqp1 dc {vcm} sin({vcm} {amp1/2} {f1} 0 0 0)
+vqp11 sqp1 xqp1 dc {vcm} ac 0 0 sin({vcm} {amp1/2} {f1} 0 0 0)
 vqp21 xqp1 0 dc 0 sin(0 {amp1/2} {f2} 0 0 0)
-vqn11 sqn1 xqn1 dc {vcm} sin({vcm} {amp1/2} {f1} 0 0 180)
+vqn11 sqn1 xqn1 dc {vcm} ac 0 180 sin({vcm} {amp1/2} {f1} 0 0 180)
 vqn21 xqn1 0 dc 0 sin(0 {amp1/2} {f2} 0 0 180)
 rip1 sip1 ip1 500
 rin1 sin1 in1 500
@@ -32,14 +32,14 @@ rqp1 sqp1 qp1 500
 rqn1 sqn1 qn1 500
 XS1 vdd 0 ip1 in1 qp1 qn1 oip1 oin1 oqp1 oqn1 vcm r1 cs1 cs1 ppf_stage1
 
-* STAGE 2, DRIVEN ON I IN AC AND WITH TWO WANTED TONES IN TRAN
+* STAGE 2, DRIVEN ON I AND THEN ON Q IN AC, WITH TWO WANTED TONES IN TRAN
 vip12 sip2 xip2 dc {vcm} ac 0.5 0 sin({vcm} {amp2/2} {f1} 0 0 90)
 vip22 xip2 0 dc 0 sin(0 {amp2/2} {f2} 0 0 90)
 vin12 sin2 xin2 dc {vcm} ac 0.5 180 sin({vcm} {amp2/2} {f1} 0 0 270)
 vin22 xin2 0 dc 0 sin(0 {amp2/2} {f2} 0 0 270)
-vqp12 sqp2 xqp2 dc {vcm} sin({vcm} {amp2/2} {f1} 0 0 0)
+vqp12 sqp2 xqp2 dc {vcm} ac 0 0 sin({vcm} {amp2/2} {f1} 0 0 0)
 vqp22 xqp2 0 dc 0 sin(0 {amp2/2} {f2} 0 0 0)
-vqn12 sqn2 xqn2 dc {vcm} sin({vcm} {amp2/2} {f1} 0 0 180)
+vqn12 sqn2 xqn2 dc {vcm} ac 0 180 sin({vcm} {amp2/2} {f1} 0 0 180)
 vqn22 xqn2 0 dc 0 sin(0 {amp2/2} {f2} 0 0 180)
 rip2 sip2 ip2 500
 rin2 sin2 in2 500
@@ -47,14 +47,14 @@ rqp2 sqp2 qp2 500
 rqn2 sqn2 qn2 500
 XS2 vdd 0 ip2 in2 qp2 qn2 oip2 oin2 oqp2 oqn2 vcm r2 cs2 cs2 ppf_stage2
 
-* STAGE 3, DRIVEN ON I IN AC AND WITH TWO WANTED TONES IN TRAN
+* STAGE 3, DRIVEN ON I AND THEN ON Q IN AC, WITH TWO WANTED TONES IN TRAN
 vip13 sip3 xip3 dc {vcm} ac 0.5 0 sin({vcm} {amp3/2} {f1} 0 0 90)
 vip23 xip3 0 dc 0 sin(0 {amp3/2} {f2} 0 0 90)
 vin13 sin3 xin3 dc {vcm} ac 0.5 180 sin({vcm} {amp3/2} {f1} 0 0 270)
 vin23 xin3 0 dc 0 sin(0 {amp3/2} {f2} 0 0 270)
-vqp13 sqp3 xqp3 dc {vcm} sin({vcm} {amp3/2} {f1} 0 0 0)
+vqp13 sqp3 xqp3 dc {vcm} ac 0 0 sin({vcm} {amp3/2} {f1} 0 0 0)
 vqp23 xqp3 0 dc 0 sin(0 {amp3/2} {f2} 0 0 0)
-vqn13 sqn3 xqn3 dc {vcm} sin({vcm} {amp3/2} {f1} 0 0 180)
+vqn13 sqn3 xqn3 dc {vcm} ac 0 180 sin({vcm} {amp3/2} {f1} 0 0 180)
 vqn23 xqn3 0 dc 0 sin(0 {amp3/2} {f2} 0 0 180)
 rip3 sip3 ip3 500
 rin3 sin3 in3 500
@@ -105,6 +105,33 @@ let in_i = v(ip3) - v(in3)
 let out_i = v(oip3) - v(oin3)
 let out_q = v(oqp3) - v(oqn3)
 wrdata stage3_ac.dat in_i out_i out_q
+
+* the same on Q, for the Q block's LP and HP
+alter vip11 acmag = 0
+alter vin11 acmag = 0
+alter vqp11 acmag = 0.5
+alter vqn11 acmag = 0.5
+alter vip12 acmag = 0
+alter vin12 acmag = 0
+alter vqp12 acmag = 0.5
+alter vqn12 acmag = 0.5
+alter vip13 acmag = 0
+alter vin13 acmag = 0
+alter vqp13 acmag = 0.5
+alter vqn13 acmag = 0.5
+ac dec 100 100k 300meg
+let in_q = v(qp1) - v(qn1)
+let out_i = v(oip1) - v(oin1)
+let out_q = v(oqp1) - v(oqn1)
+wrdata stage1_acq.dat in_q out_i out_q
+let in_q = v(qp2) - v(qn2)
+let out_i = v(oip2) - v(oin2)
+let out_q = v(oqp2) - v(oqn2)
+wrdata stage2_acq.dat in_q out_i out_q
+let in_q = v(qp3) - v(qn3)
+let out_i = v(oip3) - v(oin3)
+let out_q = v(oqp3) - v(oqn3)
+wrdata stage3_acq.dat in_q out_i out_q
 
 if op1.tran_run > 0.5
 save oip1 oin1 oqp1 oqn1 oip2 oin2 oqp2 oqn2 oip3 oin3 oqp3 oqn3 xs1.x0.xi.np xs2.x0.xi.np xs3.nip

@@ -9,8 +9,8 @@ XMB ctl vcm tail vss sg13_lv_nmos w={itail/4} l=0.5u ng={floor((itail/4)/5e-6+0.
 XMT tail vbn vss vss sg13_lv_nmos w={itail} l=2u ng={floor(itail/5e-6+0.5)}        ; 1 uA/um at L2, copy of the stage reference
 
 * LOADS
-XMLA da da vdd vdd sg13_lv_pmos w={itail/2} l=1u ng={floor((itail/2)/10e-6+0.5)}        ; balances XMLB
-XMLB ctl ctl vdd vdd sg13_lv_pmos w={itail/2} l=1u ng={floor((itail/2)/10e-6+0.5)}      ; 1 uA/um at L1, reference of the output CM sources
+XMLA da da vdd vdd sg13_lv_pmos w={itail} l=1u ng={floor(itail/10e-6+0.5)}        ; balances XMLB
+XMLB ctl ctl vdd vdd sg13_lv_pmos w={itail} l=1u ng={floor(itail/10e-6+0.5)}      ; 0.5 uA/um at L1, low Vdsat for the output CM sources
 
 * COMPENSATION
 XRZ sense zc vss rppd w=2u l={2e-6*rz/260} b=0          ; zero near the unity-gain frequency, lifts the margin by about 15 deg

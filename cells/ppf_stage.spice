@@ -19,20 +19,20 @@ XMBS vbp iref vss vss sg13_lv_nmos w=10u l=2u ng=2    ; 10 uA sink
 XMBP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1      ; 1 uA/um, like the mirrors
 
 * NMOS CASCODE BIAS
-* The cascode sources sit at 0.38 of a split-unit replica's Vgs plus the cascode current in 4.6 kohm.
-* The l = 2 um split diode leaves almost no room at ff, 85 C, so the blend keeps the split diode and
-* its cascode about equally close to saturation at every corner.
+* The cascode sources sit at 0.49 of a split-unit replica's Vgs plus the divider current in 5.9 kohm,
+* which shares the split stack's room between the split diode and its cascode at every corner.
 XMCP vbnc vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1     ; 10 uA source
 XMCN vbnc vbnc zc vss sg13_lv_nmos w=20u l=0.35u ng=10 ; replica of the NMOS cascodes at 0.5 uA/um, short for a small delay in the copies
 XMRS rc vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4      ; 40 uA, about half of it into the divider
-XMRD rc rc vss vss sg13_lv_nmos w=8u l=2u ng=2       ; two split units, follows the split node
-XRC1 zc vss vss rppd w=1u l=28.85u b=0           ; 7.5 kohm
+XMRD rc rc vss vss sg13_lv_nmos w=4u l=4u ng=2       ; two split units, follows the split node
+XRC1 zc vss vss rppd w=1u l=44u b=0              ; 11.4 kohm
 XRC2 rc zc vss rppd w=1u l=46.15u b=0            ; 12 kohm
 
 * PMOS CASCODE BIAS
+* The mirror drains sit at the replica's Vsg less a cascode's, which follows the mirrors' Vdsat over
+* the corners. A drop on a resistor grew twice as fast as Vdsat from ss_cold to ff_hot.
 XMCS vbpc iref vss vss sg13_lv_nmos w=10u l=2u ng=2   ; 10 uA sink
-XMCQ vbpc vbpc yc vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; replica of the cascodes at 1 uA/um
-XRCP vdd yc vss rppd w=1u l=77u b=0              ; 20 kohm, puts the mirror drains 0.2 V below vdd
+XMCQ vbpc vbpc vdd vdd sg13_lv_pmos w=0.69u l=0.3u ng=1 ; short, so its Vsg tracks the cascodes' best
 
 * OUTPUT SOURCE REFERENCE
 XMOS xs iref vss vss sg13_lv_nmos w=20u l=2u ng=4     ; 20 uA sink, tail density
@@ -53,13 +53,13 @@ XMF3 f3 vbpo vdd vdd sg13_lv_pmos w={50u-icm} l=1u ng={floor((50u-icm)/10e-6+0.5
 XMF3C out_qp vbpc f3 vdd sg13_lv_pmos w={50u-icm} l=0.5u ng={floor((50u-icm)/10e-6+0.5)}  ; matches XMF1C
 XMF4 f4 vbpo vdd vdd sg13_lv_pmos w={50u-icm} l=1u ng={floor((50u-icm)/10e-6+0.5)}        ; matches XMF1
 XMF4C out_qn vbpc f4 vdd sg13_lv_pmos w={50u-icm} l=0.5u ng={floor((50u-icm)/10e-6+0.5)}  ; matches XMF1C
-XMG1 g1 ctl vdd vdd sg13_lv_pmos w={icm} l=1u ng={floor((icm)/10e-6+0.5)}                    ; CMFB share, copy of the CMFB load
+XMG1 g1 ctl vdd vdd sg13_lv_pmos w={2*icm} l=1u ng={floor((icm)/5e-6+0.5)}                    ; CMFB share at 0.5 uA/um, copy of the CMFB load
 XMG1C out_ip vbpc g1 vdd sg13_lv_pmos w={icm} l=0.5u ng={floor((icm)/10e-6+0.5)}             ; cascode
-XMG2 g2 ctl vdd vdd sg13_lv_pmos w={icm} l=1u ng={floor((icm)/10e-6+0.5)}                    ; matches XMG1
+XMG2 g2 ctl vdd vdd sg13_lv_pmos w={2*icm} l=1u ng={floor((icm)/5e-6+0.5)}                    ; matches XMG1
 XMG2C out_in vbpc g2 vdd sg13_lv_pmos w={icm} l=0.5u ng={floor((icm)/10e-6+0.5)}             ; matches XMG1C
-XMG3 g3 ctl vdd vdd sg13_lv_pmos w={icm} l=1u ng={floor((icm)/10e-6+0.5)}                    ; matches XMG1
+XMG3 g3 ctl vdd vdd sg13_lv_pmos w={2*icm} l=1u ng={floor((icm)/5e-6+0.5)}                    ; matches XMG1
 XMG3C out_qp vbpc g3 vdd sg13_lv_pmos w={icm} l=0.5u ng={floor((icm)/10e-6+0.5)}             ; matches XMG1C
-XMG4 g4 ctl vdd vdd sg13_lv_pmos w={icm} l=1u ng={floor((icm)/10e-6+0.5)}                    ; matches XMG1
+XMG4 g4 ctl vdd vdd sg13_lv_pmos w={2*icm} l=1u ng={floor((icm)/5e-6+0.5)}                    ; matches XMG1
 XMG4C out_qn vbpc g4 vdd sg13_lv_pmos w={icm} l=0.5u ng={floor((icm)/10e-6+0.5)}             ; matches XMG1C
 
 * LOADS TO THE STAR

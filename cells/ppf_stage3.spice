@@ -12,17 +12,16 @@ XBP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1     ; 1 uA/um, like the mirrors
 
 * NMOS CASCODE BIAS
 XBCP vbnc vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1   ; 10 uA source
-XBCN vbnc vbnc zc vss sg13_lv_nmos w=10u l=0.35u ng=5 ; replica of the NMOS cascodes at 1 uA/um, short for a small delay in the copies
-XBRN zc vss vss rppd w=1u l=67.8u b=0              ; 17.6 kohm, NMOS mirror drains 0.18 V above vss
+XBCN vbnc vbnc zc vss sg13_lv_nmos w=2.5u l=0.35u ng=1 ; narrow, its Vgs less a cascode's follows the split units' Vdsat
+XBRN zc vss vss rppd w=1u l=67.8u b=0              ; 17.6 kohm, shares the split stack's room with XBCN
 
 * PMOS CASCODE BIAS
 XBCS vbpc iref vss vss sg13_lv_nmos w=10u l=2u ng=2  ; 10 uA sink
-XBCQ vbpc vbpc yc vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; replica of the PMOS cascodes at 1 uA/um
-XBRP vdd yc vss rppd w=1u l=77u b=0                ; 20 kohm, PMOS mirror drains 0.2 V below vdd
+XBCQ vbpc vbpc vdd vdd sg13_lv_pmos w=0.69u l=0.3u ng=1 ; short, its Vsg less a cascode's follows the mirrors' Vdsat
 
 * OUTPUT SOURCE REFERENCE
 XBOS xs iref vss vss sg13_lv_nmos w=20u l=2u ng=4    ; 20 uA sink, tail density
-XBOC vbpo vbnc xs vss sg13_lv_nmos w=20u l=0.35u ng=10 ; cascode holds xs near the tails' drain voltage
+XBOC vbpo vbnc xs vss sg13_lv_nmos w=20u l=0.35u ng=4 ; cascode holds xs near the tails' drain voltage
 XBOD xo vbpo vdd vdd sg13_lv_pmos w=20u l=1u ng=2    ; 1 uA/um at L1, low-voltage cascode diode
 XBODC vbpo vbpc xo vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; cascode
 
@@ -58,46 +57,46 @@ XDICIN din vbpc xin vdd sg13_lv_pmos w=100u l=0.5u ng=10
 * I BLOCK, SPLIT BRANCH
 XSCIP yip dip vdd vdd sg13_lv_pmos w=20u l=1u ng=2       ; one unit, 20 uA into the split node
 XSCCIP nip vbpc yip vdd sg13_lv_pmos w=20u l=0.5u ng=2
-XSDIP1 zip nip vss vss sg13_lv_nmos w=2u l=1u ng=1      ; gm unit of the bias core, 10 uA
-XSDIP2 zip nip vss vss sg13_lv_nmos w=2u l=1u ng=1
-XSDCIP nip vbnc zip vss sg13_lv_nmos w=20u l=0.35u ng=10  ; 1 uA/um, leaves triode room at ff, 85 C, 1.08 V
+XSDIP1 zip nip vss vss sg13_lv_nmos w=1u l=1u ng=1      ; 10 uA, twice the bias core's density for room under the cascode
+XSDIP2 zip nip vss vss sg13_lv_nmos w=1u l=1u ng=1
+XSDCIP nip vbnc zip vss sg13_lv_nmos w=20u l=0.35u ng=4  ; 1 uA/um, 5 um fingers
 XSCIN yin din vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XSCCIN nin vbpc yin vdd sg13_lv_pmos w=20u l=0.5u ng=2
-XSDIN1 zin nin vss vss sg13_lv_nmos w=2u l=1u ng=1
-XSDIN2 zin nin vss vss sg13_lv_nmos w=2u l=1u ng=1
-XSDCIN nin vbnc zin vss sg13_lv_nmos w=20u l=0.35u ng=10
+XSDIN1 zin nin vss vss sg13_lv_nmos w=1u l=1u ng=1
+XSDIN2 zin nin vss vss sg13_lv_nmos w=1u l=1u ng=1
+XSDCIN nin vbnc zin vss sg13_lv_nmos w=20u l=0.35u ng=4
 
 * I BLOCK, SPLIT CAPACITORS
-XCSIP1 nip vss cap_cmim w=16.13u l=16.13u  ; quarter of cs, common-centroid array
-XCSIP2 nip vss cap_cmim w=16.13u l=16.13u
-XCSIP3 nip vss cap_cmim w=16.13u l=16.13u
-XCSIP4 nip vss cap_cmim w=16.13u l=16.13u
-XCSIN1 nin vss cap_cmim w=16.13u l=16.13u
-XCSIN2 nin vss cap_cmim w=16.13u l=16.13u
-XCSIN3 nin vss cap_cmim w=16.13u l=16.13u
-XCSIN4 nin vss cap_cmim w=16.13u l=16.13u
+XCSIP1 nip vss cap_cmim w=14.47u l=14.47u  ; quarter of cs, null near 12.9 MHz extracted, common-centroid array
+XCSIP2 nip vss cap_cmim w=14.47u l=14.47u
+XCSIP3 nip vss cap_cmim w=14.47u l=14.47u
+XCSIP4 nip vss cap_cmim w=14.47u l=14.47u
+XCSIN1 nin vss cap_cmim w=14.47u l=14.47u
+XCSIN2 nin vss cap_cmim w=14.47u l=14.47u
+XCSIN3 nin vss cap_cmim w=14.47u l=14.47u
+XCSIN4 nin vss cap_cmim w=14.47u l=14.47u
 
 * I BLOCK, LOW-PASS COPIES
-XLPIP1 uip nip vss vss sg13_lv_nmos w=4u l=1u ng=2      ; nine units, M/ks = 9
-XLPIP2 uip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIP3 uip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIP4 uip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIP5 uip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIP6 uip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIP7 uip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIP8 uip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIP9 uip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPCIP out_in vbnc uip vss sg13_lv_nmos w=180u l=0.35u ng=90
-XLPIN1 uin nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIN2 uin nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIN3 uin nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIN4 uin nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIN5 uin nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIN6 uin nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIN7 uin nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIN8 uin nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPIN9 uin nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPCIN out_ip vbnc uin vss sg13_lv_nmos w=180u l=0.35u ng=90
+XLPIP1 uip nip vss vss sg13_lv_nmos w=2u l=1u ng=2      ; nine units of two split units, M/ks = 9
+XLPIP2 uip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIP3 uip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIP4 uip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIP5 uip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIP6 uip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIP7 uip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIP8 uip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIP9 uip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPCIP out_in vbnc uip vss sg13_lv_nmos w=180u l=0.35u ng=18  ; no unit to match, 10 um fingers keep the extracted device count down
+XLPIN1 uin nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIN2 uin nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIN3 uin nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIN4 uin nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIN5 uin nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIN6 uin nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIN7 uin nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIN8 uin nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPIN9 uin nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPCIN out_ip vbnc uin vss sg13_lv_nmos w=180u l=0.35u ng=18
 
 * I BLOCK, HIGH-PASS COPIES, INPUT COPY MINUS DIODE COPY
 XHPIP1 vip dip vdd vdd sg13_lv_pmos w=20u l=1u ng=2    ; nine units, M = 1.8 of the input diode
@@ -110,16 +109,16 @@ XHPIP7 vip dip vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPIP8 vip dip vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPIP9 vip dip vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPCIP out_qn vbpc vip vdd sg13_lv_pmos w=180u l=0.5u ng=18
-XHNIP1 wip nip vss vss sg13_lv_nmos w=4u l=1u ng=2      ; removes the low-pass part
-XHNIP2 wip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIP3 wip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIP4 wip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIP5 wip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIP6 wip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIP7 wip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIP8 wip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIP9 wip nip vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNCIP out_qn vbnc wip vss sg13_lv_nmos w=180u l=0.35u ng=90
+XHNIP1 wip nip vss vss sg13_lv_nmos w=2u l=1u ng=2      ; removes the low-pass part
+XHNIP2 wip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIP3 wip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIP4 wip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIP5 wip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIP6 wip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIP7 wip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIP8 wip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIP9 wip nip vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNCIP out_qn vbnc wip vss sg13_lv_nmos w=180u l=0.35u ng=18
 XHPIN1 vin din vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPIN2 vin din vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPIN3 vin din vdd vdd sg13_lv_pmos w=20u l=1u ng=2
@@ -130,16 +129,16 @@ XHPIN7 vin din vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPIN8 vin din vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPIN9 vin din vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPCIN out_qp vbpc vin vdd sg13_lv_pmos w=180u l=0.5u ng=18
-XHNIN1 win nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIN2 win nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIN3 win nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIN4 win nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIN5 win nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIN6 win nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIN7 win nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIN8 win nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNIN9 win nin vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNCIN out_qp vbnc win vss sg13_lv_nmos w=180u l=0.35u ng=90
+XHNIN1 win nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIN2 win nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIN3 win nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIN4 win nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIN5 win nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIN6 win nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIN7 win nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIN8 win nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNIN9 win nin vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNCIN out_qp vbnc win vss sg13_lv_nmos w=180u l=0.35u ng=18
 
 * Q BLOCK, INPUT PAIR AND TAILS
 XINQP1 dqp in_qp sqp vss sg13_lv_nmos w=50u l=0.5u ng=10
@@ -173,46 +172,46 @@ XDICQN dqn vbpc xqn vdd sg13_lv_pmos w=100u l=0.5u ng=10
 * Q BLOCK, SPLIT BRANCH
 XSCQP yqp dqp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XSCCQP nqp vbpc yqp vdd sg13_lv_pmos w=20u l=0.5u ng=2
-XSDQP1 zqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=1
-XSDQP2 zqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=1
-XSDCQP nqp vbnc zqp vss sg13_lv_nmos w=20u l=0.35u ng=10
+XSDQP1 zqp nqp vss vss sg13_lv_nmos w=1u l=1u ng=1
+XSDQP2 zqp nqp vss vss sg13_lv_nmos w=1u l=1u ng=1
+XSDCQP nqp vbnc zqp vss sg13_lv_nmos w=20u l=0.35u ng=4
 XSCQN yqn dqn vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XSCCQN nqn vbpc yqn vdd sg13_lv_pmos w=20u l=0.5u ng=2
-XSDQN1 zqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=1
-XSDQN2 zqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=1
-XSDCQN nqn vbnc zqn vss sg13_lv_nmos w=20u l=0.35u ng=10
+XSDQN1 zqn nqn vss vss sg13_lv_nmos w=1u l=1u ng=1
+XSDQN2 zqn nqn vss vss sg13_lv_nmos w=1u l=1u ng=1
+XSDCQN nqn vbnc zqn vss sg13_lv_nmos w=20u l=0.35u ng=4
 
 * Q BLOCK, SPLIT CAPACITORS
-XCSQP1 nqp vss cap_cmim w=16.13u l=16.13u
-XCSQP2 nqp vss cap_cmim w=16.13u l=16.13u
-XCSQP3 nqp vss cap_cmim w=16.13u l=16.13u
-XCSQP4 nqp vss cap_cmim w=16.13u l=16.13u
-XCSQN1 nqn vss cap_cmim w=16.13u l=16.13u
-XCSQN2 nqn vss cap_cmim w=16.13u l=16.13u
-XCSQN3 nqn vss cap_cmim w=16.13u l=16.13u
-XCSQN4 nqn vss cap_cmim w=16.13u l=16.13u
+XCSQP1 nqp vss cap_cmim w=14.47u l=14.47u
+XCSQP2 nqp vss cap_cmim w=14.47u l=14.47u
+XCSQP3 nqp vss cap_cmim w=14.47u l=14.47u
+XCSQP4 nqp vss cap_cmim w=14.47u l=14.47u
+XCSQN1 nqn vss cap_cmim w=14.47u l=14.47u
+XCSQN2 nqn vss cap_cmim w=14.47u l=14.47u
+XCSQN3 nqn vss cap_cmim w=14.47u l=14.47u
+XCSQN4 nqn vss cap_cmim w=14.47u l=14.47u
 
 * Q BLOCK, LOW-PASS COPIES
-XLPQP1 uqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQP2 uqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQP3 uqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQP4 uqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQP5 uqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQP6 uqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQP7 uqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQP8 uqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQP9 uqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPCQP out_qn vbnc uqp vss sg13_lv_nmos w=180u l=0.35u ng=90
-XLPQN1 uqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQN2 uqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQN3 uqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQN4 uqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQN5 uqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQN6 uqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQN7 uqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQN8 uqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPQN9 uqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XLPCQN out_qp vbnc uqn vss sg13_lv_nmos w=180u l=0.35u ng=90
+XLPQP1 uqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQP2 uqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQP3 uqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQP4 uqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQP5 uqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQP6 uqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQP7 uqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQP8 uqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQP9 uqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPCQP out_qn vbnc uqp vss sg13_lv_nmos w=180u l=0.35u ng=18
+XLPQN1 uqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQN2 uqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQN3 uqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQN4 uqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQN5 uqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQN6 uqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQN7 uqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQN8 uqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPQN9 uqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XLPCQN out_qp vbnc uqn vss sg13_lv_nmos w=180u l=0.35u ng=18
 
 * Q BLOCK, HIGH-PASS COPIES, INPUT COPY MINUS DIODE COPY
 XHPQP1 vqp dqp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
@@ -225,16 +224,16 @@ XHPQP7 vqp dqp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPQP8 vqp dqp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPQP9 vqp dqp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPCQP out_ip vbpc vqp vdd sg13_lv_pmos w=180u l=0.5u ng=18
-XHNQP1 wqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQP2 wqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQP3 wqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQP4 wqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQP5 wqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQP6 wqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQP7 wqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQP8 wqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQP9 wqp nqp vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNCQP out_ip vbnc wqp vss sg13_lv_nmos w=180u l=0.35u ng=90
+XHNQP1 wqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQP2 wqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQP3 wqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQP4 wqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQP5 wqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQP6 wqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQP7 wqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQP8 wqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQP9 wqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNCQP out_ip vbnc wqp vss sg13_lv_nmos w=180u l=0.35u ng=18
 XHPQN1 vqn dqn vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPQN2 vqn dqn vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPQN3 vqn dqn vdd vdd sg13_lv_pmos w=20u l=1u ng=2
@@ -245,33 +244,33 @@ XHPQN7 vqn dqn vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPQN8 vqn dqn vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPQN9 vqn dqn vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XHPCQN out_in vbpc vqn vdd sg13_lv_pmos w=180u l=0.5u ng=18
-XHNQN1 wqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQN2 wqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQN3 wqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQN4 wqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQN5 wqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQN6 wqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQN7 wqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQN8 wqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNQN9 wqn nqn vss vss sg13_lv_nmos w=4u l=1u ng=2
-XHNCQN out_in vbnc wqn vss sg13_lv_nmos w=180u l=0.35u ng=90
+XHNQN1 wqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQN2 wqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQN3 wqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQN4 wqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQN5 wqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQN6 wqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQN7 wqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQN8 wqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNQN9 wqn nqn vss vss sg13_lv_nmos w=2u l=1u ng=2
+XHNCQN out_in vbnc wqn vss sg13_lv_nmos w=180u l=0.35u ng=18
 
 * OUTPUT SOURCES
 XOFIP fip vbpo vdd vdd sg13_lv_pmos w=140u l=1u ng=14  ; fixed share, 140 uA at 1 uA/um
 XOFCIP out_ip vbpc fip vdd sg13_lv_pmos w=140u l=0.5u ng=14
-XOGIP gip ctl vdd vdd sg13_lv_pmos w=40u l=1u ng=4   ; CMFB share, 40 uA, copy of the CMFB load
+XOGIP gip ctl vdd vdd sg13_lv_pmos w=80u l=1u ng=8   ; CMFB share, 40 uA at 0.5 uA/um, copy of the CMFB load
 XOGCIP out_ip vbpc gip vdd sg13_lv_pmos w=40u l=0.5u ng=4
 XOFIN fin vbpo vdd vdd sg13_lv_pmos w=140u l=1u ng=14
 XOFCIN out_in vbpc fin vdd sg13_lv_pmos w=140u l=0.5u ng=14
-XOGIN gin ctl vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XOGIN gin ctl vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 XOGCIN out_in vbpc gin vdd sg13_lv_pmos w=40u l=0.5u ng=4
 XOFQP fqp vbpo vdd vdd sg13_lv_pmos w=140u l=1u ng=14
 XOFCQP out_qp vbpc fqp vdd sg13_lv_pmos w=140u l=0.5u ng=14
-XOGQP gqp ctl vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XOGQP gqp ctl vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 XOGCQP out_qp vbpc gqp vdd sg13_lv_pmos w=40u l=0.5u ng=4
 XOFQN fqn vbpo vdd vdd sg13_lv_pmos w=140u l=1u ng=14
 XOFCQN out_qn vbpc fqn vdd sg13_lv_pmos w=140u l=0.5u ng=14
-XOGQN gqn ctl vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XOGQN gqn ctl vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 XOGCQN out_qn vbpc gqn vdd sg13_lv_pmos w=40u l=0.5u ng=4
 
 * LOADS TO THE STAR
@@ -284,8 +283,8 @@ XRLQN out_qn cm_sense vss rppd w=2u l=15.38u b=0
 XCEA cda cm_in ctail vss sg13_lv_nmos w=10u l=0.5u ng=2  ; 2 uA/um at balance
 XCEB ctl vcm ctail vss sg13_lv_nmos w=10u l=0.5u ng=2
 XCET ctail iref vss vss sg13_lv_nmos w=40u l=2u ng=8   ; 40 uA, copy of the reference
-XCLA cda cda vdd vdd sg13_lv_pmos w=20u l=1u ng=2
-XCLB ctl ctl vdd vdd sg13_lv_pmos w=20u l=1u ng=2      ; reference of the CMFB shares
+XCLA cda cda vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XCLB ctl ctl vdd vdd sg13_lv_pmos w=40u l=1u ng=4      ; reference of the CMFB shares
 XCRZ cm_in czc vss rppd w=2u l=7.69u b=0              ; 1 kohm zero, about 15 deg of margin
 XCCC czc vss cap_cmim w=63.25u l=63.25u              ; 6 pF dominant pole at the star
 .ends ppf_stage3

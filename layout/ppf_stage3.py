@@ -4,7 +4,7 @@ sys.path.insert(0, 'layout')
 
 from placement import Block, snap  # noqa: E402
 
-CAP_UNIT = 16.13   # split capacitor unit side (um), XCS*
+CAP_UNIT = 14.47   # split capacitor unit side (um), XCS*
 CMFB_CAP = 63.25   # CMFB capacitor side (um), XCCC
 
 SCHEMATIC = 'cells/ppf_stage3.spice'
@@ -16,7 +16,7 @@ GDS = 'build/gds/ppf_stage3.gds'  # doc/layout_plots.py draws the PNG from it
 # A resistor split into series segments is named X.1, X.2, ...
 
 SEGMENTS = {'XRSI': 4, 'XRSQ': 4, 'XRLIP': 2, 'XRLIN': 2, 'XRLQP': 2, 'XRLQN': 2,
-            'XBRN': 6, 'XBRP': 6}
+            'XBRN': 6}
 
 ROWS = [
     # tails, ABBA over BAAB
@@ -54,7 +54,7 @@ ROWS = [
                              'DUMMY',
                              'XHNIN5', 'XLPIP5', 'XHNQN5', 'XLPQP5', 'XLPIN6', 'XLPQN6',
                              'XHNIP6', 'XHNQP6', 'XLPIP6', 'XLPQP6', 'XHNIN6', 'XHNQN6', 'DUMMY',
-                             '|', 'XBCN', 'XBOC'],
+                             '|7.76', 'XBCN', '|3', 'XBOC'],
          top=['vss', 'wqn zc xs', 'win', 'uqp', 'uip vbpo', 'wqp', 'wip', 'uqn', 'uin', 'vbnc'],
          bottom=['nqn', '', 'nin', '', 'nqp', '', 'nip', '', 'vbnc'],
          wide=True),
@@ -92,14 +92,12 @@ ROWS = [
                             'XRSQ.3', 'XRSI.3', 'XRSI.4', 'XRSQ.4', 'DUMMY', '|',
                             'DUMMY', 'XRLIP.1', 'XRLQP.1', 'XRLIN.1', 'XRLQN.1',
                             'XRLQN.2', 'XRLIN.2', 'XRLQP.2', 'XRLIP.2', 'DUMMY', '|',
-                            'XCRZ', '|',
-                            'XBRN.1', 'XBRN.2', 'XBRN.3', 'XBRN.4', 'XBRN.5', 'XBRN.6', '|',
-                            'XBRP.1', 'XBRP.2', 'XBRP.3', 'XBRP.4', 'XBRP.5', 'XBRP.6'],
-         top=['vss', 'xrsi_1 xrsq_3 xrlip_1 czc xbrn_1 xbrn_3 xbrn_5 xbrp_1 xbrp_3 xbrp_5',
+                            'XCRZ', '|14',
+                            'XBRN.1', 'XBRN.2', 'XBRN.3', 'XBRN.4', 'XBRN.5', 'XBRN.6'],
+         top=['vss', 'xrsi_1 xrsq_3 xrlip_1 czc xbrn_1 xbrn_3 xbrn_5',
               'xrsq_1 xrsi_3 xrlqp_1', 'xrlin_1', 'xrlqn_1'],
-         bottom=['vss', 'sip out_ip cm_in', 'sqp out_qp zc xbrp_4 yc',
-                 'xrsq_2 out_in xbrn_2 xbrn_4 xbrp_2', 'xrsi_2 out_qn', 'sin cm_sense', 'sqn',
-                 'vdd']),
+         bottom=['vss', 'sip out_ip cm_in', 'sqp out_qp zc',
+                 'xrsq_2 out_in xbrn_2 xbrn_4', 'xrsi_2 out_qn', 'sin cm_sense', 'sqn']),
 
     # output sources, PMOS references, CMFB loads
     dict(kind='pmos', units=['XOFIP', 'XOGIP', 'XOFQP', 'XOGQP', 'XOFIN', 'XOGIN', 'XOFQN', 'XOGQN',
@@ -115,7 +113,7 @@ ROWS = [
                              'XHPIN3', 'DUMMY', '|',
                              'XDICIP', 'XDICQP', 'XDICIN', 'XDICQN', '|',
                              'XSCCIP', 'XSCCQP', 'XSCCIN', 'XSCCQN', '|', 'XBCQ', 'XBODC'],
-         top=['vdd', 'vin yc', 'xqn xo', 'vip vbpc', 'xqp', 'vqn vbpo', 'xin', 'vqp', 'xip',
+         top=['vdd', 'vin', 'xqn xo', 'vip vbpc', 'xqp', 'vqn vbpo', 'xin', 'vqp', 'xip',
               'dip', 'dqp', 'din', 'dqn', 'yip', 'nip', 'yqp', 'nqp', 'yin', 'nin', 'yqn', 'nqn'],
          bottom=['din vbpc', 'dqn', 'dip', 'dqp'],
          wide=True),
@@ -148,7 +146,7 @@ STRAPS = {
     'uip': [-34.8], 'zip': [34.8], 'zqp': [42.1], 'zqn': [42.7], 'zin': [35.4], 'nip': [4.4],
     'nqp': [6.4], 'nqn': [7.3], 'nin': [5.3], 'vbnc': [30.6], 'zc': [40.4], 'vbpo': [31.4],
     'out_in': [10.1], 'out_qn': [8.0], 'out_ip': [3.7], 'out_qp': [9.0], 'czc': [18.0],
-    'yc': [58.0], 'fip': [-16.4], 'gip': [-1.2], 'fqp': [2.6], 'gqp': [20.3], 'fin': [25.9],
+    'fip': [-16.4], 'gip': [-1.2], 'fqp': [2.6], 'gqp': [20.3], 'fin': [25.9],
     'gin': [41.7], 'fqn': [49.1], 'gqn': [63.2], 'xo': [66.0], 'vin': [11.6], 'xqn': [14.8],
     'vip': [-6.1], 'xqp': [-2.0], 'vqn': [21.1], 'xin': [12.3], 'vqp': [1.6], 'xip': [-5.4],
     'yip': [32.3], 'yqp': [38.6], 'yin': [22.9], 'yqn': [19.7],

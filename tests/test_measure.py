@@ -567,7 +567,7 @@ def stage_responses(frequency, phase_error, gain_error=0.01):
     return lowpass, highpass
 
 
-def write_stage(folder, stage, phase_error, record, flip_q, swap):
+def write_stage(folder, stage, phase_error, record, flip_q, swap, q_phase_error=None):
     frequency = STAGE_FREQUENCY
     lowpass, highpass = stage_responses(frequency, phase_error)
     in_i = np.full(frequency.size, 0.5 * np.exp(0.3j))
@@ -576,6 +576,15 @@ def write_stage(folder, stage, phase_error, record, flip_q, swap):
     if swap:
         out_i, out_q = out_q, out_i
     write_table(folder / f"stage{stage}_ac.dat", "frequency", frequency, in_i=in_i, out_i=out_i, out_q=out_q)
+
+    # Q block driven: its LP reaches out_Q, its HP reaches out_I
+    lowpass, highpass = stage_responses(frequency, phase_error if q_phase_error is None else q_phase_error)
+    in_q = np.full(frequency.size, 0.5 * np.exp(-0.7j))
+    out_q = lowpass * in_q
+    out_i = highpass * in_q * (-1 if flip_q else 1)
+    if swap:
+        out_i, out_q = out_q, out_i
+    write_table(folder / f"stage{stage}_acq.dat", "frequency", frequency, in_q=in_q, out_i=out_i, out_q=out_q)
 
     time = time_grid(record, 8)
     levels = {"out_i": (-47.0, -51.0), "out_q": (-49.0, -46.0)}
@@ -648,6 +657,25 @@ def test_stage_ac_only(tmp_path):
     values = figures("stage", tmp_path)
     assert values["null_mhz_s2"] == pytest.approx(10.0 / 1.01, rel=1e-3)
     assert "stage_im3_dbc_s1" not in values
+
+
+@pytest.mark.parametrize("i_error, q_error", [(0.5, 1.2), (1.2, 0.5)])
+def test_stage_vector_error_of_both_blocks(tmp_path, i_error, q_error):
+    make_stage(tmp_path)
+    write_stage(tmp_path, 2, math.radians(i_error), 3.2e-6, False, False, q_phase_error=math.radians(q_error))
+    values = figures("stage", tmp_path)
+    expected_i = 200 * math.sin(math.radians(i_error) / 2)
+    expected_q = 200 * math.sin(math.radians(q_error) / 2)
+    assert values["vector_error_i_pct_s2"] == pytest.approx(expected_i, abs=0.01)
+    assert values["vector_error_q_pct_s2"] == pytest.approx(expected_q, abs=0.01)
+    assert values["vector_error_pct_s2"] == pytest.approx(max(expected_i, expected_q), abs=0.01)
+    assert values["null_q_mhz_s2"] == pytest.approx(10.0 / 1.01, rel=1e-3)
+
+
+def test_stage_q_block_missing(tmp_path):
+    make_stage(tmp_path)
+    (tmp_path / "stage3_acq.dat").unlink()
+    assert_fails("stage", tmp_path, "stage3_acq.dat")
 
 
 def test_stage_tran_records_missing(tmp_path):
@@ -732,7 +760,7 @@ FILES = [
     ("im3", "im3.dat"),
     ("noise", "noise.dat"), ("noise", "noise_gain.dat"),
     ("cmloop", "cmloop_s1_v.dat"), ("cmloop", "cmloop_s3_i.dat"),
-    ("stage", "stage1_ac.dat"), ("stage", "stage3_im3.dat"),
+    ("stage", "stage1_ac.dat"), ("stage", "stage2_acq.dat"), ("stage", "stage3_im3.dat"),
 ]
 
 
