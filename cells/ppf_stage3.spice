@@ -12,7 +12,7 @@ XBP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1     ; 1 uA/um, like the mirrors
 
 * NMOS CASCODE BIAS
 XBCP vbnc vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1   ; 10 uA source
-XBCN vbnc vbnc zc vss sg13_lv_nmos w=2.5u l=0.35u ng=1 ; narrow, its Vgs less a cascode's follows the split units' Vdsat
+XBCN vbnc vbnc zc vss sg13_lv_nmos w=2.9u l=0.35u ng=1 ; narrow, its Vgs less a cascode's follows the split units' Vdsat
 XBRN zc vss vss rppd w=1u l=67.8u b=0              ; 17.6 kohm, shares the split stack's room with XBCN
 
 * PMOS CASCODE BIAS

@@ -94,6 +94,8 @@ Attempts
    w = 1 um (twice the density), same bias                     -35 / 99     -36 / 306    -42 / 92     -58 / 124
    w = 1 um, replica on 23.4 kohm                              53 / 6.6     13 / 255     34 / 12      24 / 36
    w = 1 um, replica 2.5 um wide on 17.6 kohm                  46 / 14      15 / 253     30 / 16      22 / 39
+   same, cascodes at 5 um fingers                              - / 1.5      31 / 237     - / 3.7      - / 26
+   same, replica 2.9 um wide                                   46 / 14      22 / 246     31 / 15      22 / 38
    ==========================================================  ===========  ===========  ===========  ===========
 
    Twice the density gave the stack about 50 mV of room at ff, 85 C with
@@ -106,5 +108,18 @@ Fix
    vdd in every stage, the CMFB shares and loads run at 0.5 uA/um, the
    split units of stages 1 and 2 are w = 2 um, l = 4 um with the divider at
    11.4 and 12 kohm, and stage 3's split units are w = 1 um, l = 1 um with
-   a cascode replica 2.5 um wide. The figures of ``make headroom`` and
-   ``make crossings`` after the fix are in the datasheet.
+   a cascode replica 2.9 um wide (its cascodes' 5 um fingers moved
+   their Vgs by about 13 mV against the 2 um fingers). At rest every
+   device of the three stages then keeps at least 14.1 mV at tt, ss_cold,
+   ff_hot and the three crossings (stage 3's split cascode at ff_hot), on
+   the same operating point at the reset code.
+
+   The denser units track the bias core less closely (stage nulls at 0.85
+   to 0.90 of tt at ss_cold and 1.08 to 1.15 at ff_hot, ``make poles``).
+   With stage 3's null held at 12.94 MHz the worst of 20 mismatch samples
+   at tt on the schematic read 33.46 dB, because stage 3's schematic null
+   sits 13 % above its extracted one. Stage 3's split capacitor was raised
+   (units of 14.93 um) to put its extracted null at 12.39 MHz, and stages 1
+   and 2 were placed at 3.75 and 7.25 MHz: the worst of 20 then read
+   34.52 dB and the ac bench (stage 3 and the bias extracted) 38.84, 38.20
+   and 39.28 dB at tt, ss_cold and ff_hot.

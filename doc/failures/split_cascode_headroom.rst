@@ -57,7 +57,8 @@ Attempts
    tt, 85 C                            9.4 / 24.1
    ==================================  ==============
 
-Still open
-   The split diode and its cascode share about 0 mV of room at ff, 85 C,
-   so one of them sits up to 7.4 mV inside its Vdsat there. Both stay
-   in the pending list with these figures.
+Fix
+   The split diode and its cascode share about 0 mV of room at ff, 85 C
+   with this unit, so no bias can fix it. The units of stages 1 and 2 are
+   now w = 2 um, l = 4 um, as the note "Low-voltage cascodes short of room
+   at rest" records.
