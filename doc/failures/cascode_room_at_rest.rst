@@ -121,5 +121,5 @@ Fix
    sits 13 % above its extracted one. Stage 3's split capacitor was raised
    (units of 14.93 um) to put its extracted null at 12.39 MHz, and stages 1
    and 2 were placed at 3.75 and 7.25 MHz: the worst of 20 then read
-   34.52 dB and the ac bench (stage 3 and the bias extracted) 38.84, 38.20
-   and 39.28 dB at tt, ss_cold and ff_hot.
+   34.59 dB and the ac bench (stage 3 and the bias extracted) 38.86, 38.04
+   and 39.32 dB at tt, ss_cold and ff_hot, with the kept cascode bias below.
