@@ -13,48 +13,53 @@ XMN6 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
 XMN7 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
 XMN8 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
 XMN9 wide nbias resistor vss sg13_lv_nmos w=2u l=1u  $ gm unit
-XR resistor trim_top vss rppd w=2u l=26.13u b=0  $ 3.41 kohm, with the string at code 17 the untrimmed 20 uA at typical
+XR resistor trim_top vss rppd w=2u l=23.52u b=0  $ 3.08 kohm, with the string at code 17 the untrimmed 20 uA at typical
 
 * POLE TRIM STRING
-* R_bias = base + (31 - code) units, binary-weighted segments of equal units shorted by the
+* R_bias = base + foot + (31 - code) units, binary-weighted segments of equal units shorted by the
 * code's bits, so a higher code raises every pole. The switches sit at the low end, where the
-* string is under 45 mV, so each sees the full supply as Vgs.
-XRT4A trim_top t4_1 vss rppd w=4u l=0.75u b=0
-XRT4B t4_1 t4_2 vss rppd w=4u l=0.75u b=0
-XRT4C t4_2 t4_3 vss rppd w=4u l=0.75u b=0
-XRT4D t4_3 t4_4 vss rppd w=4u l=0.75u b=0
-XRT4E t4_4 t4_5 vss rppd w=4u l=0.75u b=0
-XRT4F t4_5 t4_6 vss rppd w=4u l=0.75u b=0
-XRT4G t4_6 t4_7 vss rppd w=4u l=0.75u b=0
-XRT4H t4_7 t4_8 vss rppd w=4u l=0.75u b=0
-XRT4I t4_8 t4_9 vss rppd w=4u l=0.75u b=0
-XRT4J t4_9 t4_10 vss rppd w=4u l=0.75u b=0
-XRT4K t4_10 t4_11 vss rppd w=4u l=0.75u b=0
-XRT4L t4_11 t4_12 vss rppd w=4u l=0.75u b=0
-XRT4M t4_12 t4_13 vss rppd w=4u l=0.75u b=0
-XRT4N t4_13 t4_14 vss rppd w=4u l=0.75u b=0
-XRT4O t4_14 t4_15 vss rppd w=4u l=0.75u b=0
-XRT4P t4_15 s3 vss rppd w=4u l=0.75u b=0
-XRT3A s3 t3_1 vss rppd w=4u l=0.75u b=0
-XRT3B t3_1 t3_2 vss rppd w=4u l=0.75u b=0
-XRT3C t3_2 t3_3 vss rppd w=4u l=0.75u b=0
-XRT3D t3_3 t3_4 vss rppd w=4u l=0.75u b=0
-XRT3E t3_4 t3_5 vss rppd w=4u l=0.75u b=0
-XRT3F t3_5 t3_6 vss rppd w=4u l=0.75u b=0
-XRT3G t3_6 t3_7 vss rppd w=4u l=0.75u b=0
-XRT3H t3_7 s2 vss rppd w=4u l=0.75u b=0
-XRT2A s2 t2_1 vss rppd w=4u l=0.75u b=0
-XRT2B t2_1 t2_2 vss rppd w=4u l=0.75u b=0
-XRT2C t2_2 t2_3 vss rppd w=4u l=0.75u b=0
-XRT2D t2_3 s1 vss rppd w=4u l=0.75u b=0
-XRT1A s1 t1_1 vss rppd w=4u l=0.75u b=0
-XRT1B t1_1 s0 vss rppd w=4u l=0.75u b=0
-XRT0 s0 vss vss rppd w=4u l=0.75u b=0  $ trim unit, 66 ohm, 1.5 % of R_bias at the reset code
-XMT4 trim_top trim4 s3 vss sg13_lv_nmos w=32u l=0.13u ng=4  $ 18.6 ohm on, 1.8 % of the 16-unit segment
-XMT3 s3 trim3 s2 vss sg13_lv_nmos w=64u l=0.13u ng=8  $ 9.3 ohm on, 1.8 % of its 8 units
-XMT2 s2 trim2 s1 vss sg13_lv_nmos w=128u l=0.13u ng=16  $ 4.7 ohm on, 1.8 % of its 4 units
-XMT1 s1 trim1 s0 vss sg13_lv_nmos w=256u l=0.13u ng=32  $ 2.3 ohm on, 1.8 % of its 2 units
-XMT0 s0 trim0 vss vss sg13_lv_nmos w=512u l=0.13u ng=64  $ 1.2 ohm on, 1.8 % of one unit
+* string is under 55 mV, so each sees the full supply as Vgs. A switch that is on, with its tap
+* wiring, is f/(1 - f) of its segment, f = 10 %, so every code step is 0.9 U, and the switches'
+* spread over the corners only narrows the range. The switches' sizes are set for the tap wiring
+* of the drawn bias, which simulation does not see. The fixed unit at the foot keeps every switch
+* off the vss rail, whose vias would outweigh the least switch.
+XRT4A trim_top t4_1 vss rppd w=4u l=0.935u b=0
+XRT4B t4_1 t4_2 vss rppd w=4u l=0.935u b=0
+XRT4C t4_2 t4_3 vss rppd w=4u l=0.935u b=0
+XRT4D t4_3 t4_4 vss rppd w=4u l=0.935u b=0
+XRT4E t4_4 t4_5 vss rppd w=4u l=0.935u b=0
+XRT4F t4_5 t4_6 vss rppd w=4u l=0.935u b=0
+XRT4G t4_6 t4_7 vss rppd w=4u l=0.935u b=0
+XRT4H t4_7 t4_8 vss rppd w=4u l=0.935u b=0
+XRT4I t4_8 t4_9 vss rppd w=4u l=0.935u b=0
+XRT4J t4_9 t4_10 vss rppd w=4u l=0.935u b=0
+XRT4K t4_10 t4_11 vss rppd w=4u l=0.935u b=0
+XRT4L t4_11 t4_12 vss rppd w=4u l=0.935u b=0
+XRT4M t4_12 t4_13 vss rppd w=4u l=0.935u b=0
+XRT4N t4_13 t4_14 vss rppd w=4u l=0.935u b=0
+XRT4O t4_14 t4_15 vss rppd w=4u l=0.935u b=0
+XRT4P t4_15 s3 vss rppd w=4u l=0.935u b=0
+XRT3A s3 t3_1 vss rppd w=4u l=0.935u b=0
+XRT3B t3_1 t3_2 vss rppd w=4u l=0.935u b=0
+XRT3C t3_2 t3_3 vss rppd w=4u l=0.935u b=0
+XRT3D t3_3 t3_4 vss rppd w=4u l=0.935u b=0
+XRT3E t3_4 t3_5 vss rppd w=4u l=0.935u b=0
+XRT3F t3_5 t3_6 vss rppd w=4u l=0.935u b=0
+XRT3G t3_6 t3_7 vss rppd w=4u l=0.935u b=0
+XRT3H t3_7 s2 vss rppd w=4u l=0.935u b=0
+XRT2A s2 t2_1 vss rppd w=4u l=0.935u b=0
+XRT2B t2_1 t2_2 vss rppd w=4u l=0.935u b=0
+XRT2C t2_2 t2_3 vss rppd w=4u l=0.935u b=0
+XRT2D t2_3 s1 vss rppd w=4u l=0.935u b=0
+XRT1A s1 t1_1 vss rppd w=4u l=0.935u b=0
+XRT1B t1_1 s0 vss rppd w=4u l=0.935u b=0
+XRT0 s0 foot vss rppd w=4u l=0.935u b=0  $ trim unit U, 78 ohm, steps of 0.9 U span 0.8 to 1.26 of the reset poles
+XMT4 trim_top trim4 s3 vss sg13_lv_nmos w=5.83u l=0.13u ng=2  $ 119 ohm on and 19.8 ohm of taps, f/(1 - f) of its 16 units; 3 % wider for its source 23 mV up
+XMT3 s3 trim3 s2 vss sg13_lv_nmos w=11.49u l=0.13u ng=4  $ 59.5 and 8.2 ohm; 1.5 % wider for its source
+XMT2 s2 trim2 s1 vss sg13_lv_nmos w=22.8u l=0.13u ng=8  $ 29.8 and 4.8 ohm
+XMT1 s1 trim1 s0 vss sg13_lv_nmos w=45.28u l=0.13u ng=16  $ 14.9 and 2.6 ohm
+XMT0 s0 trim0 foot vss sg13_lv_nmos w=104.71u l=0.13u ng=37  $ 6.4 and 2.3 ohm, 8.7 ohm in all
+XRF foot vss vss rppd w=4u l=0.935u b=0  $ fixed unit, part of the base
 
 * CORE, NMOS DIODE SIDE
 XMP4 top_b pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ same unit as the PMOS diode
