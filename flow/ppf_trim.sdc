@@ -24,7 +24,14 @@ set_timing_derate -late 1.05
 
 # PORTS
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-set_load 0.05 [all_outputs]
+
+# Each code line carries its trim switch's gate, on, at the fast corner (the largest), and the
+# line's wiring in the extracted bias, in pF. The route from the register to the bias is not
+# drawn yet and comes on top.
+set code_loads {0.1829 0.0798 0.0408 0.0212 0.0114}
+foreach bit {0 1 2 3 4} {
+    set_load [lindex $code_loads $bit] [get_ports "code\[$bit\]"]
+}
 
 # The host changes sdi on the falling sclk edge.
 set_input_delay -clock sclk -clock_fall -max 10.0 [get_ports sdi]
