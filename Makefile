@@ -131,13 +131,14 @@ flow:
 	python3 benches/trim_flow.py --read build/flow
 
 # POLE TRIM SWEEP, OUTSIDE CI
-# Stage 2's null at every code at tt, and the 35 dB band and band rows at every code at the
-# three corners.
+# Stage 2's null and the trim steps at every code, and the 35 dB band and band rows at every code,
+# at the three corners.
 .PHONY: trim-codes
 TRIM_CODES := $(shell seq -s, 0 31)
 TRIM_CORES := 2
 trim-codes: layout
-	$(CROSS) trim_null --corner tt --at code=$(TRIM_CODES) --out build/trim/null_tt -j $(TRIM_CORES)
+	$(CROSS) trim_null --corner tt,ss_cold,ff_hot --at code=$(TRIM_CODES) --out build/trim/null -j $(TRIM_CORES)
+	python3 benches/trim_steps.py build/trim/null/spec/trim_null
 	$(CROSS) band --corner tt,ss_cold,ff_hot --at code=$(TRIM_CODES) --samples 0 --out build/trim/band -j $(TRIM_CORES)
 
 # MODEL PLOTS, OUTSIDE CI

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Writes the datasheet's trim curves from a `make trim-codes` run (stage 3 and the bias extracted)."""
-import re
 import sys
 from pathlib import Path
 
@@ -10,26 +9,15 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+from centring import RESET_CODE  # noqa: E402
+from trim_steps import runs  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-RESET_CODE = 17
-RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+)_code_(?P<code>\d+)\.0$")
-
-
-def runs(folder, corner):
-    found = {}
-    for run in Path(folder).iterdir():
-        match = RUN_NAME.match(run.name)
-        if match and match["corner"] == corner:
-            found[int(match["code"])] = run
-    if sorted(found) != list(range(32)):
-        raise SystemExit(f"{folder}: {corner} has codes {sorted(found)}, expected 0 to 31")
-    return [found[code] for code in range(32)]
 
 
 def main(trim_folder, out_folder):
     trim_folder = Path(trim_folder)
-    nulls = [measure.measure_null(run)["null_mhz"] for run in runs(trim_folder / "null_tt/spec/trim_null", "tt")]
+    nulls = [measure.measure_null(run)["null_mhz"] for run in runs(trim_folder / "null/spec/trim_null", "tt")]
     scale = [null / nulls[RESET_CODE] for null in nulls]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)

@@ -72,14 +72,16 @@ STRAPS = {
     's2': [43.0], 's1': [63.0], 's0': [73.0], 'foot': [78.0],
 }
 
-# The string's taps and the base resistor's foot carry the reference current, so their lanes,
-# straps and vias are wide.
+# The base resistor's foot and the string's taps carry the reference current, so their lanes,
+# straps and vias are wide. A switch's tap wiring is part of its on-resistance, so the taps narrow
+# towards the top of the string, where the switches are larger, and the wiring grows about as the
+# bit's weight.
 TAPS = ['trim_top', 's3', 's2', 's1', 's0', 'foot']
-WIDE = dict({'resistor': 1.5, 'trim_top': 1.5, 's3': 2.0, 's2': 2.0, 's1': 3.0, 's0': 3.0, 'foot': 3.0})
+WIDE = {'resistor': 1.5, 'trim_top': 1.5, 's3': 2.0, 's2': 2.0, 's1': 3.0, 's0': 3.0, 'foot': 3.0}
 
 
-# Kit's typical sheet and via resistances (Magic extraction deck), ohm and ohm/sq
-SHEET = {'m1': 0.110, 'm2': 0.088, 'm3': 0.088}
+# Kit's typical sheet and via resistances (Magic extraction deck), ohm/sq and ohm
+SHEET = {'m2': 0.088, 'm3': 0.088}
 VIA = 9.0
 
 SWITCHES = ['XMT4', 'XMT3', 'XMT2', 'XMT1', 'XMT0']
