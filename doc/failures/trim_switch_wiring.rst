@@ -36,6 +36,10 @@ Fix
    - The switches share a 2.83 um finger, with 37, 16, 8, 4 and 2 fingers
      less their wiring. XMT4 and XMT3 are 3 and 1.5 % wider for their
      sources, 23 and 11 mV up the string when they are on.
-   - The trim_null sweep (schematic) then reads every step within 0.925 to
-     1.064 of the mean at tt, ss_cold and ff_hot, monotonic, with the pole
-     scale from 0.80 to 1.27.
+   - The trim_null sweep (``make trim-codes``' first part, schematic, every
+     code) then reads every step of the reset null over the null within
+     0.948 to 1.062 of the mean at tt, 0.950 to 1.058 at ss_cold and 0.962
+     to 1.046 at ff_hot, monotonic, with the pole scale from 0.806 to 1.263
+     at tt. The steps rise slowly with the code, since the null is not
+     exactly 1/R_bias, and alternate by about 2 % where the LSB's wiring,
+     a quarter of its path, is missing from the simulation.
