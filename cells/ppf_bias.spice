@@ -69,7 +69,7 @@ XMN10 nbias nbias vss vss sg13_lv_nmos w=2u l=1u  $ 10 uA a unit, 5 uA/um, same 
 XMN11 nbias nbias vss vss sg13_lv_nmos w=2u l=1u  $ second unit
 
 * PMOS CASCODE BIAS
-XMP7 pcas pcas vdd vdd sg13_lv_pmos w=8.3u l=4u  $ narrow and long for a Vsg 0.2 V above the cascodes', which sets the copies' Vsd; the width shares the room of XMP1 at ss_cold and XMP3 at ff_hot
+XMP7 pcas pcas vdd vdd sg13_lv_pmos w=1.1u l=0.5u  $ the cascodes' length, so its Vsg follows theirs over the corners; narrow for a Vsg about 0.2 V above theirs, the copies' Vsd
 XMN12 pcas nbias vss vss sg13_lv_nmos w=2u l=1u  $ one gm unit, 10 uA
 
 * NMOS CASCODE BIAS

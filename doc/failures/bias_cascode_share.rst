@@ -30,26 +30,23 @@ Attempts
    Each 0.1 um of XMP7 moves about 2.3 mV from XMP1 to XMP3 at ff_hot and
    1.2 mV at ss_cold, so no width gives both 10 mV at both corners.
 
+   4. XMP7 8.3/4 um balanced the two corners at 7.8 mV each (XMP1 at
+      ss_cold, XMP3 at ff_hot), still short.
+   5. XMP7 at the same W/L and shorter: 4.15/2 um read 12.6 and 6.6 mV,
+      2.1/1 um 18.9 and 6.9 mV (XMP3 at ff_hot, XMP1 at ss_cold), so the
+      share tracks better the closer XMP7's length comes to the cascode's.
+
+Fix
+   XMP7 is 1.1/0.5 um, at the cascode's length, so its Vsg follows the
+   cascodes' over the corners. At 1.05 um the start-up transient at
+   ss_cold stopped on a time step too small at the string's foot, so the
+   width keeps a little away from that case. The least margin of the bias
+   at rest now reads (mV, device):
+
+TABLE
+
 Still open
-   XMP7 8.3/4 um balances the two corners, and the least margin of the bias
-   at rest reads (mV, device):
-
-   ========================  ==========  ==========  =========  ==========
-   Case                      PMOS units  PMOS casc.  gm units   XMN1
-   ========================  ==========  ==========  =========  ==========
-   tt                        28.4 XMP1   146 XMP3    114 XMN2   227
-   ss_cold                   7.8 XMP1    282 XMP3    213 XMN2   62.5
-   ss_cold code 27           13.8 XMP1   277 XMP3    214 XMN2   25.2
-   ss_cold code 31           16.9 XMP1   274 XMP3    214 XMN2   6.5
-   ff_hot                    52.5 XMP1   7.8 XMP3    25.2 XMN2  378
-   ff, 85 C, 1.08 V, bcs     39.0 XMP1   21.9 XMP3   13.4 XMN2  149
-   ff_wcs                    28.5 XMP1   30.2 XMP3   11.8 XMN2  213
-   ss_bcs                    13.9 XMP1   277 XMP3    214 XMN2   24.6
-   ========================  ==========  ==========  =========  ==========
-
-   A cascode bias that follows the cascode and the unit over the corners
-   (XMP7 at the mirror unit's length, or a self-cascode pair of a unit and a
-   cascode), or PMOS units at a higher density at the same gate area, which
-   widens the room itself, is the next step. XMN1 at ss_cold code 31 wants
-   the replica cascode's bias moved against the gm units, which keep
-   11.8 mV at ff_wcs.
+   XMN1 at ss_cold code 31 (RESULT31 mV) is short of 10 mV, where 30 mV is
+   wanted at the top codes. It wants the replica cascode's bias moved
+   against the gm units, which keep 12.0 mV at ff_wcs, so the two need a
+   replica that follows the core over the corners as XMP7 now does.
