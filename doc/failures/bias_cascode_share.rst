@@ -43,10 +43,24 @@ Fix
    width keeps a little away from that case. The least margin of the bias
    at rest now reads (mV, device):
 
-TABLE
+   ========================  ==========  ==========  =========  ==========
+   Case                      PMOS units  PMOS casc.  gm units   XMN1
+   ========================  ==========  ==========  =========  ==========
+   tt                        24.1 XMP1   151 XMP3    115 XMN2   227
+   ss_cold                   12.1 XMP1   277 XMP3    213 XMN2   62.9
+   ss_cold code 27           16.8 XMP1   274 XMP3    214 XMN2   25.5
+   ss_cold code 31           19.1 XMP1   272 XMP3    214 XMN2   6.7
+   ff_hot                    35.2 XMP1   26.0 XMP3   25.8 XMN2  377
+   ff, 85 C, 1.08 V, bcs     23.2 XMP1   38.4 XMP3   14.0 XMN2  148
+   ff_wcs                    16.6 XMP1   42.7 XMP3   12.3 XMN2  212
+   ss_bcs                    16.9 XMP1   274 XMP3    214 XMN2   24.9
+   ========================  ==========  ==========  =========  ==========
+
+   The cascode bias (XMP7, XMN12) and the NMOS diode and replica keep at
+   least 69 mV in every case.
 
 Still open
-   XMN1 at ss_cold code 31 (RESULT31 mV) is short of 10 mV, where 30 mV is
+   XMN1 at ss_cold code 31 (6.7 mV) is short of 10 mV, where 30 mV is
    wanted at the top codes. It wants the replica cascode's bias moved
-   against the gm units, which keep 12.0 mV at ff_wcs, so the two need a
+   against the gm units, which keep 12.3 mV at ff_wcs, so the two need a
    replica that follows the core over the corners as XMP7 now does.
