@@ -38,8 +38,8 @@ Fix
      sources, 23 and 11 mV up the string when they are on.
    - The trim_null sweep (``make trim-codes``' first part, schematic, every
      code) then reads every step of the reset null over the null within
-     0.948 to 1.062 of the mean at tt, 0.950 to 1.058 at ss_cold and 0.962
-     to 1.046 at ff_hot, monotonic, with the pole scale from 0.806 to 1.263
+     0.948 to 1.062 of the mean at tt, 0.951 to 1.057 at ss_cold and 0.962
+     to 1.045 at ff_hot, monotonic, with the pole scale from 0.806 to 1.263
      at tt. The steps rise slowly with the code, since the null is not
      exactly 1/R_bias, and alternate by about 2 % where the LSB's wiring,
      a quarter of its path, is missing from the simulation.
