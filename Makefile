@@ -68,8 +68,9 @@ poles:
 # Device margins at tt, at ss_cold at the reset code, its centring code and the top code, at ff_hot,
 # and at ff, 85 C, 1.08 V
 CENTRING_CODE_SS_COLD = $(or $(shell python3 benches/centring.py ss_cold),$(error no centring code for ss_cold in signoff/ppf.toml))
+RESET_CODE = $(or $(shell python3 benches/centring.py tt),$(error no reset code in rtl/ppf_trim.sv))
 headroom:
-	$(CROSS) headroom --schematic --corner ss_cold --at code=17,$(CENTRING_CODE_SS_COLD),31 --out build/headroom/ss_cold -j 3
+	$(CROSS) headroom --schematic --corner ss_cold --at code=$(RESET_CODE),$(CENTRING_CODE_SS_COLD),31 --out build/headroom/ss_cold -j 3
 	$(CROSS) headroom --schematic --corner tt,ff_hot --out build/headroom/tt_ff_hot -j 2
 	$(CROSS) headroom --schematic --corner ff_hot --at vdd=1.08 --out build/headroom/ff_hot_1v08 -j 1
 

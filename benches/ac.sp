@@ -1,6 +1,6 @@
 ppf ac, wanted and image sequence
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6 code=17
+.param vcm=0.6
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -1,17 +1,34 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "ppf.toml"
+REGISTER = ROOT / "rtl" / "ppf_trim.sv"
 CODES = 32
-RESET_CODE = 17
 
 
 class CentringError(Exception):
     pass
+
+
+def reset_code(register=REGISTER):
+    # The register's reset value is the one definition of the untrimmed code.
+    path = Path(register)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CentringError(f"{path}: {error}") from None
+    found = re.findall(r"localparam\s+logic\s*\[4:0\]\s*RESET_CODE\s*=\s*5'd(\d+)\s*;", text)
+    if len(found) != 1:
+        raise CentringError(f"{path}: {len(found)} RESET_CODE definitions, expected one")
+    return int(found[0])
+
+
+RESET_CODE = reset_code()
 
 
 def typed_codes(config=CONFIG):

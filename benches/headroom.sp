@@ -1,6 +1,6 @@
 ppf headroom, Vds minus Vdsat of every device at rest and of stage 3's signal devices at the two-tone peak
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6 amp=50m f1=9.5meg f2=10.5meg code=17
+.param vcm=0.6 amp=50m f1=9.5meg f2=10.5meg
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 ppf im3, two wanted-sequence tones at 9.5 and 10.5 MHz
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6 amp=50m f1=9.5meg f2=10.5meg code=17
+.param vcm=0.6 amp=50m f1=9.5meg f2=10.5meg
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-BAND_LOW = 4e6
-BAND_HIGH = 12e6
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import BAND_HIGH, BAND_LOW  # noqa: E402
+
 BAND_POINTS = 161
 STAGES = (1, 2, 3)
 REFERENCE = "tt"

@@ -1,5 +1,5 @@
 ppf stage, LP and HP paths, split-node swing and IM3 of each stage
-.param vcm=0.6 f1=9.5meg f2=10.5meg code=17
+.param vcm=0.6 f1=9.5meg f2=10.5meg
 * tran=0 leaves out the two-tone run, for the pole placement at many corners
 .param tran=1
 * Tone amplitudes (differential peak, each tone) near the level that each stage sees inside the filter at tt.

@@ -1,7 +1,7 @@
 ppf stage3, stage 3 alone behind stage 2, wanted and image sequence
 .include $ROOT/cells/ppf_bias.spice
 .include $ROOT/cells/ppf_stage2.spice
-.param vcm=0.6 code=17
+.param vcm=0.6
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
 ppf_bias start-up from zero on a 1 ms supply ramp and from its zero-current state with the supply up
-.param code=17
 
 * SUPPLIES
 * vdd ramps from 0 V, held sits at the full supply from the start

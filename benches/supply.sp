@@ -1,6 +1,6 @@
 ppf supply rejection, 1 V AC on vdd
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6 code=17
+.param vcm=0.6
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 dc {vdd} ac 1

@@ -1,6 +1,6 @@
 ppf tran, wanted and image tones at 4 and 12 MHz in three runs
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6 amp=50m code=17
+.param vcm=0.6 amp=50m
 .param fw=12meg won=1 fi=4meg ion=1
 
 * SUPPLY AND REFERENCE

@@ -18,7 +18,7 @@ FILTER_DECK = ROOT / "benches" / "ac.sp"
 # The search aims at stage 2's null at tt and the reset code on the current design, as the
 # trim_null deck measures it (stage 3 and the bias extracted, stages 1 and 2 schematic). It must
 # be set again whenever a stage or the bias changes.
-TARGET_NULL_MHZ = 7.165
+TARGET_NULL_MHZ = 7.260
 
 
 class TrimError(Exception):
@@ -32,10 +32,11 @@ def deck_text(template, code, header, netlist):
     lines = template.read_text().splitlines()
     leaf = re.compile(r"^\.include\s+\$ROOT/cells/ppf_(bias|stage\d)\.spice\s*$", re.IGNORECASE)
     kept = [line for line in lines[1:] if not leaf.match(line)]
-    body = "\n".join(kept).replace("$ROOT", str(ROOT))
-    body, count = re.subn(r"(?m)^(\.param\b.*\bcode=)\d+", rf"\g<1>{code}", body)
-    if count != 1:
-        raise TrimError(f"{template}: expected one .param line with code=, found {count}")
+    body = "\n".join(kept).replace("$ROOT", str(ROOT)).rstrip()
+    if not body.lower().endswith("\n.end"):
+        raise TrimError(f"{template}: the last line is not .end")
+    # ngspice takes the last definition of a parameter, so the code goes after the deck's default.
+    body = body[:-len(".end")] + f".param code={code}\n.end"
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body, ""])
 
 

@@ -1,4 +1,6 @@
 * pole trim code on trim0 to trim4, set by the deck's .param code
+* The default is ppf_trim's reset code (RESET_CODE in rtl/ppf_trim.sv), the untrimmed poles.
+.param code=17
 etrim0 trim0 0 vdd 0 {code - 2*floor(code/2)}
 etrim1 trim1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
 etrim2 trim2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}

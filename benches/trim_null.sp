@@ -2,7 +2,7 @@ ppf trim null, stage 2 driven on I, loaded by stage 3
 .include $ROOT/cells/ppf_bias.spice
 .include $ROOT/cells/ppf_stage2.spice
 .include $ROOT/cells/ppf_stage3.spice
-.param vcm=0.6 code=17
+.param vcm=0.6
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

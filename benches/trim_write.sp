@@ -1,6 +1,6 @@
 ppf trim write, code written through ppf_trim after a reset release, then one tone run
 .include $ROOT/cells/ppf.spice
-.param vcm=0.6 amp=50m code=30
+.param vcm=0.6 amp=50m
 .param fw=12meg won=1 fi=4meg ion=1
 .param edge=3n release=100n select=110n half=50n
 

@@ -57,3 +57,31 @@ def test_command_fails_without_a_code(arguments):
     result = run(*arguments)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# RESET CODE
+
+def test_reset_code_of_the_register():
+    assert centring.reset_code() == 17
+
+
+def test_decks_default_to_the_reset_code():
+    include = (ROOT / "benches" / "trim_code.inc").read_text()
+    assert f".param code={centring.reset_code()}\n" in include
+
+
+@pytest.mark.parametrize("text", [
+    "module ppf_trim;\nendmodule\n",
+    "localparam logic [4:0] RESET_CODE = 5'd17;\nlocalparam logic [4:0] RESET_CODE = 5'd9;\n",
+    "localparam logic [4:0] RESET_CODE = 17;\n",
+])
+def test_register_without_one_reset_code_fails(tmp_path, text):
+    register = tmp_path / "ppf_trim.sv"
+    register.write_text(text)
+    with pytest.raises(centring.CentringError):
+        centring.reset_code(register)
+
+
+def test_missing_register_fails(tmp_path):
+    with pytest.raises(centring.CentringError):
+        centring.reset_code(tmp_path / "ppf_trim.sv")

@@ -83,7 +83,8 @@ def test_deck_sets_the_code_and_drops_leaf_cells(tmp_path):
     assert lines[0].startswith("ppf trim null")
     assert lines[1] == ".include /h/header.spice"
     assert lines[2] == ".include /n/cells.spice"
-    assert "code=30" in text and "code=17" not in text
+    assert lines[-2:] == [".param code=30", ".end"]
+    assert "code=17" not in text
     assert "cells/ppf_stage2.spice" not in text and "cells/ppf_bias.spice" not in text
     assert "$ROOT" not in text
     assert f"{ROOT}/benches/trim_code.inc" in text
@@ -95,9 +96,9 @@ def test_filter_deck_keeps_the_top_level(tmp_path):
     assert "code=0" in text
 
 
-def test_deck_without_code_parameter_fails(tmp_path):
+def test_deck_without_end_fails(tmp_path):
     deck = tmp_path / "plain.sp"
-    deck.write_text("title\n.param vcm=0.6\n.end\n")
+    deck.write_text("title\n.param vcm=0.6\n.control\nop\n.endc\n")
     with pytest.raises(trim.TrimError):
         trim.deck_text(deck, 3, "h", "n")
 
