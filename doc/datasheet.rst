@@ -21,14 +21,14 @@ small register, ppf_trim, written through a three-wire serial port.
 Stage 3 (layout/ppf_stage3.py) and the bias (layout/ppf_bias.py) are drawn,
 and every row of the filter simulates their extracted netlists, with stages
 1 and 2 on the schematic. The row figures are from a run of ``bash
-.ci/run`` on commit 6cfe070 in a clean clone (2026-12-23), called the CI
-run below. In it ppf_stage3 and ppf_bias ended SIGNOFF PASS, and ppf
-measured every row but the tran bench at tt, which reached signoff's
-30-minute time-out while a trim sweep shared the machine; the run was
-stopped during ppf's planted faults. signoff/ppf.toml now doubles its
-time-outs (patience = 2). Other figures come from the make
-targets and ``signoff sim`` runs named beside them, on commit 44146f6
-(the same circuits) unless they say otherwise.
+.ci/run`` on commit bbc61cd in a clean clone with an empty HOME
+(2026-12-23), called the CI run below. In it ppf_stage3, ppf_bias and
+ppf_schematic ended SIGNOFF PASS, and ppf ended SIGNOFF OPEN with one row of
+its own (IM3 at ff_hot and code 31) in signoff/pending. Other figures come
+from the make targets and ``signoff sim`` runs named beside them. Those
+that were run on this version say so; sections that still quote the
+previous version of the stages and the bias (commit 44146f6, before the
+stages were given room at rest and the trim switches were re-sized) name it.
 
 Ports
 -----
@@ -69,13 +69,13 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Input and output common mode
-     - 0.60 V nominal, the vcm input; the rows hold from 0.55 to 0.65 V (see Input common mode)
+     - 0.60 V nominal, the vcm input; on the previous version the ac, im3, cmloop and power rows held from 0.55 to 0.65 V (see Input common mode)
    * - Source
      - 1 kohm differential (500 ohm a leg)
    * - Load
      - 2 pF differential on I and on Q
    * - Supply power at tt, reset code
-     - 4.53 mW at 1.2 V (power bench, CI run)
+     - 4.56 mW at 1.2 V (power bench, CI run)
 
 
 Performance
@@ -96,47 +96,52 @@ stage 3 and the bias extracted.
      - ff_hot
    * - Image rejection, worst 4 to 12 MHz (ac)
      - at least 35 dB
-     - 39.06 dB
-     - 38.76 dB
-     - 39.49 dB
-   * - Same, worst of 20 mismatch samples (ac)
+     - 38.86 dB
+     - 37.94 dB
+     - 39.32 dB
+   * - Same, worst of 20 mismatch samples (ac), schematic (ppf_schematic.toml)
      - at least 32 dB
-     - 34.95 dB (sample 19)
+     - 35.22 dB (sample 2)
+     -
+     -
+   * - Same, stage 3 and the bias extracted (ppf.toml)
+     - at least 32 dB
+     - 35.96 dB (sample 18)
      -
      -
    * - Wanted gain, least over 4 to 12 MHz (ac)
      - at least 0 dB
-     - 4.96 dB
-     - 3.78 dB
-     - 5.75 dB
+     - 5.20 dB
+     - 4.15 dB
+     - 5.83 dB
    * - Image rejection in transient, worse of 4 and 12 MHz (tran)
      - at least 35 dB
-     - not measured (time-out)
-     - 38.47 dB
-     - 39.99 dB
+     - 46.07 dB
+     - 37.34 dB
+     - 40.65 dB
    * - IM3, two tones of 50 mV peak (im3)
      - at most -40 dBc
-     - -53.8 dBc
-     - -47.6 dBc
-     - -56.8 dBc
+     - -53.6 dBc
+     - -47.8 dBc
+     - -51.6 dBc
    * - CM loop phase margin, worst stage (cmloop)
      - at least 55 deg
-     - 75.1 deg
-     - 77.6 deg
-     - 72.5 deg
+     - 66.1 deg
+     - 69.2 deg
+     - 63.8 deg
    * - Bias current, least of a 1 ms supply ramp and a start from the zero-current state (startup)
      - at least 5 uA
      - 20.4 uA
      - 13.5 uA
-     - 29.7 uA
+     - 29.6 uA
    * - Supply power (power)
      - at most 7 mW
-     - 4.53 mW
+     - 4.56 mW
      -
      -
    * - Model against transistors, worst-band rejection (model)
      - at most 3 dB
-     - 0.02 dB
+     - 0.16 dB
      -
      -
    * - Trim register, testbench failures and unknown outputs after reset (trim_logic)
@@ -156,12 +161,17 @@ stage 3 and the bias extracted.
      -
    * - Image rejection at typical (ac, stretch)
      - at least 42 dB
-     - 39.06 dB, missed
+     - 38.86 dB, missed
      -
      -
-   * - Input-referred noise 4 to 12 MHz (noise, stretch)
+   * - Input-referred noise 4 to 12 MHz (noise, stretch), schematic (ppf_schematic.toml)
      - at most 100 uV
-     - 192.8 uV, missed
+     - 185.4 uV, missed
+     -
+     -
+   * - Same, stage 3 and the bias extracted (ppf.toml)
+     - at most 100 uV
+     - 184.0 uV, missed
      -
      -
 
@@ -174,13 +184,28 @@ extracted), drawn by doc/plots.py as ``make plots`` does.
 
 The rows of the project's own configuration (the trim at its centring and
 end codes, the mixed-signal write and the model's own band row) are in the
-sections below, and every one of them holds.
+sections below. Every one of them holds except IM3 at ff_hot and code 31
+(see Codes and rows).
 
-On the schematic of every block (``signoff sim signoff/ppf.toml ac
---corner tt --schematic``) the filter reads 37.60 dB and 5.03 dB at tt,
-and the worst of 20 mismatch samples 35.05 dB (sample 13). Stage 3's split
-capacitor is set for the extracted stage, whose wiring lowers its null by
-about 8 %, so its schematic null sits high.
+The specification judges irr_mismatch and noise on the schematic, so
+signoff/ppf_schematic.toml runs those two rows with every block on its
+schematic, and ppf.toml runs them again on the extracted blocks. Both
+figures are in the table above. On the schematic the filter's own rejection
+at tt reads 38.15 dB (``make mismatch``, nominal run).
+
+The tran bench runs three transients of 2 us and reads the last
+microsecond: the wanted tone at 12 MHz together with the image tone at
+4 MHz, the wanted tone at 4 MHz alone, and the image tone at 12 MHz alone.
+The wanted tone at 4 MHz cannot share a run with the image tone at 12 MHz,
+because its third harmonic is an image-sequence tone at exactly 12 MHz.
+Before it replaced the four-run bench (four 3 us records), both were run on
+the same sources (commit 5bbe6b3, stage 3 and the bias extracted, ``signoff
+sim signoff/ppf.toml tran``): 45.28 against 45.27 dB at tt, 38.47 against
+38.44 dB at ss_cold and 39.99 against 39.98 dB at ff_hot, four runs first,
+within 0.03 dB at each corner. The run at tt took 18.9 minutes as four runs
+and 6.9 minutes as three. trim_write runs the same three tones for 2 us
+after the write and read 44.22 dB at tt against 44.24 dB with four 4 us
+runs.
 
 The stretch row of 42 dB cannot be met by poles that also hold 35 dB at
 the corners, and a common pole scale does not narrow the pole spacing. The
@@ -189,6 +214,16 @@ noise row is out of reach inside the power rows (see Noise).
 
 Capacitor area
 --------------
+
+On this version the schematic holds 27,670 um2 of cmim (computed from the
+cells, dummies not counted): stage 1 has four 3.89 pF split halves and a
+4 pF CMFB capacitor (13,040 um2), stage 2 four 1.60 pF halves and 4.2 pF
+(7,067 um2), and stage 3 sixteen 14.93 um units and 6 pF (7,563 um2). The
+denser split units of stages 1 and 2 (w = 2 um, l = 4 um, see Headroom)
+have half the gm of the w = 4 um, l = 2 um units at the same current, so
+their split capacitors halved for the same poles. The rest of this section
+describes the previous version (commit 44146f6), which the split units of
+today replaced.
 
 The split capacitor of a stage is set by its split diodes' gm (C = gm/wp),
 and the matching of the split diodes by their gate area. Stages 1 and 2 run
@@ -264,6 +299,14 @@ cmim.
 
 Pole placement
 --------------
+
+This section gives the placement of the previous version (commit 44146f6).
+On this version stage 3's null moved to 12.36 MHz (I block, extracted, CI
+run at tt) and stages 1 and 2 were placed at 3.75 and 7.26 MHz from a
+``make poles`` run on the re-sized stages before the move; ``make poles``
+was not run again after it (38.35 dB ideal over its nine runs, computed).
+The denser split units track at 0.85 to 0.90 of tt at ss_cold and 1.08 to
+1.15 at ff_hot (stage bench).
 
 The poles are placed from the stage bench's measured nulls, not from an
 ideal RC spread. ``make poles`` runs the stage bench without its transient
@@ -345,14 +388,54 @@ Pole trim
 ---------
 
 The trim moves every pole by one common scale. ppf_bias sets R_bias from
-a base rppd resistor and a string of 31 equal rppd units (4 by 0.75 um,
-66 ohm at typical) in binary segments of 1, 2, 4, 8 and 16 units. Each
-segment is shorted by an NMOS switch whose gate is a bit of the code, so
-R_bias is the base plus (31 - code) units and a higher code raises every
-pole. The switches sit at the low end of the string, which drops under
-45 mV at any code (computed), and are sized so that each has under 2 % of
-its segment's resistance when on. The reset code, 17, gives the untrimmed
+a base rppd resistor, a fixed unit at the foot and a string of 31 equal rppd
+units (4 by 0.935 um, 78 ohm at typical) in binary segments of 1, 2, 4, 8
+and 16 units. Each segment is shorted by an NMOS switch whose gate is a bit
+of the code, so a higher code raises every pole. A switch that is on, with
+its tap wiring, stands for f/(1 - f) of its segment with f = 10 %, so every
+code step is 0.9 of a unit (70 ohm) and the switches' spread over the
+corners only narrows the range. The switches sit at the low end of the
+string, which drops under 55 mV at any code, and the fixed foot unit keeps
+the least switch off the vss rail. The reset code, 17, gives the untrimmed
 design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Width (2.83 um fingers, l = 0.13 um)
+     - On-resistance at tt
+     - Tap wiring (computed)
+   * - XMT0 (trim0)
+     - 104.7 um, 37 fingers
+     - 6.4 ohm
+     - 2.25 ohm
+   * - XMT1 (trim1)
+     - 45.3 um, 16 fingers
+     - 14.9 ohm
+     - 2.64 ohm
+   * - XMT2 (trim2)
+     - 22.8 um, 8 fingers
+     - about 29.5 ohm
+     - 4.76 ohm
+   * - XMT3 (trim3)
+     - 11.5 um, 4 fingers
+     - about 58.7 ohm
+     - 8.19 ohm
+   * - XMT4 (trim4)
+     - 5.8 um, 2 fingers
+     - about 116 ohm
+     - 19.84 ohm
+
+The tap wiring is computed by layout/ppf_bias.py from the drawn shapes at
+the kit's typical Metal2 and Metal3 sheet resistance (88 mohm/sq) and 9 ohm a
+via, and printed at every layout build. Extraction is capacitance only, so
+no simulation sees it. The wiring grows with each bit's weight, which keeps
+the simulated steps within about 3 % of the drawn ones
+(doc/failures/trim_switch_wiring.rst). The on-resistance of XMT0 and XMT1 is
+from an operating point at tt, the others are scaled from runs at slightly
+narrower widths. The five switches put 0.32 pF of gate on the code lines,
+against 2.6 pF before, and 0.17 pF on trim0.
 
 .. list-table::
    :header-rows: 1
@@ -362,27 +445,36 @@ design.
    * - Code
      - 5 bits, binary, trim0 (LSB) to trim4, static during operation
    * - Reset code
-     - 17 (10001)
+     - 17 (10001), defined once as RESET_CODE in rtl/ppf_trim.sv
    * - Pole scale at tt, code 0 to 31
-     - 0.820 to 1.232 of the reset value
-   * - Step
-     - 1.05 to 1.69 % a code
+     - 0.806 to 1.263 of the reset value
+   * - Step, reset null over null, against the mean step
+     - 0.948 to 1.062 at tt, 0.951 to 1.057 at ss_cold, 0.962 to 1.045 at ff_hot, monotonic
    * - Supply power at tt, code 0 and 31
-     - 3.25 and 6.47 mW (power bench, CI run), 4.53 mW at code 17
+     - 3.18 and 6.80 mW (power bench, CI run), 4.56 mW at code 17
 
+The steps and the pole scale are from ``make trim-codes``' trim_null sweep
+(every code at the three corners, benches/trim_steps.py) on this bias with
+the previous stages; it was not run again after the stages were merged in.
+The step is taken on the reset null over the null, a figure linear in
+R_bias, since a step in per cent of the pole cannot be constant even for a
+perfect string.
 
 .. image:: ppf_trim.png
 
-The curves are drawn by doc/trim_plots.py (``make plots``). The pole scale
-is stage 2's null over its value at code 17 (trim_null deck, ``make trim-codes``, tt, stage 3 and the bias extracted). The band
-edges are where the worse output's image rejection crosses 35 dB, on either
-side of its deepest point (ac bench at every code and corner, same run).
+The curves are drawn by doc/trim_plots.py (``make plots``) from a ``make
+trim-codes`` run of the previous version (commit 44146f6, the earlier
+switches); they were not drawn again for this version. The pole scale is
+stage 2's null over its value at code 17 (trim_null deck, stage 3 and the
+bias extracted). The band edges are where the worse output's image
+rejection crosses 35 dB, on either side of its deepest point (ac bench at
+every code and corner, same run).
 
 Centring
 ~~~~~~~~
 
 The trim bench bisects over the code at each corner for the code whose
-stage 2 null lies nearest 7.165 MHz, the null of the current design at tt
+stage 2 null lies nearest 7.260 MHz, the null of the current design at tt
 and the reset code (trim_null deck at tt and code 17, stage 3 and the bias
 extracted). The null rises with the code, and the bench checks that it
 does at every code it probes. It then runs the whole filter's AC at that
@@ -401,19 +493,19 @@ search finds another code. CI run:
      - Wanted gain, least
    * - tt
      - 17
-     - 7.165 MHz
-     - 39.06 dB
-     - 4.96 dB
+     - 7.260 MHz
+     - 38.86 dB
+     - 5.20 dB
    * - ss_cold
-     - 28
-     - 7.114 MHz
-     - 38.66 dB
-     - 5.65 dB
+     - 25
+     - 7.279 MHz
+     - 38.58 dB
+     - 5.56 dB
    * - ff_hot
-     - 6
-     - 7.184 MHz
-     - 39.55 dB
-     - 4.37 dB
+     - 11
+     - 7.234 MHz
+     - 39.36 dB
+     - 5.03 dB
 
 
 With the poles centred the rejection barely moves, because the reset poles
@@ -435,38 +527,45 @@ and end codes (CI run):
      - Limit
      - Figure
    * - im3_centred_ss_cold
-     - ss_cold, code 28
+     - ss_cold, code 25
      - at most -40 dBc
-     - -51.5 dBc
+     - -50.1 dBc
    * - cm_phase_margin_centred_ss_cold
-     - ss_cold, code 28
+     - ss_cold, code 25
      - at least 55 deg
-     - 77.2 deg
+     - 68.8 deg
    * - im3_centred_ff_hot
-     - ff_hot, code 6
+     - ff_hot, code 11
      - at most -40 dBc
-     - -54.8 dBc
+     - -54.0 dBc
    * - cm_phase_margin_centred_ff_hot
-     - ff_hot, code 6
+     - ff_hot, code 11
      - at least 55 deg
-     - 73.1 deg
+     - 64.2 deg
    * - gain_trim_ends
-     - tt, codes 0 and 31
+     - codes 0 and 31 at tt, ss_cold, ff_hot
      - at least 0 dB
-     - 2.64 and 7.11 dB
+     - 2.78 and 7.52, 1.47 and 6.70, 3.63 and 7.09 dB
    * - im3_trim_ends
-     - tt, codes 0 and 31
+     - codes 0 and 31 at tt, ss_cold, ff_hot
      - at most -40 dBc
-     - -49.6 and -57.6 dBc
+     - -50.0 and -54.0, -43.9 and -52.4, -53.4 and -37.9 dBc (missed at ff_hot, code 31; in signoff/pending)
    * - power_trim_ends
      - tt, codes 0 and 31
      - at most 7 mW
-     - 3.25 and 6.47 mW
+     - 3.18 and 6.80 mW
+
+IM3 misses at ff_hot and code 31, the top code of the fastest corner, where
+the NMOS output copies and their cascodes run out of room under the 0.60 V
+output common mode (see Headroom). ff_hot centres at code 11, where IM3
+reads -54.0 dBc. The wider trim range raised power at code 31 from 6.47 to
+6.80 mW, 0.2 mW under the limit.
 
 The band rows (image rejection at least 35 dB and gain at least 0 dB over 4
 to 12 MHz) were run at every code at the three corners by ``make
-trim-codes`` (ac bench, stage 3 and the bias extracted). They hold at these
-codes:
+trim-codes`` (ac bench, stage 3 and the bias extracted) on the previous
+version, with the earlier switches; that sweep was not run again. They held
+at these codes:
 
 .. list-table::
    :header-rows: 1
@@ -490,7 +589,9 @@ codes:
 
 Every row of the specification holds at the reset code at every corner,
 which is where CI runs them, and at each corner's centring code (rows of
-the project's own). The end codes move the band by design.
+the project's own). The end codes move the band by design; in the CI run
+the band rows read 34.45 and 35.90 dB at tt, 27.03 and 38.53 dB at ss_cold
+and 39.44 and 30.28 dB at ff_hot at codes 0 and 31.
 
 
 Trim register
@@ -546,8 +647,16 @@ reset in mid-frame drops the bits already shifted.
      - 19.11 ns and 0.379 ns
    * - Setup and hold slack, fast corner (1.32 V, -40 C), 5 % derate
      - 19.54 ns and 0.126 ns
+   * - Maximum-capacitance and maximum-slew violations, slow and fast corners (flow_electrical_violations)
+     - 0
 
-The flow (flow/flow.sh, ``make flow``) runs with sclk at 10 MHz. cs_n is
+The flow (flow/flow.sh, ``make flow``) runs with sclk at 10 MHz. Each code
+output carries its real load in the SDC, the switch's gate (on, at ff) and
+the line's wiring in the extracted bias: 0.183, 0.080, 0.041, 0.021 and
+0.011 pF on code[0] to code[4]. The worst pin is code[0]'s sg13g2_buf_1 at
+0.19 of its 0.30 pF limit and a slew of 1.17 ns (slow) against 2.51 ns, so
+no stronger cell is needed while the route to the bias, not drawn yet, adds
+under 0.11 pF. cs_n is
 constrained as a clock that rises half an sclk period after the last rising
 sclk edge of a frame, and rst_n moves only while cs_n is high.
 
@@ -556,7 +665,7 @@ ngspice's d_cosim, with 3 ns edges at the bridges, inside the whole filter.
 It releases the reset, reads the held code inside the first frame (the
 reset code), writes a code at once, reads the held code again, and then
 measures the image rejection in transient as the tran bench does (worse of
-4 and 12 MHz, wanted then image). At ss_cold and ff_hot it writes the
+4 and 12 MHz, three runs of 2 us after the write). At ss_cold and ff_hot it writes the
 centring code. At tt the centring code is the reset code, so it writes 18
 (10010 against 10001), which clears one bit and sets another and keeps the
 poles within one step of centred. CI run:
@@ -573,17 +682,17 @@ poles within one step of centred. CI run:
      - 17
      - 18
      - 18
-     - 44.24 dB
+     - 47.65 dB
    * - ss_cold
      - 17
-     - 28
-     - 28
-     - 44.48 dB
+     - 25
+     - 25
+     - 44.10 dB
    * - ff_hot
      - 17
-     - 6
-     - 6
-     - 45.69 dB
+     - 11
+     - 11
+     - 44.13 dB
 
 
 Model
@@ -604,11 +713,15 @@ at tt, stage 3 and the bias extracted:
    * - Figure (model bench, tt)
      - Value
    * - Model, worst image rejection 4 to 12 MHz (model_irr_band, at least 35 dB)
-     - 39.08 dB
+     - 39.02 dB
    * - Transistors, same
-     - 39.06 dB
+     - 38.86 dB
    * - Agreement (model_agreement, at most 3 dB)
-     - 0.02 dB
+     - 0.16 dB
+   * - Model, 1000 mismatch draws: mean, sigma, 1st percentile, worst
+     - 37.71, 0.92, 35.19 and 34.33 dB
+   * - Model noise
+     - 213 uV
 
 
 We draw the LP gain, HP gain and pole errors of each stage independently.
@@ -618,7 +731,7 @@ gain and a pole sigma alone made the spread about 1 dB too pessimistic
 stage2_split_cap (stage 2 given stage 1's split capacitor) takes the
 model's worst-band figure at tt to 30.07 dB (``signoff sim
 signoff/ppf.toml model --corner tt`` on a patched copy, 0.13 dB from its
-transistors).
+transistors, previous version; the CI run caught it again).
 
 The model was not run at ss_cold and ff_hot on this design, and its plots
 of the earlier design were removed.
@@ -627,56 +740,42 @@ of the earlier design were removed.
 Stages
 ------
 
-The stage bench drives each stage alone on its I input, loaded by the next
-stage (stage 3 by 2 pF), and runs a two-tone transient at about the level
-that the stage sees inside the filter. The vector error is
-|HP / (j LP) - 1| at the stage's image null. Figures from
-``signoff sim signoff/ppf.toml stage`` at the three corners (stage 3 and
-the bias extracted).
+The stage bench drives each stage alone, loaded by the next stage (stage 3
+by 2 pF), once on its I input and once on its Q input, and runs a two-tone
+transient at about the level that the stage sees inside the filter. The
+vector error is |HP / (j LP) - 1| at the block's image null, and the bench
+prints it for the I and the Q block and the worse of the two. At tt the
+model bench of the CI run gives, for the I and the Q block (stage 3
+extracted):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (CI run, tt)
      - Stage 1
      - Stage 2
      - Stage 3
-   * - LP gain at low frequency, tt (dB)
-     - -0.59
-     - -0.33
-     - 0.13
-   * - HP/LP vector error at the null, tt (ss_cold, ff_hot) (%)
-     - 1.17 (1.00, 1.77)
-     - 1.88 (1.64, 2.57)
-     - 2.11 (2.13, 2.00)
-   * - Wanted-sequence gain at 12 MHz, tt (dB)
-     - 1.32
-     - 2.31
-     - 1.40
-   * - Own IM3 at the in-filter tone level, tt (dBc)
-     - -64.7
-     - -63.0
-     - -61.4
-   * - Split-node swing at the two-tone peak, tt (mV)
-     - 7.6
-     - 13.0
-     - 18.1
+   * - Null, I and Q block
+     - 3.752 and 3.752 MHz
+     - 7.260 and 7.241 MHz
+     - 12.356 and 12.416 MHz
+   * - HP/LP vector error, I and Q block
+     - 1.10 and 1.10 %
+     - 2.35 and 2.23 %
+     - 2.29 and 2.52 %
 
-The tt column is one stage run with its transient (``signoff sim
-signoff/ppf.toml stage --corner tt``). The vector errors at ss_cold and
-ff_hot are from the stage runs without the transient in ``make poles``. The
-stage bench's transient at ss_cold and ff_hot did not finish within
-signoff's time limit in a run that shared the machine with other sweeps,
-so the stages' own IM3 at those corners was not measured on this design;
-the filter's im3 rows at every corner are in the CI run.
+At ss_cold and ff_hot the stage bench without its transient (``signoff sim
+signoff/ppf.toml stage --at tran=0``, before the bias was merged in) read
+the worse block at 1.10 and 0.81 % in stage 1, 2.27 and 2.17 % in stage 2
+(I block) and 2.69 and 2.34 % in stage 3 (Q block), with nulls of 3.28,
+6.51 and 10.4 MHz at ss_cold and 4.16, 7.79 and 14.2 MHz at ff_hot.
 
-
-The vector error of stages 1 and 2 rose with the l = 2 um split units,
-whose copies' fT falls as 1/L^2, and stage 3's is 1.48 % on its schematic
-with the layout's copy-drain wiring adding the rest. Stage 2 at every
-corner, stage 1 at ff_hot and stage 3 stay above the plan's 1.5 % budget
-and are listed in signoff/pending. The error costs under 0.2 dB of
-worst-band rejection (doc/failures/vector_error.rst).
+Stage 1 is within the plan's 1.5 % budget. Stages 2 and 3 are above it and
+listed in signoff/pending; the denser split units of stage 2 have a lower
+fT, and stage 3's copy-drain wiring adds to its schematic figure. The error
+costs under 0.2 dB of worst-band rejection (doc/failures/vector_error.rst,
+previous version). The stages' own IM3 was last measured at tt on the
+previous version (-64.7, -63.0 and -61.4 dBc) and was not run on this one.
 
 Stage 3 alone, extracted
 ------------------------
@@ -684,8 +783,10 @@ Stage 3 alone, extracted
 The stage3 bench (signoff/ppf_stage3.toml) drives stage 3 from stage 2
 through the 1 kohm source, loads it with 2 pF, solves stage 3's two-by-two
 response from a wanted and an image run, and gives its rejection at its own
-null. CI run, extracted: 36.71, 36.92 and 37.26 dB at tt, ss_cold and
-ff_hot, against 35 dB.
+null. CI run, extracted: 36.17, 35.61 and 36.73 dB at tt, ss_cold and
+ff_hot, against 35 dB. Stage 3 lost 0.5 to 1.3 dB here with its denser
+split units and the longer cascode rows, and its matching repair is
+planned with the drawing of stages 1 and 2.
 
 .. list-table::
    :header-rows: 1
@@ -697,9 +798,11 @@ ff_hot, against 35 dB.
    * - LVS
      - match
    * - Size
-     - 164.5 by 253.4 um, 41,682 um2
+     - 164.5 by 292.3 um, 48,073 um2
    * - Extracted wiring capacitance
-     - 4,956 fF
+     - 4,703 fF
+   * - Extracted MOS devices
+     - 988 (1,578 before the cascodes went to 10 um fingers)
 
 
 .. image:: ppf_stage3_layout.png
@@ -725,8 +828,9 @@ one NMOS row in ABBA order with dummies. The PMOS mirror units form one row
 with each output's pair centred on XMP8 and dummies at the ends, and the
 PMOS cascodes another. The base resistor and the 31 trim units share one
 row with a dummy at each end, and neighbouring units join head to head on
-Metal1 with no via in the string. The five switches sit under the string's
-low end, and the start-up devices stand apart from the core. vdd and vss
+Metal1 with no via in the string. The base resistor has a row of its own.
+Each of the five switches sits under the middle of the segment that it
+shorts, and the start-up devices stand apart from the core. vdd and vss
 straps 2 um wide stand in pairs at both sides.
 
 .. list-table::
@@ -739,25 +843,25 @@ straps 2 um wide stand in pairs at both sides.
    * - LVS
      - match
    * - Size
-     - 177.0 by 116.3 um, 20,578 um2
+     - 181.0 by 125.1 um, 22,634 um2
    * - Extracted wiring capacitance
-     - 671 fF
+     - 582 fF
    * - bias_startup, extracted (tt, ss_cold, ff_hot)
-     - 20.38, 13.51 and 29.68 uA
+     - 20.40, 13.48 and 29.63 uA
 
 
 .. image:: ppf_bias_layout.png
 
 The picture is drawn by doc/layout_plots.py from the GDS of ``make layout``.
-The base resistor is drawn as one 26.13 um unit. Drawn as six series
+The base resistor is drawn as one 23.52 um unit. Drawn as six series
 segments it took the extracted currents about 6 % low, because each pair
 of heads adds the model's head resistance and LVS merges the segments
 (doc/failures/bias_layout_slips.rst). The mirror units are two fingers of
 10 um each so that the well tie stays in reach. Computed from the kit's
 sheet and via resistances, the strap from the base resistor to the gm
-units adds about 8.8 ohm to R_bias (0.2 % at the reset code), each trim
-switch's path 3 to 7 ohm (under 0.2 % of R_bias, against a step of
-1.5 %), and the supply drop at the core is about 0.3 mV.
+units adds about 8.8 ohm to R_bias (0.2 % at the reset code), and the
+supply drop at the core is about 0.3 mV (previous drawing). The tap wiring
+of each trim switch is part of its resistance (see Pole trim).
 
 The startup bench runs two biases: one on a 1 ms ramp from 0 V with every
 node at 0 V, and one on a supply that is already up, started from the
@@ -783,30 +887,24 @@ instance share one draw.
    * - Run
      - Worst irr_min_db
      - At or above 32 dB
-   * - 20 samples at tt, stage 3 and the bias extracted (CI run)
-     - 34.95 dB (sample 19)
+   * - 20 samples at tt, schematic (irr_mismatch in ppf_schematic.toml, CI run)
+     - 35.22 dB (sample 2)
      - 20 of 20
-   * - 20 samples at tt, schematic (``signoff sim signoff/ppf.toml ac --corner tt --schematic``)
-     - 35.05 dB (sample 13)
+   * - 20 samples at tt, stage 3 and the bias extracted (irr_mismatch in ppf.toml, CI run)
+     - 35.96 dB (sample 18)
      - 20 of 20
-   * - 300 samples at tt, schematic (``make mismatch``)
-     - 32.71 dB (sample 35)
-     - 300 of 300 (100 %); 297 at or above 34 dB
-   * - 20 samples, mismatch in stage 1 only (``make mismatch-stages``, schematic)
-     - 35.01 dB
-     - 20 of 20
-   * - same, stage 2 only
-     - 36.15 dB
-     - 20 of 20
-   * - same, stage 3 only
-     - 36.97 dB
-     - 20 of 20
-   * - same, bias only
-     - 37.45 dB
-     - 20 of 20
+   * - 300 samples at tt, schematic (``make mismatch`` on commit 68c0d5c, whose cells and layouts are those of the CI run)
+     - 34.04 dB (sample 185)
+     - 300 of 300 (100 %); 300 at or above 34 dB
+   * - 20 samples, mismatch in one block at a time (``make mismatch-stages``, schematic, previous version)
+     - stage 1 35.01, stage 2 36.15, stage 3 36.97, bias 37.45 dB
+     - 20 of 20 each
 
-The mean of the 300 samples is 36.32 dB and the median 36.44 dB, against
-35.69 and 35.84 dB with the earlier split ratio of 1.2.
+The mean of the 300 samples is 36.90 dB and the median 36.96 dB, against
+36.32 and 36.44 dB on the previous version. The extracted blocks read
+higher than the schematic, because extraction lists one device a finger and
+each finger draws its own mismatch, which averages the multi-finger
+devices.
 
 
 Stage 1 sets the floor. Its split branch runs at 0.4 times the input
@@ -818,12 +916,15 @@ Noise
 -----
 
 The noise bench integrates the filter's output noise over 4 to 12 MHz and
-refers it to the input by the wanted-sequence gain. ``make noise-budget``
+refers it to the input by the wanted-sequence gain. The CI run reads
+185.4 uV on the schematic (ppf_schematic.toml) and 184.0 uV with stage 3
+and the bias extracted (ppf.toml). The budget below is from the previous
+version (``make noise-budget``, commit 44146f6), not run again. ``make noise-budget``
 runs it once at tt with every block on its schematic and splits it into
 each device's share (a .noise run that keeps every device's contribution),
 referred to the input the same way. The shares add in power to 193.60 uV,
-equal to the bench's own figure in that run; the CI run, with stage 3 and
-the bias extracted, reads 192.8 uV. All 61 rppd resistors contribute
+equal to the bench's own figure in that run; the CI run of that version,
+with stage 3 and the bias extracted, read 192.8 uV. All 61 rppd resistors contribute
 thermal noise (42.4 uV together).
 
 .. list-table::
@@ -911,6 +1012,8 @@ against 7 mW (doc/failures/noise_stretch.rst).
 Input common mode and supply
 ----------------------------
 
+The figures in this section are from the previous version (commit
+44146f6); ``make vcm-range`` and ``make supply`` were not run on this one.
 The benches set the input common mode and vcm from one parameter. ``make
 vcm-range`` runs the filter's benches at other values at each corner's
 reset and centring codes and prints signoff's own verdict on each row.
@@ -1029,8 +1132,11 @@ raise it):
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest benches at the cases that the
-ranges allow and no locked corner holds. The passives against the
+The figures in this section are from the previous version (commit
+44146f6), except the headroom, which is in its own section; ``make
+crossings`` was not run again on this version. ``make crossings`` runs each
+block's shortest benches at the cases that the ranges allow and no locked
+corner holds. The passives against the
 transistors use design/crossings.toml, which CI does not run. Stage 3 and
 the bias are extracted.
 
@@ -1091,11 +1197,14 @@ Headroom
 
 The headroom bench (design/crossings.toml, run with ``--schematic``) lists
 Vds minus Vdsat of every MOS device at rest and of stage 3's signal devices
-at the two-tone peak. ``make headroom`` runs it at ss_cold at the reset
-code, at the centring code 28 and at the top code 31, and at ff, 85 C,
-1.08 V; ``make crossings`` adds the two passive crossings at 1.08 V.
+at the two-tone peak. ``make headroom`` runs it at tt, ff_hot, ff, 85 C,
+1.08 V, and at ss_cold at the reset code, the centring code 25 and the top
+code 31; ``make crossings`` adds the two passive crossings at 1.08 V.
 Start-up devices and the trim switches are left out, since they sit in
-triode by design.
+triode by design. Every device of the stages and the bias must keep 10 mV
+at rest at the reset code of every corner and crossing. Runs on this
+version (commit 68c0d5c and later, whose cells are those of the CI run,
+schematic):
 
 .. list-table::
    :header-rows: 1
@@ -1106,58 +1215,76 @@ triode by design.
      - Stage 2
      - Stage 3
      - Stage 3 at the peak
+   * - tt
+     - 24.1
+     - 36.4
+     - 36.4
+     - 38.5
+     - 70.0
    * - ss_cold, code 17
-     - 11.6
-     - 23.5
-     - 24.8
-     - 5.2
-     - 43.9
-   * - ss_cold, code 28
-     - 18.1
-     - 53.5
-     - 53.5
-     - 32.9
-     - 21.4
+     - 12.1
+     - 33.0
+     - 33.0
+     - 25.8
+     - 52.2
+   * - ss_cold, code 25
+     - 15.8
+     - 35.3
+     - 35.3
+     - 39.9
+     - 35.0
    * - ss_cold, code 31
-     - 12.7
-     - 57.8
-     - 55.4
-     - 43.2
-     - 13.9
+     - 6.7
+     - 37.2
+     - 37.2
+     - 41.5
+     - 19.0
+   * - ff_hot
+     - 25.8
+     - 19.9
+     - 18.8
+     - 14.3
+     - -38.7
    * - ff, 85 C, 1.08 V
-     - 13.2
-     - -7.4
-     - -6.6
-     - 9.7
-     - -39.6
+     - 14.0
+     - 14.9
+     - 14.3
+     - 20.9
+     - -23.5
    * - ss, -40 C, bcs passives, 1.08 V
-     - 18.4
-     - 24.2
-     - 24.9
-     - 2.6
-     - 24.7
+     - 16.9
+     - 18.9
+     - 25.2
+     - 6.1
+     - 35.2
    * - ff, 85 C, wcs passives, 1.08 V
-     - 11.6
-     - -6.4
-     - -7.7
-     - -5.9
-     - -25.4
+     - 12.3
+     - 19.2
+     - 19.2
+     - 15.1
+     - -9.6
 
 
-The negative entries, each in signoff/pending with its figure:
+The rule holds at every case but two, each in signoff/pending with its
+figure: the bias's wide-side cascode XMN1 at ss_cold and code 31 (6.7 mV),
+and stage 3's split stack at ss, -40 C with bcs passives (6.1 mV). At
+ff_hot and code 31, outside the rule's cases, the NMOS output cascodes of
+every stage sit 44 to 80 mV inside their Vdsat at rest, which is where
+IM3 misses (doc/failures/output_cascode_top_code.rst). Stage 3's signal
+devices go into triode at the two-tone peak at ff_hot and at ff, 85 C,
+where IM3 still reads -51.6 dBc (CI run).
 
-- the split diodes of stages 1 and 2 and their cascodes at ff, 85 C. With
-  l = 2 um split units the two share about 0 mV of room there, and the
-  cascode bias from a split-unit replica shares it between them
-  (doc/failures/split_cascode_headroom.rst); at ff_hot itself the cascode
-  is 4.5 mV inside its Vdsat at rest (stage bench operating point);
-- stage 3's output PMOS cascodes at the two-tone peak at ff, 85 C,
-  1.08 V, where the copy and its cascode need more than the 0.39 V left;
-- stage 3's split-diode cascodes at ff, 85 C with wcs passives.
-
-Every row holds at these cases (``make crossings``). The bias keeps at
-least 11.6 mV everywhere, under the 30 mV goal at the top codes
-(doc/failures/bias_top_code_margin.rst).
+The stages got their room from three changes
+(doc/failures/cascode_room_at_rest.rst). The PMOS cascode bias is a short
+diode from vdd whose Vsg less a cascode's follows the mirrors' Vdsat,
+instead of a resistor drop that grew twice as fast as the Vdsat from
+ss_cold to ff_hot. The split units run at a higher density for the same
+gate area (w = 2 um, l = 4 um in stages 1 and 2, w = 1 um, l = 1 um in
+stage 3), because the room of a low-voltage cascoded diode is Vgs less the
+two Vdsat and falls with the density. The CMFB shares and loads run at
+0.5 uA/um. In the bias the cascode-bias diode XMP7 is now as short as the
+cascodes (1.1 by 0.5 um), so that it follows them over the corners
+(doc/failures/bias_cascode_share.rst).
 
 Sizing
 ------
@@ -1182,17 +1309,17 @@ Sizing
      - 0.4
      - 0.2
    * - Split diode unit
-     - w = 4 um, l = 2 um
-     - w = 4 um, l = 2 um
-     - w = 2 um, l = 1 um
+     - w = 2 um, l = 4 um
+     - w = 2 um, l = 4 um
+     - w = 1 um, l = 1 um
    * - Degeneration rs
      - 6.3 kohm
      - 8.8 kohm
      - 6 kohm
    * - Split capacitor
-     - 7.76 pF (four 36.0 um squares)
-     - 3.71 pF (four 24.9 um squares)
-     - 1.56 pF (four 16.13 um squares)
+     - 3.89 pF (four 25.5 um squares)
+     - 1.60 pF (four 16.3 um squares)
+     - 1.34 pF (four 14.93 um squares)
    * - Load to the star
      - 4.33 kohm
      - 5.64 kohm
@@ -1203,10 +1330,13 @@ Sizing
      - 6 pF, 1 kohm
 
 
-PMOS mirrors and cascodes run at 1 uA/um. The NMOS split diodes and their
-copies run at 5 uA a square: stage 3 and the bias core in w = 2 um, l = 1 um
-units, stages 1 and 2 in w = 4 um, l = 2 um units. The NMOS cascodes run at
-L = 0.35 um, at 0.5 uA/um in stages 1 and 2 and 1 uA/um in stage 3. Every
+PMOS mirrors and cascodes run at 1 uA/um, the CMFB shares and loads at
+0.5 uA/um. The NMOS split diodes and their copies run at 20 uA a square in
+stages 1 and 2 (w = 2 um, l = 4 um units) and 10 uA a square in stage 3
+(w = 1 um, l = 1 um), against the bias core's 5 uA a square (w = 2 um,
+l = 1 um). The NMOS cascodes run at L = 0.35 um, at 0.5 uA/um in stages 1
+and 2 and 1 uA/um in stage 3, and unmatched devices (cascodes, tails) use
+fingers of 5 to 10 um. Every
 unit of a mirror has its reference's finger width, because the kit's
 current per width depends on it (doc/failures/mirror_finger_width.rst).
 
@@ -1237,15 +1367,21 @@ Limits of this version
 
 Each of these stands in signoff/pending with its figure.
 
-- The stretch rows are missed: 39.06 dB against 42 dB at typical, and
-  192.8 uV of noise against 100 uV (see Noise).
-- The HP/LP vector error is above the plan's 1.5 % budget in stage 3
-  (2.1 %, extracted), in stage 2 at every corner (1.6 to 3.1 %) and in
-  stage 1 at ff, 85 C (up to 2.3 %).
-- The negative headroom entries above, and the bias's least margin at the
-  top codes at ss_cold (12.7 mV against a 30 mV goal).
+- IM3 at the end codes misses at ff_hot and code 31 (-37.9 dBc), where the
+  NMOS output copies and cascodes run out of room under the 0.60 V output
+  common mode.
+- The stretch rows are missed: 38.86 dB against 42 dB at typical, and
+  185.4 uV of noise against 100 uV on the schematic.
+- The HP/LP vector error is above the plan's 1.5 % budget in stage 2 (2.2
+  to 2.35 %) and stage 3 (2.3 to 2.7 %, extracted) at every corner.
+- Two cases keep less than 10 mV at rest: the bias's XMN1 at ss_cold and
+  code 31 (6.7 mV) and stage 3's split stack at ss, -40 C with bcs passives
+  (6.1 mV). Stage 3's signal devices go into triode at the two-tone peak at
+  ff_hot and ff, 85 C.
+- ``make poles``, ``make crossings`` (other than headroom), ``make
+  vcm-range``, ``make stage`` at ss_cold and ff_hot, ``make model-plots``
+  and the band part of ``make trim-codes`` were not run on this version.
 - The strap resistance of stage 3's split nets is not computed.
-- The tran rows were not run away from an input common mode of 0.60 V.
 - Stages 1 and 2 are not drawn.
 - ppf_trim has been through the flow as a block of its own. It is not
   placed beside the filter, and trim_write simulates its RTL, not its

@@ -53,12 +53,11 @@ table names.
        drop, so all mirror drains sit about 0.2 V from their rail.
      - ``stage`` prints the HP/LP vector error at each stage's null;
        ``ac`` at ff_hot
-     - partly covered: the budget is now 1.5 % a stage. The stage bench at
-       tt gives 1.17 and 1.88 % in stages 1 and 2 (schematic, split units
-       of l = 2 um, see X5) and 2.1 % in stage 3 (extracted, 1.48 % on its
-       schematic). Stage 2 at every corner, stage 1 at ff_hot and stage 3
-       stay above the budget and are listed in signoff/pending; their cost
-       to the worst-band figure is below 0.2 dB and every row holds
+     - partly covered (``make poles``, ``make stage``): the budget is 1.5 %
+       a stage. The model bench of the CI run gives the worse of the I and
+       Q block at tt as 1.10, 2.35 and 2.52 % in stages 1 to 3 (stage 3
+       extracted). Stages 2 and 3 stay above the budget at every corner and
+       are listed in signoff/pending; every row holds
    * - R3
      - Mirrors at gm/Id 12 to 15 and the 2 nm length error per instance
        give a median worst-of-20 of 31.3 dB.
@@ -119,8 +118,9 @@ table names.
        voltage at the two-tone peak and the room left under vdd;
        ``make headroom`` prints Vds minus Vdsat of every device at rest and
        of stage 3's signal devices at the two-tone peak
-     - covered: stage 3's signal devices keep 43.9, 21.4 and 13.9 mV at
-       the peak at ss_cold at codes 17, 28 and 31 (schematic)
+     - partly covered (``make headroom``): stage 3's signal devices keep
+       52.2, 35.0 and 19.0 mV at the peak at ss_cold at codes 17, 25 and 31
+       (schematic); the im3 rows are in CI
    * - R8
      - The output common-mode node is high impedance and is the loop's
        dominant pole; the 2 pF load does not help.
@@ -135,7 +135,7 @@ table names.
        the 100 uVrms stretch row.
      - low
      - Recorded, not chased before the binding rows.
-     - ``noise`` at tt (192.8 uV in the CI run), ``make noise-budget``
+     - ``noise`` at tt (185.4 uV on the schematic and 184.0 uV extracted in the CI run), ``make noise-budget``
        with each device's share
      - covered (stretch row unmet, listed in signoff/pending; see U4)
    * - H1
@@ -154,38 +154,38 @@ table names.
        than the 0.39 V left.
      - ``make headroom`` and ``make crossings`` (headroom, im3 at ff, 85 C,
        1.08 V)
-     - partly covered: the negative margins stand in signoff/pending; every
-       row holds there (IM3 -49.2 dBc)
+     - partly covered (``make headroom``, ``make crossings``): every stage
+       device keeps at least 14.3 mV at rest at ff, 85 C, 1.08 V; stage 3's
+       signal devices at the peak stand in signoff/pending
    * - T1
      - Centring the poles at ss_cold with the trim raises the current there
        by up to 1.56 times. The output PMOS copies and the input tails then
        run out of room, and no row runs at that code.
      - high
-     - The trim search finds code 28 at ss_cold. Stage 3's input devices
+     - The trim search finds code 25 at ss_cold. Stage 3's input devices
        are twice as wide, so the tails keep room at the two-tone peak. The
        bias core's replica cascode runs at an eighth of the core cascode's
        density, which takes the wide side's cascode out of triode at the top
        codes (doc/failures/bias_core_headroom.rst,
        doc/failures/trim_top_headroom.rst).
      - rows im3_centred_ss_cold and cm_phase_margin_centred_ss_cold in
-       signoff/ppf.toml (im3 and cmloop at code 28), and ``make headroom``
-       (Vds minus Vdsat of every device at codes 17, 28 and 31 at ss_cold)
-     - covered: -51.5 dBc and 77.2 deg at code 28 (CI run); every
-       device at least 12.7 mV out of triode at rest at codes 28 and 31 and
-       stage 3's signal devices 13.9 mV at the two-tone peak at code 31
-       (schematic); the bias's 30 mV goal at the top codes is listed in
-       signoff/pending
+       signoff/ppf.toml (im3 and cmloop at code 25), and ``make headroom``
+       (Vds minus Vdsat of every device at codes 17, 25 and 31 at ss_cold)
+     - covered by the rows: -50.1 dBc and 68.8 deg at code 25 (CI run);
+       the headroom is partly covered (``make headroom``): the bias's XMN1
+       keeps 6.7 mV at code 31, listed in signoff/pending
    * - T2
      - The trim code moves gain, linearity and power as well as the poles.
      - medium
      - Trim range 0.80 to 1.25 of the reset pole, binary rppd string with
        NMOS switches. Gain, IM3 and power are rows at the end codes at tt,
        and the datasheet gives the codes at which every row holds.
-     - rows gain_trim_ends, im3_trim_ends and power_trim_ends (codes 0 and
-       31 at tt), and ``make trim-codes`` (band rows at every code and
-       corner)
-     - covered: at codes 0 and 31 gain 2.64 and 7.11 dB, IM3 -49.6 and -57.6 dBc,
-       power 3.25 and 6.47 mW (CI run)
+     - rows gain_trim_ends and im3_trim_ends (codes 0 and 31 at every
+       corner) and power_trim_ends (tt), and ``make trim-codes`` (band rows
+       at every code and corner)
+     - covered: gain at least 1.47 dB, power 3.18 and 6.80 mW; IM3 holds at
+       five of the six cases and reads -37.9 dBc at ff_hot and code 31,
+       listed in signoff/pending (CI run)
    * - T3
      - The worst-band figure is flat against a common pole scale, so a
        search for the best rejection picks an arbitrary code.
@@ -196,7 +196,7 @@ table names.
        withdrawn.
      - trim bench at each corner, printing code, null and worst-band
        rejection
-     - covered: codes 17, 28 and 6 at tt, ss_cold and ff_hot, six stage
+     - covered: codes 17, 25 and 11 at tt, ss_cold and ff_hot, six stage
        runs each; row trim_code_offset holds the found codes to the ones
        typed in signoff/ppf.toml
    * - T4
@@ -223,15 +223,16 @@ table names.
        ring. The single split copy of each half cannot share a centroid;
        the four sit mirrored about the centre of their row.
      - the placement lists in layout/ppf_stage3.py and
-       doc/ppf_stage3_layout.png, read at review
-     - covered
+       doc/ppf_stage3_layout.png
+     - partly covered: LVS in CI merges parallel devices, so the unit
+       placement rests on the script's lists
    * - U1
      - Raising stage 3's split ratio from 0.2 to 1.2 adds about 0.7 mW at
        code 31, where power_trim_ends read 6.86 mW, so a met row breaks.
      - high
      - Dropped. Stage 3 keeps ks = 0.2.
      - row power_trim_ends at codes 0 and 31
-     - covered: 3.25 and 6.47 mW at codes 0 and 31 (CI run)
+     - covered: 3.18 and 6.80 mW at codes 0 and 31 (CI run)
    * - U2
      - The proposed stage 3 split capacitor left out the split node's own
        capacitance (about 36 % MOS and wiring).
@@ -256,8 +257,9 @@ table names.
      - The stretch row stays printed as missed, with the noise budget as
        its reason.
      - ``make noise-budget``; noise (stretch) printed by CI
-     - covered: 193.6 uV in all, stages 1 and 2 alone 147.8 uV
-       (schematic, tt)
+     - covered: 185.4 uV on the schematic and 184.0 uV extracted (CI
+       run); the budget by stage (193.6 uV, previous version) is from
+       ``make noise-budget``
    * - U5
      - Six split-copy units would pull stage 3's input-diode pole to about
        53 MHz.
@@ -302,7 +304,7 @@ table names.
      - ``make signoff`` runs the configurations side by side and prints
        each one's run time.
      - CI time of each configuration in the README
-     - covered
+     - covered (the README's CI time is from the CI run)
    * - W5
      - The noise shares quoted earlier did not add up to the printed total.
      - low
@@ -318,7 +320,9 @@ table names.
      - l = 2 um units. The gate capacitance is counted when cs is set, and
        the stage bench prints each split node's shares.
      - ``stage`` split-node shares; ``make poles``
-     - covered: 92.0 and 84.6 % cmim at tt in stages 1 and 2 (schematic)
+     - partly covered (``make poles``): 92.0 and 84.6 % cmim at tt on the
+       previous version; the denser units of this version carry 0.78 pF of
+       gate on split nodes of about 4.7 and 2.4 pF
    * - X2
      - Moving the bias core to the longer unit would put stage 3's split
        node mostly in gate capacitance.
@@ -326,7 +330,7 @@ table names.
      - The bias core keeps its l = 1 um gm unit; the length offset is
        absorbed by the pole placement.
      - ``make poles``; irr_band at every corner
-     - covered: irr_band 39.06, 38.76 and 39.49 dB at tt, ss_cold and ff_hot (CI run)
+     - covered: irr_band 38.86, 37.94 and 39.32 dB at tt, ss_cold and ff_hot (CI run)
    * - X3
      - The longer unit's lower threshold leaves the split diodes' cascodes
        in triode at ff, 85 C.
@@ -335,22 +339,85 @@ table names.
        replica of two split units, and run at 0.5 uA/um.
      - ``make headroom`` at ss_cold (codes 17, 28, 31), ``make crossings``
        headroom at ff, 85 C, 1.08 V with both passive corners
-     - partly covered: the split diode and its cascode share about 0 mV
-       there, so one of them sits up to 7.7 mV inside its Vdsat; listed in
-       signoff/pending
+     - partly covered (``make headroom``, ``make crossings``): with the
+       denser units of Y1 the split stacks of stages 1 and 2 keep at least
+       14.3 mV at rest at every case
    * - X4
      - The re-sized figures give about 202 uV of noise, above the 200 uV
        bound.
      - medium
      - The figure is taken from one ``make noise-budget`` run.
      - ``make noise-budget``; noise (stretch) printed by CI
-     - covered: 193.6 uV (schematic, tt)
+     - covered: 185.4 uV (schematic, tt, CI run)
    * - X5
      - The copies' fT falls as 1/L^2 and adds HP/LP phase error at the
        stage nulls.
      - low
      - The vector error is printed per corner.
-     - ``stage`` vector error at every corner
-     - partly covered: stage 2 reads 1.51 to 3.08 % over the corners and
-       crossings, stage 1 up to 2.28 %, against 1.5 %; listed in
+     - ``stage`` vector error of the I and Q block at every corner
+     - partly covered (``make poles``): stage 2 reads 2.2 to 2.35 % and
+       stage 3 2.3 to 2.7 % over the corners against 1.5 %, listed in
        signoff/pending
+   * - Y1
+     - A wider or shorter split unit of the same gate area lowers the split
+       diode's current density, and the room of a low-voltage cascoded
+       diode (Vgs less the two Vdsat) falls with it: about -24 and -21 mV at
+       ff, 85 C, 1.08 V against the 10 mV wanted.
+     - high
+     - Split units at a higher density for the same gate area (w = 2 um,
+       l = 4 um in stages 1 and 2, w = 1 um, l = 1 um in stage 3), a PMOS
+       cascode bias that follows the mirrors' Vdsat, and the bias's
+       cascode-bias diode as short as its cascodes; three recorded attempts
+       a device group (doc/failures/cascode_room_at_rest.rst,
+       doc/failures/bias_cascode_share.rst).
+     - ``make headroom`` and ``make crossings`` headroom; stage vector error
+       at every corner; ``make mismatch``
+     - partly covered (``make headroom``, ``make crossings``): every device
+       keeps at least 12.1 mV at rest at every corner and crossing except
+       the bias's XMN1 at ss_cold and code 31 (6.7 mV) and stage 3 at ss,
+       -40 C, bcs passives (6.1 mV), both listed in signoff/pending; the
+       300 samples all read at least 34.04 dB
+   * - Y2
+     - Equal trim switches make the step from 15 to 16 3.1 % of R_bias, so
+       trim_centring_error fails where the target falls mid-step.
+     - medium
+     - Each switch with its tap wiring is f/(1 - f) of its segment, f =
+       10 %, on a 78 ohm unit (widths 5.8 to 104.7 um, 0.32 pF on the code
+       lines); the register's SDC carries each code line's real load and
+       the flow prints its capacitance and slew violations.
+     - trim_centring_error and trim_code_offset at every corner;
+       flow_electrical_violations; ``make trim-codes`` (every step)
+     - covered by the rows (CI run: null error at most 0.36 %, offsets 0,
+       no capacitance or slew violation); every step within 0.948 to 1.062
+       of the mean from ``make trim-codes`` (schematic, bias of this
+       version with the previous stages)
+   * - Y3
+     - A tran run with the wanted tone at 4 MHz and the image tone at
+       12 MHz misreads the image, since the wanted tone's third harmonic is
+       an image-sequence tone at 12 MHz.
+     - medium
+     - Three runs of 2 us: the wanted tone at 12 MHz with the image tone at
+       4 MHz, and each of the other two alone. The three-run bench read the
+       four-run figure within 0.03 dB at each corner before it replaced it.
+     - function and function_typical; trim_write
+     - covered: 46.07, 37.34 and 40.65 dB at tt, ss_cold and ff_hot (CI
+       run)
+   * - Y4
+     - About 2,100 simulated devices and 180 core-minutes put ``make test``
+       near 33 minutes with every block drawn.
+     - medium
+     - Stage 3's cascodes at 10 um fingers, tails and cascodes at 5 to
+       10 um, shorter transient records, the HP-copies fault on irr_band,
+       no doubled time-outs.
+     - CI time, core-minutes and device count in the README
+     - covered: see the README for the CI run's figures
+   * - Y5
+     - With every block extracted, irr_mismatch and noise run where each
+       finger draws its own mismatch, which reads optimistic against the
+       specification's schematic.
+     - medium
+     - signoff/ppf_schematic.toml runs both rows on the schematic; ppf.toml
+       keeps them on the extracted blocks, and both figures are printed.
+     - irr_mismatch and noise in signoff/ppf_schematic.toml
+     - covered: 35.22 dB on the schematic against 35.96 dB extracted, noise
+       185.4 against 184.0 uV (CI run)

@@ -4,7 +4,7 @@ Output cascodes in triode at ff_hot and the top trim code
 Seen
    With the end-code rows run at every corner, IM3 at ff_hot and code 31
    read -37.9 dBc against -40 dBc (im3 bench, stage 3 and the bias
-   extracted, CI run of commit e81660f). The other five end-code cases read
+   extracted, CI run of commit bbc61cd). The other five end-code cases read
    -43.9 to -54.0 dBc, and ff_hot at its centring code 11 reads -54.0 dBc.
    The headroom bench at ff_hot and code 31 (schematic) puts the NMOS output
    cascodes of every stage inside their Vdsat at rest: -77 mV in stage 1,
@@ -22,9 +22,15 @@ Cause
    The room at rest was set at the reset code of each corner, where it
    holds.
 
+   The shared bias is not the whole story. In stage 1 at ff_hot and code 31
+   the LP copy keeps 65.8 mV and its cascode -77.2 mV, so the NMOS copy and
+   cascode together are 11 mV short under the 0.60 V output common mode,
+   while the PMOS output source and its cascode keep 47 and 186 mV.
+
 Still open
-   No attempt on the devices has been made yet. Lowering the cascode bias
-   takes room from the split diodes, which keep 14 to 20 mV at ff_hot at
-   the reset code, so the fix is a cascode bias that follows the copies'
-   Vdsat at the output side, or copies at a lower density. The row
-   im3_trim_ends stands in signoff/pending with its figure.
+   No device change has been tried yet. A lower cascode bias alone cannot
+   help, because the NMOS output stack as a whole is short. The fix is NMOS
+   copies and cascodes at a lower density (a larger Vgs margin for the same
+   current), weighed against the gate capacitance that the copies put on
+   the split node and the room of the split stack. The row im3_trim_ends
+   stands in signoff/pending with its figure.

@@ -24,94 +24,97 @@ vcm (0.60 V from the receiver)              | trim0..trim4 from ppf_trim
 goes to the CMFB of every stage
 ```
 
-The poles are the stage nulls at tt and the reset code (stage bench,
-``make poles`` run).
+The poles are the stage nulls at tt and the reset code (stage bench, stage 3
+extracted, stages 1 and 2 on the schematic).
 
 ## Results
 
-All figures below are from a run of `bash .ci/run` on commit 6cfe070
-in a clean clone (2026-12-23). In it ppf_stage3 and ppf_bias ended SIGNOFF
-PASS, and ppf measured every row but the tran bench at tt, which reached
-signoff's 30-minute time-out while a trim sweep shared the machine; that
-run was stopped during ppf's planted faults, and signoff/ppf.toml now
-doubles its time-outs (patience = 2). Stage 3 and the bias are drawn, and every row simulates
-their extracted netlists with stages 1 and 2 on the schematic. The rows of
-the specification run at the reset code of the pole trim.
+All figures below are from one complete run of `bash .ci/run` on commit
+bbc61cd in a clean clone with an empty HOME (2026-12-23), called the CI run.
+In it ppf, ppf_schematic, ppf_stage3 and ppf_bias ran to the end. ppf_stage3,
+ppf_bias and ppf_schematic ended SIGNOFF PASS. ppf ended SIGNOFF OPEN, because
+one row of the project's own, IM3 at the end codes, misses at ff_hot and code
+31 (-37.9 dBc) and stands in `signoff/pending`; every row of the
+specification holds. Stage 3 and the bias are drawn, and every row of ppf
+simulates their extracted netlists with stages 1 and 2 on the schematic. The
+rows of the specification run at the reset code of the pole trim.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Image rejection 4 to 12 MHz, stage 3 and bias extracted (irr_band) | at least 35 dB | 39.06 | 38.76 | 39.49 |
-| Image rejection, worst of 20 mismatch samples (irr_mismatch) | at least 32 dB | 34.95 |  |  |
-| Image rejection at typical (irr_typical, stretch) | at least 42 dB | 39.06, missed |  |  |
-| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 4.96 | 3.78 | 5.75 |
-| IM3, 9.5 and 10.5 MHz at 50 mV peak each (im3) | at most -40 dBc | -53.8 | -47.6 | -56.8 |
-| Image rejection in transient (function_typical, function) | at least 35 dB | not measured (time-out) | 38.47 | 39.99 |
-| CM loop phase margin, worst stage (cm_phase_margin) | at least 55 deg | 75.1 | 77.6 | 72.5 |
-| Bias current, least of a 1 ms ramp and a start from zero current (bias_startup) | at least 5 uA | 20.4 | 13.5 | 29.7 |
-| Supply power (power) | at most 7 mW | 4.53 |  |  |
-| Input-referred noise 4 to 12 MHz (noise, stretch) | at most 100 uV | 192.8, missed |  |  |
-| Model against transistors, worst-band rejection (model_agreement) | at most 3 dB | 0.02 |  |  |
+| Image rejection 4 to 12 MHz, stage 3 and bias extracted (irr_band) | at least 35 dB | 38.86 | 37.94 | 39.32 |
+| Image rejection, worst of 20 mismatch samples, schematic (irr_mismatch, ppf_schematic.toml) | at least 32 dB | 35.22 |  |  |
+| Same, stage 3 and bias extracted (irr_mismatch, ppf.toml) | at least 32 dB | 35.96 |  |  |
+| Image rejection at typical (irr_typical, stretch) | at least 42 dB | 38.86, missed |  |  |
+| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.20 | 4.15 | 5.83 |
+| IM3, 9.5 and 10.5 MHz at 50 mV peak each (im3) | at most -40 dBc | -53.6 | -47.8 | -51.6 |
+| Image rejection in transient (function_typical, function) | at least 35 dB | 46.07 | 37.34 | 40.65 |
+| CM loop phase margin, worst stage (cm_phase_margin) | at least 55 deg | 66.1 | 69.2 | 63.8 |
+| Bias current, least of a 1 ms ramp and a start from zero current (bias_startup) | at least 5 uA | 20.4 | 13.5 | 29.6 |
+| Supply power (power) | at most 7 mW | 4.56 |  |  |
+| Input-referred noise 4 to 12 MHz, schematic (noise, ppf_schematic.toml, stretch) | at most 100 uV | 185.4, missed |  |  |
+| Same, stage 3 and bias extracted (noise, ppf.toml, stretch) | at most 100 uV | 184.0, missed |  |  |
+| Model against transistors, worst-band rejection (model_agreement) | at most 3 dB | 0.16 |  |  |
 | Trim register testbench failures (logic_bench) | 0 | 0 |  |  |
 | Trim register outputs unknown after reset (logic_reset) | 0 | 0 |  |  |
 | Trim register routing violations (flow_violations) | 0 | 0 |  |  |
 | Trim register setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 19.11, 0.379 |  |  |
 | Trim register setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 19.54, 0.126 |  |  |
-| Stage 3 alone at its own null, extracted (stage3_null_irr, ppf_stage3.toml) | at least 35 dB | 36.71 | 36.92 | 37.26 |
-| Drawn bias alone, extracted (bias_startup, ppf_bias.toml) | at least 5 uA | 20.38 | 13.51 | 29.68 |
+| Stage 3 alone at its own null, extracted (stage3_null_irr, ppf_stage3.toml) | at least 35 dB | 36.17 | 35.61 | 36.73 |
+| Drawn bias alone, extracted (bias_startup, ppf_bias.toml) | at least 5 uA | 20.40 | 13.48 | 29.63 |
 
 Rows of the project's own configuration, same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Centring code found by the trim bench, against the typed code (trim_code_offset) | 0 | 17, 0 | 28, 0 | 6, 0 |
-| Stage 2 null at that code against its tt reset value (trim_centring_error) | at most 1 % | 0.00 % | 0.72 % | 0.27 % |
-| Image rejection 4 to 12 MHz at that code (trim_centred_irr) | at least 35 dB | 39.06 | 38.66 | 39.55 |
-| Wanted gain at that code (trim_centred_gain) | at least 0 dB | 4.96 | 5.65 | 4.37 |
-| IM3 at the centring code (im3_centred_*) | at most -40 dBc |  | -51.5 | -54.8 |
-| CM phase margin at the centring code (cm_phase_margin_centred_*) | at least 55 deg |  | 77.2 | 73.1 |
-| Gain at codes 0 and 31 (gain_trim_ends) | at least 0 dB | 2.64, 7.11 |  |  |
-| IM3 at codes 0 and 31 (im3_trim_ends) | at most -40 dBc | -49.6, -57.6 |  |  |
-| Power at codes 0 and 31 (power_trim_ends) | at most 7 mW | 3.25, 6.47 |  |  |
-| Transient rejection after a code is written through ppf_trim (trim_write_irr); 18 at tt, the centring code elsewhere | at least 35 dB | 44.24 | 44.48 | 45.69 |
+| Centring code found by the trim bench, against the typed code (trim_code_offset) | 0 | 17, 0 | 25, 0 | 11, 0 |
+| Stage 2 null at that code against its tt reset value (trim_centring_error) | at most 1 % | 0.00 % | 0.26 % | 0.36 % |
+| Image rejection 4 to 12 MHz at that code (trim_centred_irr) | at least 35 dB | 38.86 | 38.58 | 39.36 |
+| Wanted gain at that code (trim_centred_gain) | at least 0 dB | 5.20 | 5.56 | 5.03 |
+| IM3 at the centring code (im3_centred_*) | at most -40 dBc |  | -50.1 | -54.0 |
+| CM phase margin at the centring code (cm_phase_margin_centred_*) | at least 55 deg |  | 68.8 | 64.2 |
+| Gain at codes 0 and 31 (gain_trim_ends) | at least 0 dB | 2.78, 7.52 | 1.47, 6.70 | 3.63, 7.09 |
+| IM3 at codes 0 and 31 (im3_trim_ends) | at most -40 dBc | -50.0, -54.0 | -43.9, -52.4 | -53.4, -37.9 missed (pending) |
+| Power at codes 0 and 31 (power_trim_ends) | at most 7 mW | 3.18, 6.80 |  |  |
+| Transient rejection after a code is written through ppf_trim (trim_write_irr); 18 at tt, the centring code elsewhere | at least 35 dB | 47.65 | 44.10 | 44.13 |
 | Reset code before the write and written code after it, errors (trim_write_code) | 0 | 0 | 0 | 0 |
-| Model's worst-band rejection (model_irr_band) | at least 35 dB | 39.08 |  |  |
+| Trim register maximum-capacitance and maximum-slew violations, slow and fast corners (flow_electrical_violations) | 0 | 0 |  |  |
+| Model's worst-band rejection (model_irr_band) | at least 35 dB | 39.02 |  |  |
 
-The planted faults are stage 3's high-pass copies (function_typical),
-stage 2's split capacitor (model_irr_band, the model's figure), a capacitor
-unit in stage 3's layout script (LVS), the code register clocked on the
-wrong edge of cs_n (logic_bench), and the bias's start-up injector with its
-drain on vss (bias_startup). In the run named above ppf_stage3 and ppf_bias
-caught theirs; the run was stopped before ppf's three were judged, and
-stage 2's split capacitor was run by hand on a patched copy (model 30.07 dB
-at tt, against 35 dB).
+The planted faults are stage 3's high-pass copies (irr_band, 30.46 dB at
+tt), stage 2's split capacitor (model_irr_band, the model's figure), a
+capacitor unit in stage 3's layout script (LVS), the code register clocked
+on the wrong edge of cs_n (logic_bench), and the bias's start-up injector
+with its drain on vss (bias_startup). The CI run caught all five.
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, worst-case
 passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives). The two stretch
 rows are missed, and they stand in `signoff/pending` with every other
-figure of this version that is not met. The datasheet gives the trim, the
-model, the capacitor area, the mismatch runs (300 samples), the noise
-budget, the input common-mode range, the crossings, the pole placement and
-the device headroom.
+figure of this version that is not met or not run. The datasheet gives the
+trim, the model, the capacitor area, the mismatch runs (300 samples), the
+noise budget, the crossings, the pole placement and the device headroom.
 
 ## Area
 
 | Block | Drawn size | Area |
 |---|---|---|
-| ppf_stage3 | 164.5 by 253.4 um | 41,682 um2 (LVS) |
-| ppf_bias | 177.0 by 116.3 um | 20,578 um2 (LVS) |
+| ppf_stage3 | 164.5 by 292.3 um | 48,073 um2 (LVS) |
+| ppf_bias | 181.0 by 125.1 um | 22,634 um2 (LVS) |
 | ppf_stage1, ppf_stage2 | not drawn | |
 
-The filter's schematic holds 44,217 um2 of cmim (split and CMFB capacitors
-of the three stages, without dummies): 23,360 um2 in stage 1, 12,693 um2 in
-stage 2 and 8,164 um2 in stage 3, against 115,763 um2 before stages 1 and 2
-were re-sized and about 105,000 um2 in a passive RC polyphase network with
+The filter's schematic holds 27,670 um2 of cmim (split and CMFB capacitors
+of the three stages, without dummies, computed from the cells): 13,040 um2
+in stage 1 (four 3.89 pF split halves and 4 pF), 7,067 um2 in stage 2 (four
+1.60 pF halves and 4.2 pF) and 7,563 um2 in stage 3 (sixteen 14.93 um units
+and 6 pF), against about 105,000 um2 in a passive RC polyphase network with
 the same poles. The kit recommends at most 174,800 um2 of MIM on a chip
 (rule MIM.gR). Stage 3's drawn dummy ring adds to its figure.
 
 ## Use
 
 The input common mode is 0.60 V, and the common-mode reference `vcm` is the
-same voltage. The rows hold from 0.55 to 0.65 V (see the datasheet). The
+same voltage. On the previous version the ac, im3, cmloop and power rows
+held at 0.55 and 0.65 V (``make vcm-range``, see the datasheet); the tran rows
+were not run away from 0.60 V, and this version was not run there. The
 mixer drives the filter through 1 kohm differential (500 ohm a leg), and the
 filter drives 2 pF differential on each of its I and Q outputs. The wanted
 channel has Q lagging I by 90 degrees.
@@ -127,8 +130,10 @@ channel has Q lagging I by 90 degrees.
 The top cell is `ppf` in `cells/ppf.spice`. The pole trim code is held by
 `ppf_trim` in `rtl/ppf_trim.sv`: five bits shifted MSB first on rising sclk
 while cs_n is low, taken when cs_n rises if the frame had exactly five bits,
-and an active-low asynchronous reset to code 17. The centring codes, 28 at
-ss_cold and 6 at ff_hot, are typed once, in the rows of `signoff/ppf.toml`
+and an active-low asynchronous reset to code 17, the one definition of the
+reset code (the decks take it from `benches/trim_code.inc`, which a test holds
+to the register). The centring codes, 25 at ss_cold and 11 at ff_hot, are
+typed once, in the rows of `signoff/ppf.toml`
 that run at them. The datasheet is [doc/datasheet.rst](doc/datasheet.rst),
 and the review of the plan with the run that covers each finding is
 [doc/design_review.rst](doc/design_review.rst).
@@ -138,8 +143,10 @@ and the review of the plan with the run that covers each finding is
 The project needs ngspice 45 (with its d_cosim and Icarus bridge), the IHP
 SG13G2 kit under `$PDK_ROOT`, KLayout with IHP's PCells (it draws stage 3
 and the bias), Icarus Verilog, Yosys with read_slang, the OpenROAD flow
-scripts under `$FLOW_HOME` (the kit's stock flow for ppf_trim), Python 3
-with numpy, scipy and pytest (matplotlib for `make plots` only), GNU make,
+scripts under `$FLOW_HOME` (the kit's stock flow for ppf_trim), Python 3.11
+or later (the scripts read TOML with tomllib) with numpy 2 or later (they
+call np.trapezoid), scipy and pytest (matplotlib for `make plots` only), GNU
+make,
 and `signoff`, the project's sign-off command. Its last line is the verdict:
 only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
@@ -161,12 +168,20 @@ The full rows, with the 20 mismatch samples, the trim's centring and end
 codes and the planted faults, run in `make test`, or one bench at a time
 with `signoff sim signoff/ppf.toml BENCH --corner tt`.
 
-`.ci/run` installs the Python packages and calls `make test`, which builds
-the GDS of stage 3 and the bias (`make layout`, under build/gds, never
-committed) before signoff runs. In the run named above, ppf_stage3 took
-127 s and ppf_bias 65 s beside ppf, whose rows took 50 minutes with a trim
-sweep on three cores beside them (the earlier filter alone took 23 minutes
-on 8 cores).
+`.ci/run` checks for Python 3.11, installs numpy 2 or later, scipy and
+pytest, and calls `make test`, which builds the GDS of stage 3 and the bias
+(`make layout`, under build/gds, never committed) before signoff runs.
+
+The CI run took 11.7 minutes on 8 cores with nothing else running: pytest
+27 s, the layouts a few seconds, then the four configurations side by side,
+ppf 670 s (its rows 601 s and its three planted faults 69 s),
+ppf_stage3 55 s, ppf_schematic 42 s and ppf_bias 36 s. ppf's rows add up to
+63 core-minutes over 64 runs, and the longest run is trim_write at ss_cold
+(3.3 minutes); its faults add 1.7 core-minutes (`python3
+design/run_times.py build/signoff/ppf/spec` after `make test`). ppf's
+netlist simulates 1,453 MOS devices (budget 2,000): stage 3's extraction
+lists 988 and the bias's 135, one a finger, and stages 1 and 2 add 165
+schematic instances each (`make device-count`).
 
 Other targets are design aids, run outside CI:
 
@@ -175,8 +190,8 @@ Other targets are design aids, run outside CI:
 | `make stage` | per-stage LP/HP figures at the three corners |
 | `make poles` | the stage bench without its transient at the corners and crossings, then the pole placement of benches/poles.py with stage 3 held |
 | `make crossings` | each block's shortest benches at the cases that the ranges allow and no locked corner holds |
-| `make headroom` | device margins at ss_cold at the reset code, its centring code and code 31, and at ff, 85 C, 1.08 V |
-| `make trim-codes` | stage 2's null at every trim code at tt, and the ac bench with the 35 dB band at every code and corner |
+| `make headroom` | device margins at rest and at the two-tone peak at tt, ff_hot, ff, 85 C, 1.08 V, and at ss_cold at the reset code, its centring code and code 31 |
+| `make trim-codes` | stage 2's null at every trim code at the three corners with the steps of benches/trim_steps.py, and the ac bench with the 35 dB band at every code and corner |
 | `make noise-budget` | the noise bench at tt on the schematic, and each device's share by stage and role |
 | `make vcm-range` | the filter's rows at other input common modes (VCM=...), at the reset and centring codes of each corner |
 | `make supply` | differential output per volt on vdd at 1 and 8 MHz at the three corners |
@@ -184,19 +199,20 @@ Other targets are design aids, run outside CI:
 | `make model-plots` | the model bench at the three corners and on the schematic, and its two plots |
 | `make mismatch` | 300 fixed-seed samples of the ac bench at tt on the schematic |
 | `make mismatch-stages` | 20 samples with mismatch in one block at a time |
-| `make plots` | the datasheet's curves (with trim-codes and model-plots) and the layout pictures |
+| `make plots` | the datasheet's curves (with trim-codes, mismatch and model-plots) and the layout pictures; needs matplotlib |
+| `make device-count` | the MOS devices that ppf's netlist simulates (extracted fingers and schematic instances) |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: ppf, ppf_bias, ppf_stage1..3 (stage 3 flat, with every unit listed), the shared stage body ppf_stage, ppf_lhfd, ppf_cmfb |
-| benches/ | ngspice decks for ac, tran, im3, cmloop, startup, power, noise, stage, stage3, headroom, supply, trim_null and trim_write, measure.py, poles.py, noise_budget.py, centring.py, and the command benches trim.py, trim_write.py, trim_logic.py, trim_flow.py and curve.py |
+| benches/ | ngspice decks for ac, tran, im3, cmloop, startup, power, noise, stage, stage3, headroom, supply, trim_null and trim_write, measure.py, poles.py, noise_budget.py, centring.py, trim_steps.py, and the command benches trim.py, trim_write.py, trim_logic.py, trim_flow.py and curve.py |
 | model/ | ppf_model.py, the Python model, and bench.py, its command bench |
 | rtl/ | ppf_trim.sv, its testbench, reset test and d_cosim wrapper |
 | flow/ | the OpenROAD flow script for ppf_trim, its settings and SDC |
 | layout/ | ppf_stage3.py and ppf_bias.py, the klayout.db scripts, and placement.py, their shared helpers |
-| signoff/ | ppf.toml, ppf_stage3.toml and ppf_bias.toml, their locked limits and the pending list |
-| design/ | configurations and scripts for the design aids that CI does not run |
+| signoff/ | ppf.toml, ppf_schematic.toml, ppf_stage3.toml and ppf_bias.toml, their locked limits and the pending list |
+| design/ | configurations and scripts for the design aids that CI does not run, with device_count.py and run_times.py for the CI budget |
 | tests/ | tests of the project's measurement scripts, their cases, and the planted faults |
 | doc/ | datasheet, review table, failure notes, plots |
