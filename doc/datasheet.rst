@@ -433,8 +433,9 @@ via, and printed at every layout build. Extraction is capacitance only, so
 no simulation sees it. The wiring grows with each bit's weight, which keeps
 the simulated steps within about 3 % of the drawn ones
 (doc/failures/trim_switch_wiring.rst). The on-resistance of XMT0 and XMT1 is
-from an operating point at tt, the others are scaled from runs at slightly
-narrower widths. The five switches put 0.32 pF of gate on the code lines,
+from an operating point at tt on the schematic, the others are scaled from
+runs at slightly narrower widths, all on the bias's own branch before the
+stages were merged in. The five switches put 0.32 pF of gate on the code lines,
 against 2.6 pF before, and 0.17 pF on trim0.
 
 .. list-table::
@@ -454,8 +455,8 @@ against 2.6 pF before, and 0.17 pF on trim0.
      - 3.18 and 6.80 mW (power bench, CI run), 4.56 mW at code 17
 
 The steps and the pole scale are from ``make trim-codes``' trim_null sweep
-(every code at the three corners, benches/trim_steps.py) on this bias with
-the previous stages; it was not run again after the stages were merged in.
+(every code at the three corners, benches/trim_steps.py, schematic) on this
+bias with the previous stages; it was not run again after the stages were merged in.
 The step is taken on the reset null over the null, a figure linear in
 R_bias, since a step in per cent of the pole cannot be constant even for a
 perfect string.
@@ -546,7 +547,7 @@ and end codes (CI run):
      - codes 0 and 31 at tt, ss_cold, ff_hot
      - at least 0 dB
      - 2.78 and 7.52, 1.47 and 6.70, 3.63 and 7.09 dB
-   * - im3_trim_ends
+   * - im3_trim_ends, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot
      - codes 0 and 31 at tt, ss_cold, ff_hot
      - at most -40 dBc
      - -50.0 and -54.0, -43.9 and -52.4, -53.4 and -37.9 dBc (missed at ff_hot, code 31; in signoff/pending)
@@ -731,7 +732,7 @@ gain and a pole sigma alone made the spread about 1 dB too pessimistic
 stage2_split_cap (stage 2 given stage 1's split capacitor) takes the
 model's worst-band figure at tt to 30.07 dB (``signoff sim
 signoff/ppf.toml model --corner tt`` on a patched copy, 0.13 dB from its
-transistors, previous version; the CI run caught it again).
+transistors, previous version). In the CI run it reads 30.88 dB.
 
 The model was not run at ss_cold and ff_hot on this design, and its plots
 of the earlier design were removed.
@@ -765,7 +766,8 @@ extracted):
      - 2.29 and 2.52 %
 
 At ss_cold and ff_hot the stage bench without its transient (``signoff sim
-signoff/ppf.toml stage --at tran=0``, before the bias was merged in) read
+signoff/ppf.toml stage --at tran=0``, stage 3 extracted and stages 1 and 2
+on the schematic, before the bias was merged in) read
 the worse block at 1.10 and 0.81 % in stage 1, 2.27 and 2.17 % in stage 2
 (I block) and 2.69 and 2.34 % in stage 3 (Q block), with nulls of 3.28,
 6.51 and 10.4 MHz at ss_cold and 4.16, 7.79 and 14.2 MHz at ff_hot.

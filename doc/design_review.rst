@@ -97,8 +97,8 @@ table names.
        prints the worse.
      - ``tran`` at every corner; planted fault ``stage3_hp_copies`` (stage 3
        HP copies at 0.7), aimed at irr_band, the short bench that sees the
-       same slip at 12 MHz (30.46 dB at tt in a ``signoff sim`` run on a
-       patched copy)
+       same slip at 12 MHz (31.26 to 33.13 dB over the corners in the CI
+       run)
      - covered
    * - R6
      - Internal poles take the gain at ss_cold and 12 MHz toward 0 dB.
@@ -180,8 +180,8 @@ table names.
      - Trim range 0.80 to 1.25 of the reset pole, binary rppd string with
        NMOS switches. Gain, IM3 and power are rows at the end codes at tt,
        and the datasheet gives the codes at which every row holds.
-     - rows gain_trim_ends and im3_trim_ends (codes 0 and 31 at every
-       corner) and power_trim_ends (tt), and ``make trim-codes`` (band rows
+     - rows gain_trim_ends and im3_trim_ends with its ss_cold and ff_hot
+       rows (codes 0 and 31 at every corner) and power_trim_ends (tt), and ``make trim-codes`` (band rows
        at every code and corner)
      - covered: gain at least 1.47 dB, power 3.18 and 6.80 mW; IM3 holds at
        five of the six cases and reads -37.9 dBc at ff_hot and code 31,

@@ -26,3 +26,10 @@ Probes on an extracted stage
    schematic names. The extracted netlist renumbers devices, so the bench
    stopped with "no such vector" once stage 3 had its layout key. It now
    lives in design/crossings.toml and always runs with --schematic.
+
+Trim search after the code default moved
+   Once the decks took their default code from benches/trim_code.inc, the
+   trim search stopped at once with "expected one .param line with code=",
+   because it set the code by rewriting that line of the deck. It now
+   appends its code after the deck's body, where ngspice takes the last
+   definition, as signoff does for its own parameters.

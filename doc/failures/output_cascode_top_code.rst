@@ -32,5 +32,5 @@ Still open
    help, because the NMOS output stack as a whole is short. The fix is NMOS
    copies and cascodes at a lower density (a larger Vgs margin for the same
    current), weighed against the gate capacitance that the copies put on
-   the split node and the room of the split stack. The row im3_trim_ends
+   the split node and the room of the split stack. The row im3_trim_ends_ff_hot
    stands in signoff/pending with its figure.

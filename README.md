@@ -9,7 +9,7 @@ sg13_lv devices, rppd resistors and cap_cmim capacitors for 1.08 to 1.32 V
 and -40 to 85 C.
 
 ```
-            stage 1 (3.77 MHz)    stage 2 (7.17 MHz)    stage 3 (12.93 MHz)
+            stage 1 (3.75 MHz)    stage 2 (7.26 MHz)    stage 3 (12.36 MHz)
 in_ip ----> +-------------+       +-------------+       +-------------+ ----> out_ip
 in_in ----> | LHF block I |  I    | LHF block I |  I    | LHF block I | ----> out_in
 in_qp ----> | LHF block Q | ====> | LHF block Q | ====> | LHF block Q | ----> out_qp
@@ -24,8 +24,9 @@ vcm (0.60 V from the receiver)              | trim0..trim4 from ppf_trim
 goes to the CMFB of every stage
 ```
 
-The poles are the stage nulls at tt and the reset code (stage bench, stage 3
-extracted, stages 1 and 2 on the schematic).
+The poles are the stage nulls of the I blocks at tt and the reset code (the
+model bench's stage runs in the CI run, stage 3 extracted, stages 1 and 2 on
+the schematic).
 
 ## Results
 
@@ -73,15 +74,16 @@ Rows of the project's own configuration, same run:
 | IM3 at the centring code (im3_centred_*) | at most -40 dBc |  | -50.1 | -54.0 |
 | CM phase margin at the centring code (cm_phase_margin_centred_*) | at least 55 deg |  | 68.8 | 64.2 |
 | Gain at codes 0 and 31 (gain_trim_ends) | at least 0 dB | 2.78, 7.52 | 1.47, 6.70 | 3.63, 7.09 |
-| IM3 at codes 0 and 31 (im3_trim_ends) | at most -40 dBc | -50.0, -54.0 | -43.9, -52.4 | -53.4, -37.9 missed (pending) |
+| IM3 at codes 0 and 31 (im3_trim_ends at tt, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot) | at most -40 dBc | -50.0, -54.0 | -43.9, -52.4 | -53.4, -37.9 missed (pending) |
 | Power at codes 0 and 31 (power_trim_ends) | at most 7 mW | 3.18, 6.80 |  |  |
 | Transient rejection after a code is written through ppf_trim (trim_write_irr); 18 at tt, the centring code elsewhere | at least 35 dB | 47.65 | 44.10 | 44.13 |
 | Reset code before the write and written code after it, errors (trim_write_code) | 0 | 0 | 0 | 0 |
 | Trim register maximum-capacitance and maximum-slew violations, slow and fast corners (flow_electrical_violations) | 0 | 0 |  |  |
 | Model's worst-band rejection (model_irr_band) | at least 35 dB | 39.02 |  |  |
 
-The planted faults are stage 3's high-pass copies (irr_band, 30.46 dB at
-tt), stage 2's split capacitor (model_irr_band, the model's figure), a
+The planted faults are stage 3's high-pass copies (irr_band, 31.26 to 33.13
+dB over the corners), stage 2's split capacitor (model_irr_band, 30.88 dB,
+the model's figure), a
 capacitor unit in stage 3's layout script (LVS), the code register clocked
 on the wrong edge of cs_n (logic_bench), and the bias's start-up injector
 with its drain on vss (bias_startup). The CI run caught all five.
