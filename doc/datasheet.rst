@@ -21,7 +21,7 @@ small register, ppf_trim, written through a three-wire serial port.
 Stage 3 (layout/ppf_stage3.py) and the bias (layout/ppf_bias.py) are drawn,
 and every row of the filter simulates their extracted netlists, with stages
 1 and 2 on the schematic. The row figures are from a run of ``bash
-.ci/run`` on commit bbc61cd in a clean clone with an empty HOME
+.ci/run`` on commit 54a829f in a clean clone with an empty HOME
 (2026-12-23), called the CI run below. In it ppf_stage3, ppf_bias and
 ppf_schematic ended SIGNOFF PASS, and ppf ended SIGNOFF OPEN with one row of
 its own (IM3 at ff_hot and code 31) in signoff/pending. Other figures come

@@ -4,7 +4,7 @@ Output cascodes in triode at ff_hot and the top trim code
 Seen
    With the end-code rows run at every corner, IM3 at ff_hot and code 31
    read -37.9 dBc against -40 dBc (im3 bench, stage 3 and the bias
-   extracted, CI run of commit bbc61cd). The other five end-code cases read
+   extracted, CI run of commit 54a829f). The other five end-code cases read
    -43.9 to -54.0 dBc, and ff_hot at its centring code 11 reads -54.0 dBc.
    The headroom bench at ff_hot and code 31 (schematic) puts the NMOS output
    cascodes of every stage inside their Vdsat at rest: -77 mV in stage 1,

@@ -31,7 +31,7 @@ the schematic).
 ## Results
 
 All figures below are from one complete run of `bash .ci/run` on commit
-bbc61cd in a clean clone with an empty HOME (2026-12-23), called the CI run.
+54a829f in a clean clone with an empty HOME (2026-12-23), called the CI run.
 In it ppf, ppf_schematic, ppf_stage3 and ppf_bias ran to the end. ppf_stage3,
 ppf_bias and ppf_schematic ended SIGNOFF PASS. ppf ended SIGNOFF OPEN, because
 one row of the project's own, IM3 at the end codes, misses at ff_hot and code
@@ -174,12 +174,12 @@ with `signoff sim signoff/ppf.toml BENCH --corner tt`.
 pytest, and calls `make test`, which builds the GDS of stage 3 and the bias
 (`make layout`, under build/gds, never committed) before signoff runs.
 
-The CI run took 11.7 minutes on 8 cores with nothing else running: pytest
-27 s, the layouts a few seconds, then the four configurations side by side,
-ppf 670 s (its rows 601 s and its three planted faults 69 s),
-ppf_stage3 55 s, ppf_schematic 42 s and ppf_bias 36 s. ppf's rows add up to
-63 core-minutes over 64 runs, and the longest run is trim_write at ss_cold
-(3.3 minutes); its faults add 1.7 core-minutes (`python3
+The CI run took 11.5 minutes on 8 cores with nothing else running: pytest
+30 s, the layouts a few seconds, then the four configurations side by side,
+ppf 652 s (its rows 584 s and its three planted faults 67 s),
+ppf_stage3 58 s, ppf_schematic 46 s and ppf_bias 39 s. ppf's rows add up to
+61 core-minutes over 64 runs, and the longest run is trim_write at ff_hot
+(3.2 minutes); its faults add 1.6 core-minutes (`python3
 design/run_times.py build/signoff/ppf/spec` after `make test`). ppf's
 netlist simulates 1,453 MOS devices (budget 2,000): stage 3's extraction
 lists 988 and the bias's 135, one a finger, and stages 1 and 2 add 165
