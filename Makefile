@@ -65,13 +65,15 @@ poles:
 	$(CROSS) stage --corner tt --at temp=-40,85 --at tran=0 --out build/poles/tt_temp -j 3
 	python3 benches/poles.py --hold 3 build/poles/*/spec/stage
 
-# Device margins at tt, at ss_cold at the reset code, its centring code and the top code, at ff_hot,
-# and at ff, 85 C, 1.08 V
+# Device margins at tt, at ss_cold and ff_hot at the end codes, the reset code and the centring
+# code, and at ff, 85 C, 1.08 V
 CENTRING_CODE_SS_COLD = $(or $(shell python3 benches/centring.py ss_cold),$(error no centring code for ss_cold in signoff/ppf.toml))
+CENTRING_CODE_FF_HOT = $(or $(shell python3 benches/centring.py ff_hot),$(error no centring code for ff_hot in signoff/ppf.toml))
 RESET_CODE = $(or $(shell python3 benches/centring.py tt),$(error no reset code in rtl/ppf_trim.sv))
 headroom:
-	$(CROSS) headroom --schematic --corner ss_cold --at code=$(RESET_CODE),$(CENTRING_CODE_SS_COLD),31 --out build/headroom/ss_cold -j 3
-	$(CROSS) headroom --schematic --corner tt,ff_hot --out build/headroom/tt_ff_hot -j 2
+	$(CROSS) headroom --schematic --corner ss_cold --at code=0,$(RESET_CODE),$(CENTRING_CODE_SS_COLD),31 --out build/headroom/ss_cold -j 4
+	$(CROSS) headroom --schematic --corner ff_hot --at code=0,$(RESET_CODE),$(CENTRING_CODE_FF_HOT),31 --out build/headroom/ff_hot -j 4
+	$(CROSS) headroom --schematic --corner tt --out build/headroom/tt -j 1
 	$(CROSS) headroom --schematic --corner ff_hot --at vdd=1.08 --out build/headroom/ff_hot_1v08 -j 1
 
 plots: layout trim-codes model-plots

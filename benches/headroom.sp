@@ -1,20 +1,22 @@
 ppf headroom, Vds minus Vdsat of every device at rest and of stage 3's signal devices at the two-tone peak
 .include $ROOT/cells/ppf.spice
 .param vcm=0.6 amp=50m f1=9.5meg f2=10.5meg
+* tones=0 silences the tones for the state at rest (see the control section)
+.param tones=1
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 
 * MIXER, 1 KOHM DIFFERENTIAL, TWO TONES A LEG
-vip1 sip xip dc {vcm} sin({vcm} {amp/2} {f1} 0 0 90)
-vip2 xip 0 dc 0 sin(0 {amp/2} {f2} 0 0 90)
-vin1 sin xin dc {vcm} sin({vcm} {amp/2} {f1} 0 0 270)
-vin2 xin 0 dc 0 sin(0 {amp/2} {f2} 0 0 270)
-vqp1 sqp xqp dc {vcm} sin({vcm} {amp/2} {f1} 0 0 0)
-vqp2 xqp 0 dc 0 sin(0 {amp/2} {f2} 0 0 0)
-vqn1 sqn xqn dc {vcm} sin({vcm} {amp/2} {f1} 0 0 180)
-vqn2 xqn 0 dc 0 sin(0 {amp/2} {f2} 0 0 180)
+vip1 sip xip dc {vcm} sin({vcm} {tones*amp/2} {f1} 0 0 90)
+vip2 xip 0 dc 0 sin(0 {tones*amp/2} {f2} 0 0 90)
+vin1 sin xin dc {vcm} sin({vcm} {tones*amp/2} {f1} 0 0 270)
+vin2 xin 0 dc 0 sin(0 {tones*amp/2} {f2} 0 0 270)
+vqp1 sqp xqp dc {vcm} sin({vcm} {tones*amp/2} {f1} 0 0 0)
+vqp2 xqp 0 dc 0 sin(0 {tones*amp/2} {f2} 0 0 0)
+vqn1 sqn xqn dc {vcm} sin({vcm} {tones*amp/2} {f1} 0 0 180)
+vqn2 xqn 0 dc 0 sin(0 {tones*amp/2} {f2} 0 0 180)
 rip sip in_ip 500
 rin sin in_in 500
 rqp sqp in_qp 500
@@ -35,9 +37,15 @@ set wr_vecnames
 set wr_singlescale
 
 * at rest: the listing gives the full device names that show cuts short
+* With the tones silenced, the state at rest is the DC state even where op falls back to a
+* transient op, which takes every source's value at time zero.
+alterparam tones=0
+reset
 op
 show n : vds vdss ids > headroom_rest.txt
 listing expand > headroom_listing.txt
+alterparam tones=1
+reset
 
 * two-tone peak, stage 3 devices whose terminals carry the signal
 save @n.x1.xc.x3.xofcip.nsg13_lv_pmos[vds] @n.x1.xc.x3.xofcip.nsg13_lv_pmos[vdss]

@@ -19,14 +19,17 @@ XMBS vbp iref vss vss sg13_lv_nmos w=10u l=2u ng=2    ; 10 uA sink
 XMBP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1      ; 1 uA/um, like the mirrors
 
 * NMOS CASCODE BIAS
-* The cascode sources sit at 0.49 of a split-unit replica's Vgs plus the divider current in 5.9 kohm,
-* which shares the split stack's room between the split diode and its cascode at every corner.
+* The cascode sources sit at a split-unit replica's Vgs less the Vgs of a wide follower near its
+* threshold, that is near the split units' Vdsat plus a few tens of mV at every corner and code. A
+* divider on the replica plus a drop on a resistor rose in proportion to the current, faster than
+* Vdsat, and left the copies' cascodes 77 mV inside triode at ff_hot and code 31.
 XMCP vbnc vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1     ; 10 uA source
 XMCN vbnc vbnc zc vss sg13_lv_nmos w=20u l=0.35u ng=10 ; replica of the NMOS cascodes at 0.5 uA/um, short for a small delay in the copies
-XMRS rc vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4      ; 40 uA, about half of it into the divider
-XMRD rc rc vss vss sg13_lv_nmos w=4u l=4u ng=2       ; two split units, follows the split node
-XRC1 zc vss vss rppd w=1u l=44u b=0              ; 11.4 kohm
-XRC2 rc zc vss rppd w=1u l=46.15u b=0            ; 12 kohm
+XMRS rs vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2      ; 20 uA, two split units' current
+XMRSC rc vbpc rs vdd sg13_lv_pmos w=20u l=0.5u ng=2   ; cascode, so that the replica's current does not follow vdd
+XMRD rc rc vss vss sg13_lv_nmos w=4.4u l=3.65u ng=2   ; two split units at their density, rc is the split node's Vgs
+XMFL vdd rc zc vss sg13_lv_nmos w=60u l=4u ng=6        ; 10 uA follower at 0.67 uA a square, its Vgs near threshold sets zc below rc
+XMZ zc iref vss vss sg13_lv_nmos w=20u l=2u ng=4       ; 20 uA sink at tail density, 10 uA of it from XMCN
 
 * PMOS CASCODE BIAS
 * The mirror drains sit at the replica's Vsg less a cascode's, which follows the mirrors' Vdsat over

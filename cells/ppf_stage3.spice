@@ -11,9 +11,13 @@ XBS vbp iref vss vss sg13_lv_nmos w=10u l=2u ng=2    ; 10 uA sink
 XBP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1     ; 1 uA/um, like the mirrors
 
 * NMOS CASCODE BIAS
-XBCP vbnc vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1   ; 10 uA source
-XBCN vbnc vbnc zc vss sg13_lv_nmos w=2.9u l=0.35u ng=1 ; narrow, its Vgs less a cascode's follows the split units' Vdsat
-XBRN zc vss vss rppd w=1u l=67.8u b=0              ; 17.6 kohm, shares the split stack's room with XBCN
+* The split diodes' drains sit at a narrow replica's Vgs less a cascode's, which grows like the split
+* units' Vdsat, plus a drop on 1.03 kohm. A drop on 17.6 kohm grew in proportion to the current, faster
+* than Vdsat, and left the cascodes 44 mV inside triode at ff_hot and code 31 and the split diodes
+* 0.2 mV above their Vdsat at ff_hot and code 0.
+XBCP vbnc vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4   ; 40 uA source, four units of XBP
+XBCN vbnc vbnc zc vss sg13_lv_nmos w=1.88u l=0.35u ng=4 ; 0.47 um fingers at 21 uA/um, its Vgs less a cascode's follows the split units' Vdsat
+XBRN zc vss vss rppd w=2u l=7.7u b=0              ; 1.03 kohm, the part of the room that follows the current
 
 * PMOS CASCODE BIAS
 XBCS vbpc iref vss vss sg13_lv_nmos w=10u l=2u ng=2  ; 10 uA sink

@@ -15,8 +15,7 @@ GDS = 'build/gds/ppf_stage3.gds'  # doc/layout_plots.py draws the PNG from it
 # Rows run bottom to top. DUMMY takes the size of its nearest named neighbour.
 # A resistor split into series segments is named X.1, X.2, ...
 
-SEGMENTS = {'XRSI': 4, 'XRSQ': 4, 'XRLIP': 2, 'XRLIN': 2, 'XRLQP': 2, 'XRLQN': 2,
-            'XBRN': 6}
+SEGMENTS = {'XRSI': 4, 'XRSQ': 4, 'XRLIP': 2, 'XRLIN': 2, 'XRLQP': 2, 'XRLQN': 2}
 
 ROWS = [
     # tails, ABBA over BAAB
@@ -55,7 +54,7 @@ ROWS = [
                              'XHNIN5', 'XLPIP5', 'XHNQN5', 'XLPQP5', 'XLPIN6', 'XLPQN6',
                              'XHNIP6', 'XHNQP6', 'XLPIP6', 'XLPQP6', 'XHNIN6', 'XHNQN6', 'DUMMY',
                              '|7.76', 'XBCN', '|3', 'XBOC'],
-         top=['vss', 'wqn zc xs', 'win', 'uqp', 'uip vbpo', 'wqp', 'wip', 'uqn', 'uin', 'vbnc'],
+         top=['vss', 'wqn xs', 'win zc', 'uqp', 'uip vbpo', 'wqp', 'wip', 'uqn', 'uin', 'vbnc'],
          bottom=['nqn', '', 'nin', '', 'nqp', '', 'nip', '', 'vbnc'],
          wide=True),
     dict(kind='nmos', units=['DUMMY', 'XLPQP7', 'XLPIP7', 'XHNQP7', 'XHNIP7', 'XLPQN7', 'XLPIN7',
@@ -93,18 +92,18 @@ ROWS = [
                             'DUMMY', 'XRLIP.1', 'XRLQP.1', 'XRLIN.1', 'XRLQN.1',
                             'XRLQN.2', 'XRLIN.2', 'XRLQP.2', 'XRLIP.2', 'DUMMY', '|',
                             'XCRZ', '|14',
-                            'XBRN.1', 'XBRN.2', 'XBRN.3', 'XBRN.4', 'XBRN.5', 'XBRN.6'],
-         top=['vss', 'xrsi_1 xrsq_3 xrlip_1 czc xbrn_1 xbrn_3 xbrn_5',
+                            'XBRN'],
+         top=['vss', 'xrsi_1 xrsq_3 xrlip_1 czc',
               'xrsq_1 xrsi_3 xrlqp_1', 'xrlin_1', 'xrlqn_1'],
          bottom=['vss', 'sip out_ip cm_in', 'sqp out_qp zc',
-                 'xrsq_2 out_in xbrn_2 xbrn_4', 'xrsi_2 out_qn', 'sin cm_sense', 'sqn']),
+                 'xrsq_2 out_in', 'xrsi_2 out_qn', 'sin cm_sense', 'sqn']),
 
     # output sources, PMOS references, CMFB loads
     dict(kind='pmos', units=['XOFIP', 'XOGIP', 'XOFQP', 'XOGQP', 'XOFIN', 'XOGIN', 'XOFQN', 'XOGQN',
                              '|', 'XBP', 'XBCP', 'XBOD', 'XCLA', 'XCLB'],
          top=['vdd', 'fip xo', 'gip', 'fqp cda', 'gqp', 'fin', 'gin', 'fqn', 'gqn', 'vbp',
               'vbnc', 'ctl'],
-         bottom=['vbpo cda', 'ctl', 'vbp']),
+         bottom=['vbpo', 'ctl', 'vbp cda']),
 
     # input diodes with split and high-pass copies, PMOS cascodes at the right
     dict(kind='pmos', units=['DUMMY', 'XHPIN1', 'XDIQN1', 'XHPIP1', 'XDIQP1', 'XHPQN1', 'XDIIN1',
