@@ -18,7 +18,8 @@ pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
 # The configurations run side by side, since the drawn blocks' DRC is single-threaded. Each log
-# is printed whole once all have ended, with its run time, and any failure fails the target.
+# is printed whole once all have ended, with its run time, then the pending list; any failure,
+# or a pending list that can't be read, fails the target.
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build/runs
@@ -31,6 +32,8 @@ signoff: layout
 	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/runs/$$name.log; done; \
+	echo "== signoff/pending: figures not met or not run, and parts not built"; \
+	cat signoff/pending || failed=1; \
 	exit $$failed
 
 # LAYOUTS OF THE DRAWN BLOCKS

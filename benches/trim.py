@@ -18,7 +18,7 @@ FILTER_DECK = ROOT / "benches" / "ac.sp"
 # The search aims at stage 2's null at tt and the reset code on the current design, as the
 # trim_null deck measures it (stage 3 and the bias extracted, stages 1 and 2 schematic). It must
 # be set again whenever a stage or the bias changes.
-TARGET_NULL_MHZ = 7.260
+TARGET_NULL_MHZ = 7.270
 
 
 class TrimError(Exception):

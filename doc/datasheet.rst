@@ -300,68 +300,57 @@ cmim.
 Pole placement
 --------------
 
-This section gives the placement of the previous version (commit 44146f6).
-On this version stage 3's null moved to 12.36 MHz (I block, extracted, CI
-run at tt) and stages 1 and 2 were placed at 3.75 and 7.26 MHz from a
-``make poles`` run on the re-sized stages before the move; ``make poles``
-was not run again after it (38.35 dB ideal over its nine runs, computed).
-The denser split units track at 0.85 to 0.90 of tt at ss_cold and 1.08 to
-1.15 at ff_hot (stage bench).
-
 The poles are placed from the stage bench's measured nulls, not from an
 ideal RC spread. ``make poles`` runs the stage bench without its transient
 at the locked corners and six crossings, takes each stage's null over its
 tt value, and benches/poles.py searches stage 1 and stage 2 for the best
 worst case of three ideal first-order stages over 4 to 12 MHz, with stage 3
-held at its drawn value. With the longer split units, stages 1 and 2 now
-track like stage 3.
+held at its drawn value. The figures below are from a ``make poles`` run on
+the sources of commit 2692176 (stages 1 and 2 on the schematic, stage 3 and
+the bias extracted), a design aid outside CI.
 
 .. list-table::
    :header-rows: 1
 
-   * - Null over tt (stage bench, stage 3 and bias extracted)
+   * - Null over tt (stage bench)
      - Stage 1
      - Stage 2
      - Stage 3
    * - ss_cold
-     - 0.833
-     - 0.844
-     - 0.837
+     - 0.868
+     - 0.888
+     - 0.848
    * - ff_hot
-     - 1.171
-     - 1.151
-     - 1.158
+     - 1.128
+     - 1.097
+     - 1.135
    * - ss, -40 C, 1.32 V
-     - 0.843
-     - 0.854
-     - 0.860
+     - 0.886
+     - 0.908
+     - 0.864
    * - ff, 85 C, 1.08 V
-     - 1.147
-     - 1.127
-     - 1.132
+     - 1.092
+     - 1.059
+     - 1.110
    * - ss, -40 C, bcs passives, 1.08 V
-     - 1.187
-     - 1.180
-     - 1.117
+     - 1.189
+     - 1.175
+     - 1.138
    * - ff, 85 C, wcs passives, 1.08 V
-     - 0.821
-     - 0.823
-     - 0.859
+     - 0.820
+     - 0.826
+     - 0.844
    * - tt, -40 C
-     - 1.029
-     - 1.031
-     - 1.014
+     - 1.060
+     - 1.064
+     - 1.023
    * - tt, 85 C
-     - 0.958
-     - 0.955
-     - 0.973
+     - 0.936
+     - 0.932
+     - 0.960
 
 
-A first run put stages 1 and 2 at 3.76 and 7.17 MHz for stage 3's 12.93
-MHz, and the split capacitors were set for it. The second run above reads
-nulls of 3.765, 7.165 and 12.934 MHz at tt, 38.65 dB in the ideal product at
-the worst of the nine runs (ff, 85 C, wcs passives), against 38.84 dB for
-its own placement (computed, not simulated). The stage nulls in MHz:
+The stage nulls in MHz (I block, reset code):
 
 .. list-table::
    :header-rows: 1
@@ -371,17 +360,26 @@ its own placement (computed, not simulated). The stage nulls in MHz:
      - Stage 2
      - Stage 3
    * - tt
-     - 3.77
-     - 7.17
-     - 12.93
+     - 3.76
+     - 7.27
+     - 12.35
    * - ss_cold
-     - 3.14
-     - 6.04
-     - 10.83
+     - 3.26
+     - 6.46
+     - 10.47
    * - ff_hot
-     - 4.41
-     - 8.25
-     - 14.98
+     - 4.24
+     - 7.97
+     - 14.01
+
+At these nulls the ideal product of three first-order stages reads
+37.20 dB at the worst of the nine runs (ff, 85 C, 1.08 V, wcs passives).
+benches/poles.py proposes stage 1 at 3.79 MHz and stage 2 at 7.65 MHz,
+37.85 dB at the worst run (computed, not simulated). Stage 2 stays at
+7.26 MHz, the target of the trim search, because moving it would move the
+centring codes again; the filter's own rejection (irr_band in the CI run)
+reads 38.06 dB or more at the locked corners. The proposal stands in
+signoff/pending.
 
 
 Pole trim

@@ -31,58 +31,56 @@ the schematic).
 ## Results
 
 All figures below are from one complete run of `bash .ci/run` on commit
-54a829f in a clean clone with an empty HOME (2026-12-23), called the CI run.
-In it ppf, ppf_schematic, ppf_stage3 and ppf_bias ran to the end. ppf_stage3,
-ppf_bias and ppf_schematic ended SIGNOFF PASS. ppf ended SIGNOFF OPEN, because
-one row of the project's own, IM3 at the end codes, misses at ff_hot and code
-31 (-37.9 dBc) and stands in `signoff/pending`; every row of the
-specification holds. Stage 3 and the bias are drawn, and every row of ppf
+2692176 in a clean clone with an empty HOME (2026-12-23), called the CI run.
+In it ppf, ppf_schematic, ppf_stage3 and ppf_bias ran to the end and each
+ended SIGNOFF PASS: every row of the specification and of the project's own
+configurations holds. Stage 3 and the bias are drawn, and every row of ppf
 simulates their extracted netlists with stages 1 and 2 on the schematic. The
 rows of the specification run at the reset code of the pole trim.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Image rejection 4 to 12 MHz, stage 3 and bias extracted (irr_band) | at least 35 dB | 38.86 | 37.94 | 39.32 |
-| Image rejection, worst of 20 mismatch samples, schematic (irr_mismatch, ppf_schematic.toml) | at least 32 dB | 35.22 |  |  |
-| Same, stage 3 and bias extracted (irr_mismatch, ppf.toml) | at least 32 dB | 35.96 |  |  |
-| Image rejection at typical (irr_typical, stretch) | at least 42 dB | 38.86, missed |  |  |
-| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.20 | 4.15 | 5.83 |
-| IM3, 9.5 and 10.5 MHz at 50 mV peak each (im3) | at most -40 dBc | -53.6 | -47.8 | -51.6 |
-| Image rejection in transient (function_typical, function) | at least 35 dB | 46.07 | 37.34 | 40.65 |
-| CM loop phase margin, worst stage (cm_phase_margin) | at least 55 deg | 66.1 | 69.2 | 63.8 |
+| Image rejection 4 to 12 MHz, stage 3 and bias extracted (irr_band) | at least 35 dB | 38.92 | 38.06 | 39.48 |
+| Image rejection, worst of 20 mismatch samples, schematic (irr_mismatch, ppf_schematic.toml) | at least 32 dB | 35.34 |  |  |
+| Same, stage 3 and bias extracted (irr_mismatch, ppf.toml) | at least 32 dB | 36.33 |  |  |
+| Image rejection at typical (irr_typical, stretch) | at least 42 dB | 38.92, missed |  |  |
+| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.18 | 4.11 | 5.88 |
+| IM3, 9.5 and 10.5 MHz at 50 mV peak each (im3) | at most -40 dBc | -53.3 | -47.7 | -54.0 |
+| Image rejection in transient (function_typical, function) | at least 35 dB | 46.25 | 37.45 | 41.81 |
+| CM loop phase margin, worst stage (cm_phase_margin) | at least 55 deg | 61.1 | 64.3 | 58.2 |
 | Bias current, least of a 1 ms ramp and a start from zero current (bias_startup) | at least 5 uA | 20.4 | 13.5 | 29.6 |
-| Supply power (power) | at most 7 mW | 4.56 |  |  |
-| Input-referred noise 4 to 12 MHz, schematic (noise, ppf_schematic.toml, stretch) | at most 100 uV | 185.4, missed |  |  |
-| Same, stage 3 and bias extracted (noise, ppf.toml, stretch) | at most 100 uV | 184.0, missed |  |  |
-| Model against transistors, worst-band rejection (model_agreement) | at most 3 dB | 0.16 |  |  |
+| Supply power (power) | at most 7 mW | 4.55 |  |  |
+| Input-referred noise 4 to 12 MHz, schematic (noise, ppf_schematic.toml, stretch) | at most 100 uV | 186.2, missed |  |  |
+| Same, stage 3 and bias extracted (noise, ppf.toml, stretch) | at most 100 uV | 184.7, missed |  |  |
+| Model against transistors, worst-band rejection (model_agreement) | at most 3 dB | 0.13 |  |  |
 | Trim register testbench failures (logic_bench) | 0 | 0 |  |  |
 | Trim register outputs unknown after reset (logic_reset) | 0 | 0 |  |  |
 | Trim register routing violations (flow_violations) | 0 | 0 |  |  |
 | Trim register setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 19.11, 0.379 |  |  |
 | Trim register setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 19.54, 0.126 |  |  |
-| Stage 3 alone at its own null, extracted (stage3_null_irr, ppf_stage3.toml) | at least 35 dB | 36.17 | 35.61 | 36.73 |
+| Stage 3 alone at its own null, extracted (stage3_null_irr, ppf_stage3.toml) | at least 35 dB | 36.15 | 36.30 | 35.80 |
 | Drawn bias alone, extracted (bias_startup, ppf_bias.toml) | at least 5 uA | 20.40 | 13.48 | 29.63 |
 
 Rows of the project's own configuration, same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Centring code found by the trim bench, against the typed code (trim_code_offset) | 0 | 17, 0 | 25, 0 | 11, 0 |
-| Stage 2 null at that code against its tt reset value (trim_centring_error) | at most 1 % | 0.00 % | 0.26 % | 0.36 % |
-| Image rejection 4 to 12 MHz at that code (trim_centred_irr) | at least 35 dB | 38.86 | 38.58 | 39.36 |
-| Wanted gain at that code (trim_centred_gain) | at least 0 dB | 5.20 | 5.56 | 5.03 |
-| IM3 at the centring code (im3_centred_*) | at most -40 dBc |  | -50.1 | -54.0 |
-| CM phase margin at the centring code (cm_phase_margin_centred_*) | at least 55 deg |  | 68.8 | 64.2 |
-| Gain at codes 0 and 31 (gain_trim_ends) | at least 0 dB | 2.78, 7.52 | 1.47, 6.70 | 3.63, 7.09 |
-| IM3 at codes 0 and 31 (im3_trim_ends at tt, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot) | at most -40 dBc | -50.0, -54.0 | -43.9, -52.4 | -53.4, -37.9 missed (pending) |
-| Power at codes 0 and 31 (power_trim_ends) | at most 7 mW | 3.18, 6.80 |  |  |
-| Transient rejection after a code is written through ppf_trim (trim_write_irr); 18 at tt, the centring code elsewhere | at least 35 dB | 47.65 | 44.10 | 44.13 |
+| Centring code found by the trim bench, against the typed code (trim_code_offset) | 0 | 17, 0 | 25, 0 | 8, 0 |
+| Stage 2 null at that code against its tt reset value (trim_centring_error) | at most 1 % | 0.13 % | 0.62 % | 0.15 % |
+| Image rejection 4 to 12 MHz at that code (trim_centred_irr) | at least 35 dB | 38.92 | 38.64 | 39.51 |
+| Wanted gain at that code (trim_centred_gain) | at least 0 dB | 5.18 | 5.52 | 4.73 |
+| IM3 at the centring code (im3_centred_*) | at most -40 dBc |  | -49.9 | -54.6 |
+| CM phase margin at the centring code (cm_phase_margin_centred_*) | at least 55 deg |  | 63.5 | 58.8 |
+| Gain at codes 0 and 31 (gain_trim_ends) | at least 0 dB | 2.77, 7.46 | 1.42, 6.66 | 3.76, 7.72 |
+| IM3 at codes 0 and 31 (im3_trim_ends at tt, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot) | at most -40 dBc | -50.1, -57.0 | -43.8, -52.5 | -53.9, -43.1 |
+| Power at codes 0 and 31 (power_trim_ends) | at most 7 mW | 3.17, 6.80 |  |  |
+| Transient rejection after a code is written through ppf_trim (trim_write_irr); 18 at tt, the centring code elsewhere | at least 35 dB | 47.88 | 43.64 | 48.08 |
 | Reset code before the write and written code after it, errors (trim_write_code) | 0 | 0 | 0 | 0 |
 | Trim register maximum-capacitance and maximum-slew violations, slow and fast corners (flow_electrical_violations) | 0 | 0 |  |  |
-| Model's worst-band rejection (model_irr_band) | at least 35 dB | 39.02 |  |  |
+| Model's worst-band rejection (model_irr_band) | at least 35 dB | 39.05 |  |  |
 
-The planted faults are stage 3's high-pass copies (irr_band, 31.26 to 33.13
-dB over the corners), stage 2's split capacitor (model_irr_band, 30.88 dB,
+The planted faults are stage 3's high-pass copies (irr_band, 31.92 to 32.86
+dB over the corners), stage 2's split capacitor (model_irr_band, 30.92 dB,
 the model's figure), a
 capacitor unit in stage 3's layout script (LVS), the code register clocked
 on the wrong edge of cs_n (logic_bench), and the bias's start-up injector
@@ -103,10 +101,10 @@ noise budget, the crossings, the pole placement and the device headroom.
 | ppf_bias | 181.0 by 125.1 um | 22,634 um2 (LVS) |
 | ppf_stage1, ppf_stage2 | not drawn | |
 
-The filter's schematic holds 27,670 um2 of cmim (split and CMFB capacitors
-of the three stages, without dummies, computed from the cells): 13,040 um2
-in stage 1 (four 3.89 pF split halves and 4 pF), 7,067 um2 in stage 2 (four
-1.60 pF halves and 4.2 pF) and 7,563 um2 in stage 3 (sixteen 14.93 um units
+The filter's schematic holds 29,163 um2 of cmim (split and CMFB capacitors
+of the three stages, without dummies, computed from the cells): 14,027 um2
+in stage 1 (four 4.26 pF split halves and 4 pF), 7,573 um2 in stage 2 (four
+1.79 pF halves and 4.2 pF) and 7,563 um2 in stage 3 (sixteen 14.93 um units
 and 6 pF), against about 105,000 um2 in a passive RC polyphase network with
 the same poles. The kit recommends at most 174,800 um2 of MIM on a chip
 (rule MIM.gR). Stage 3's drawn dummy ring adds to its figure.
@@ -134,7 +132,7 @@ The top cell is `ppf` in `cells/ppf.spice`. The pole trim code is held by
 while cs_n is low, taken when cs_n rises if the frame had exactly five bits,
 and an active-low asynchronous reset to code 17, the one definition of the
 reset code (the decks take it from `benches/trim_code.inc`, which a test holds
-to the register). The centring codes, 25 at ss_cold and 11 at ff_hot, are
+to the register). The centring codes, 25 at ss_cold and 8 at ff_hot, are
 typed once, in the rows of `signoff/ppf.toml`
 that run at them. The datasheet is [doc/datasheet.rst](doc/datasheet.rst),
 and the review of the plan with the run that covers each finding is
@@ -174,16 +172,18 @@ with `signoff sim signoff/ppf.toml BENCH --corner tt`.
 pytest, and calls `make test`, which builds the GDS of stage 3 and the bias
 (`make layout`, under build/gds, never committed) before signoff runs.
 
-The CI run took 11.5 minutes on 8 cores with nothing else running: pytest
-30 s, the layouts a few seconds, then the four configurations side by side,
-ppf 652 s (its rows 584 s and its three planted faults 67 s),
-ppf_stage3 58 s, ppf_schematic 46 s and ppf_bias 39 s. ppf's rows add up to
-61 core-minutes over 64 runs, and the longest run is trim_write at ff_hot
-(3.2 minutes); its faults add 1.6 core-minutes (`python3
-design/run_times.py build/signoff/ppf/spec` after `make test`). ppf's
-netlist simulates 1,453 MOS devices (budget 2,000): stage 3's extraction
-lists 988 and the bias's 135, one a finger, and stages 1 and 2 add 165
-schematic instances each (`make device-count`).
+The CI run took 16.3 minutes (979 s) on 8 cores with nothing else running:
+pytest 31 s, the layouts a few seconds, then the four configurations side by
+side, ppf 939 s (its rows 858 s and its three planted faults 81 s),
+ppf_stage3 71 s, ppf_schematic 60 s and ppf_bias 51 s. ppf's runs add up to
+91 core-minutes over 67 runs, and the longest run is trim_write at tt
+(6.1 minutes) (`python3 design/run_times.py build/signoff/ppf` after
+`make test`). The previous version's CI run (commit 54a829f) took 11.5
+minutes, with 61 core-minutes in ppf's rows and trim_write at ff_hot its
+longest run (3.2 minutes); the transients of this version take longer, and
+why was not looked into. ppf's netlist simulates 1,465 MOS devices (budget
+2,000): stage 3's extraction lists 994 and the bias's 135, one a finger, and
+stages 1 and 2 add 168 schematic instances each (`make device-count`).
 
 Other targets are design aids, run outside CI:
 
@@ -192,7 +192,7 @@ Other targets are design aids, run outside CI:
 | `make stage` | per-stage LP/HP figures at the three corners |
 | `make poles` | the stage bench without its transient at the corners and crossings, then the pole placement of benches/poles.py with stage 3 held |
 | `make crossings` | each block's shortest benches at the cases that the ranges allow and no locked corner holds |
-| `make headroom` | device margins at rest and at the two-tone peak at tt, ff_hot, ff, 85 C, 1.08 V, and at ss_cold at the reset code, its centring code and code 31 |
+| `make headroom` | device margins at rest and at the two-tone peak at tt, at ff, 85 C, 1.08 V, and at ss_cold and ff_hot at codes 0 and 31, the reset code and the centring code |
 | `make trim-codes` | stage 2's null at every trim code at the three corners with the steps of benches/trim_steps.py, and the ac bench with the 35 dB band at every code and corner |
 | `make noise-budget` | the noise bench at tt on the schematic, and each device's share by stage and role |
 | `make vcm-range` | the filter's rows at other input common modes (VCM=...), at the reset and centring codes of each corner |
