@@ -55,7 +55,7 @@ table names.
        ``ac`` at ff_hot
      - partly covered (``make poles``, ``make stage``): the budget is 1.5 %
        a stage. The model bench of the CI run gives the worse of the I and
-       Q block at tt as 1.10, 2.35 and 2.52 % in stages 1 to 3 (stage 3
+       Q block at tt as 1.16, 2.35 and 2.53 % in stages 1 to 3 (stage 3
        extracted). Stages 2 and 3 stay above the budget at every corner and
        are listed in signoff/pending; every row holds
    * - R3
@@ -135,7 +135,7 @@ table names.
        the 100 uVrms stretch row.
      - low
      - Recorded, not chased before the binding rows.
-     - ``noise`` at tt (185.4 uV on the schematic and 184.0 uV extracted in the CI run), ``make noise-budget``
+     - ``noise`` at tt (186.2 uV on the schematic and 184.7 uV extracted in the CI run), ``make noise-budget``
        with each device's share
      - covered (stretch row unmet, listed in signoff/pending; see U4)
    * - H1
@@ -155,7 +155,7 @@ table names.
      - ``make headroom`` and ``make crossings`` (headroom, im3 at ff, 85 C,
        1.08 V)
      - partly covered (``make headroom``, ``make crossings``): every stage
-       device keeps at least 14.3 mV at rest at ff, 85 C, 1.08 V; stage 3's
+       device keeps at least 11.7 mV at rest at ff, 85 C, 1.08 V; stage 3's
        signal devices at the peak stand in signoff/pending
    * - T1
      - Centring the poles at ss_cold with the trim raises the current there
@@ -171,7 +171,7 @@ table names.
      - rows im3_centred_ss_cold and cm_phase_margin_centred_ss_cold in
        signoff/ppf.toml (im3 and cmloop at code 25), and ``make headroom``
        (Vds minus Vdsat of every device at codes 17, 25 and 31 at ss_cold)
-     - covered by the rows: -50.1 dBc and 68.8 deg at code 25 (CI run);
+     - covered by the rows: -49.9 dBc and 63.5 deg at code 25 (CI run);
        the headroom is partly covered (``make headroom``): the bias's XMN1
        keeps 6.7 mV at code 31, listed in signoff/pending
    * - T2
@@ -183,15 +183,14 @@ table names.
      - rows gain_trim_ends and im3_trim_ends with its ss_cold and ff_hot
        rows (codes 0 and 31 at every corner) and power_trim_ends (tt), and ``make trim-codes`` (band rows
        at every code and corner)
-     - covered: gain at least 1.47 dB, power 3.18 and 6.80 mW; IM3 holds at
-       five of the six cases and reads -37.9 dBc at ff_hot and code 31,
-       listed in signoff/pending (CI run)
+     - covered: gain at least 1.42 dB, power 3.17 and 6.80 mW, IM3 at most
+       -43.1 dBc (ff_hot, code 31) at the six cases (CI run)
    * - T3
      - The worst-band figure is flat against a common pole scale, so a
        search for the best rejection picks an arbitrary code.
      - medium
      - The trim search bisects on the stage 2 null against its tt reset
-       value (7.165 MHz on the current design), a figure that rises with the code, and checks
+       value (7.260 MHz, 0.13 % under this version's 7.270 MHz), a figure that rises with the code, and checks
        that every probed null rises with the code. The 42 dB claim is
        withdrawn.
      - trim bench at each corner, printing code, null and worst-band
@@ -330,18 +329,22 @@ table names.
      - The bias core keeps its l = 1 um gm unit; the length offset is
        absorbed by the pole placement.
      - ``make poles``; irr_band at every corner
-     - covered: irr_band 38.86, 37.94 and 39.32 dB at tt, ss_cold and ff_hot (CI run)
+     - covered: irr_band 38.92, 38.06 and 39.48 dB at tt, ss_cold and ff_hot (CI run)
    * - X3
      - The longer unit's lower threshold leaves the split diodes' cascodes
        in triode at ff, 85 C.
      - medium
-     - The NMOS cascodes of stages 1 and 2 are biased from a divider on a
-       replica of two split units, and run at 0.5 uA/um.
-     - ``make headroom`` at ss_cold (codes 17, 28, 31), ``make crossings``
-       headroom at ff, 85 C, 1.08 V with both passive corners
-     - partly covered (``make headroom``, ``make crossings``): with the
-       denser units of Y1 the split stacks of stages 1 and 2 keep at least
-       14.3 mV at rest at every case
+     - The NMOS cascodes of stages 1 and 2 run at 0.5 uA/um and are biased
+       from a replica of two split units less the Vgs of a follower near its
+       threshold, so that the split diodes' drains follow their Vdsat
+       (doc/failures/output_cascode_top_code.rst).
+     - ``make headroom`` at ss_cold and ff_hot (codes 0 and 31, the reset
+       and the centring code), ``make crossings`` headroom at ff, 85 C,
+       1.08 V with both passive corners
+     - partly covered (``make headroom``, ``make crossings``): the split
+       stacks of stages 1 and 2 keep at least 11.7 mV at rest at every
+       corner and crossing at the reset code, and 5.6 mV at ff_hot and
+       code 0 (listed in signoff/pending)
    * - X4
      - The re-sized figures give about 202 uV of noise, above the 200 uV
        bound.
@@ -373,10 +376,11 @@ table names.
      - ``make headroom`` and ``make crossings`` headroom; stage vector error
        at every corner; ``make mismatch``
      - partly covered (``make headroom``, ``make crossings``): every device
-       keeps at least 12.1 mV at rest at every corner and crossing except
-       the bias's XMN1 at ss_cold and code 31 (6.7 mV) and stage 3 at ss,
-       -40 C, bcs passives (6.1 mV), both listed in signoff/pending; the
-       300 samples all read at least 34.04 dB
+       keeps at least 11.7 mV at rest at every corner and crossing at the
+       reset and centring codes; the bias's XMN1 at ss_cold and codes 31
+       and 0 (6.7 and 6.5 mV) and stages 1 and 2 at ff_hot and codes 31 and
+       0 (down to -0.7 mV) are listed in signoff/pending; the 300 samples
+       all read at least 34.58 dB
    * - Y2
      - Equal trim switches make the step from 15 to 16 3.1 % of R_bias, so
        trim_centring_error fails where the target falls mid-step.

@@ -34,7 +34,9 @@ All figures below are from one complete run of `bash .ci/run` on commit
 2692176 in a clean clone with an empty HOME (2026-12-23), called the CI run.
 In it ppf, ppf_schematic, ppf_stage3 and ppf_bias ran to the end and each
 ended SIGNOFF PASS: every row of the specification and of the project's own
-configurations holds. Stage 3 and the bias are drawn, and every row of ppf
+configurations holds. The later commits change the Makefile (it prints
+`signoff/pending` after the logs), comments and the documents, not the
+circuits, benches or rows. Stage 3 and the bias are drawn, and every row of ppf
 simulates their extracted netlists with stages 1 and 2 on the schematic. The
 rows of the specification run at the reset code of the pole trim.
 
@@ -160,7 +162,8 @@ build/sim/spec/curve/tt/curve.csv (about 30 s):
 
 The tests run the project's own tests (pytest) and then `signoff run` on
 each configuration in `signoff/`, side by side, printing each one's log and
-run time:
+run time and then `signoff/pending`, the list of every figure not met or not
+run and every part not built:
 
     make test
 
