@@ -1349,7 +1349,8 @@ of commit 2692176 (schematic):
 The rule holds at every corner and crossing at the reset code, with at
 least 11.7 mV (stage 2 at ff, 85 C, 1.08 V), and at the centring codes.
 Outside it, each in signoff/pending with its figure: the bias's wide-side
-cascode XMN1 keeps 6.7 and 6.5 mV at ss_cold and codes 31 and 0; at ff_hot
+cascode XMN1 keeps 6.7 mV at ss_cold and code 31 and its PMOS mirror
+units 6.5 mV at code 0; at ff_hot
 and code 31 the NMOS output cascodes of stages 1 and 2 keep 1.2 and -0.7 mV
 and at code 0 their split cascodes 5.7 and 5.6 mV. Stage 3's signal devices
 go into triode at the two-tone peak at ff_hot and at ff, 85 C, where IM3
@@ -1465,7 +1466,8 @@ Each of these stands in signoff/pending with its figure.
   to 2.52 %) and stage 3 (2.30 to 2.88 %, extracted) over the nine cases of
   ``make poles``.
 - Outside the rule's cases some devices keep less than 10 mV at rest: the
-  bias's XMN1 at ss_cold and codes 31 and 0 (6.7 and 6.5 mV), and at ff_hot
+  bias's XMN1 at ss_cold and code 31 (6.7 mV) and its PMOS mirror units
+  at code 0 (6.5 mV), and at ff_hot
   the output cascodes of stages 1 and 2 at code 31 (1.2 and -0.7 mV) and
   their split cascodes at code 0 (5.7 and 5.6 mV). Stage 3's signal devices
   go into triode at the two-tone peak at ff_hot and ff, 85 C.

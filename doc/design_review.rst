@@ -377,8 +377,8 @@ table names.
        at every corner; ``make mismatch``
      - partly covered (``make headroom``, ``make crossings``): every device
        keeps at least 11.7 mV at rest at every corner and crossing at the
-       reset and centring codes; the bias's XMN1 at ss_cold and codes 31
-       and 0 (6.7 and 6.5 mV) and stages 1 and 2 at ff_hot and codes 31 and
+       reset and centring codes; the bias at ss_cold (XMN1 6.7 mV at code
+       31, its PMOS mirror units 6.5 mV at code 0) and stages 1 and 2 at ff_hot and codes 31 and
        0 (down to -0.7 mV) are listed in signoff/pending; the 300 samples
        all read at least 34.58 dB
    * - Y2

@@ -34,7 +34,8 @@ All figures below are from one complete run of `bash .ci/run` on commit
 2692176 in a clean clone with an empty HOME (2026-12-23), called the CI run.
 In it ppf, ppf_schematic, ppf_stage3 and ppf_bias ran to the end and each
 ended SIGNOFF PASS: every row of the specification and of the project's own
-configurations holds. The later commits change the Makefile (it prints
+configurations holds. A second clean-clone run, of commit 9f1f5a1, ended
+the same way in 1,033 s with every figure equal. The later commits change the Makefile (it prints
 `signoff/pending` after the logs), comments and the documents, not the
 circuits, benches or rows. Stage 3 and the bias are drawn, and every row of ppf
 simulates their extracted netlists with stages 1 and 2 on the schematic. The
