@@ -374,13 +374,14 @@ The stage nulls in MHz (I block, reset code):
      - 14.01
 
 At these nulls the ideal product of three first-order stages reads
-37.20 dB at the worst of the nine runs (ff, 85 C, 1.08 V, wcs passives).
+37.20 dB at the worst of the nine runs (ff, 85 C, 1.08 V, wcs passives),
+under the plan's budget of 37.4 dB.
 benches/poles.py proposes stage 1 at 3.79 MHz and stage 2 at 7.65 MHz,
 37.85 dB at the worst run (computed, not simulated). Stage 2 stays at
 7.26 MHz, the target of the trim search, because moving it would move the
 centring codes again; the filter's own rejection (irr_band in the CI run)
-reads 38.06 dB or more at the locked corners. The proposal stands in
-signoff/pending.
+reads 38.06 dB or more at the locked corners. The missed budget and the
+proposal stand in signoff/pending.
 
 
 Pole trim
@@ -481,7 +482,7 @@ extracted) before the split units were re-sized; this version reads
 as the target, ss_cold falls midway between codes 25 and 26 (0.75 and
 0.73 % off; the CI run of commit 8e41767 failed on trim_code_offset
 there), so the target stays at 7.260 MHz, where code 25 is the clear
-nearest (0.62 against 0.87 %). The null rises with the code, and the
+nearest (0.62 against 0.87 %, computed from the nulls of those two runs). The null rises with the code, and the
 bench checks that it
 does at every code it probes. It then runs the whole filter's AC at that
 code. The worst-band figure itself is flat against a common scale, so it
@@ -1471,8 +1472,11 @@ Each of these stands in signoff/pending with its figure.
   the output cascodes of stages 1 and 2 at code 31 (1.2 and -0.7 mV) and
   their split cascodes at code 0 (5.7 and 5.6 mV). Stage 3's signal devices
   go into triode at the two-tone peak at ff_hot and ff, 85 C.
-- ``make poles`` proposes stage 2 at 7.65 MHz for 0.65 dB of ideal
-  worst-case rejection; the poles were not moved.
+- The ideal product of the stage nulls reads 37.20 dB at the worst case of
+  ``make poles`` against the plan's 37.4 dB; moving stage 2 to 7.65 MHz
+  would give 37.85 dB (computed) and was not done.
+- A design run at ss_cold read 31.88 dB in one of 20 mismatch samples
+  (see Mismatch); the specification samples at tt, where the row holds.
 - ``make crossings`` (other than headroom), ``make vcm-range``, the stages'
   own IM3 at ss_cold and ff_hot, ``make model-plots`` and the band part of
   ``make trim-codes`` were not run on this version.

@@ -4,8 +4,9 @@ Headroom at rest taken with the tones on
 Seen
    The headroom bench read stage 3's split diode 6.1 mV above its Vdsat at
    rest at ss, -40 C, 1.08 V with bcs passives, and stage 1's high-pass
-   copies 18.9 mV, while an operating point of the same circuit with the
-   inputs at their DC value read 20.6 and 37.1 mV. Only the devices of the
+   copies 18.9 mV (make crossings, headroom line, schematic), while an
+   operating point of the same circuit with the inputs at their DC value
+   (a scratch op deck while designing, schematic) read 20.6 and 37.1 mV. Only the devices of the
    I blocks' positive halves were low.
 
 Cause

@@ -30,7 +30,11 @@ Cause
      while the PMOS side kept 233 mV.
 
 Attempts
-   Margins at rest in mV (operating point of the whole filter, schematic);
+   Margins at rest in mV, from operating points of the whole filter on the
+   schematic at each case, run by a scratch script while designing (not a
+   make target; the chosen design's figures are those of make headroom
+   below). IM3 is the im3 bench on the schematic (signoff sim
+   design/crossings.toml im3 --schematic --corner ff_hot --at code=31);
    "rule" is the least over the cases of the 10 mV rule (tt, ss_cold,
    ff_hot, ss_cold's centring code, the crossings, all at their codes),
    "all" the least over these and codes 0 and 31 at tt, ss_cold and ff_hot.
@@ -82,7 +86,9 @@ Attempts
    The unit at w = 2.2 um, l = 3.65 um has the same W/L on the gate area of
    the w = 2 um, l = 4 um unit: w = 2.4 um, l = 4 um raised stage 1's
    vector error from 1.10 to 1.44 % and stage 2's from 2.29 to 2.72 % with
-   its larger gate (stage bench, tt), the chosen unit reads 1.16 and 2.29 %
+   its larger gate (stage bench, tt, stages 1 and 2 and stage 3 on the
+   schematic, signoff sim design/crossings.toml stage --schematic), the
+   chosen unit reads 1.16 and 2.29 %
    with the split capacitors placed again (4.26 and 1.79 pF for 3.89 and
    1.60 pF).
 

@@ -32,3 +32,11 @@ Shared lanes that touched
    a change of strap positions, xs and vbp met in the input row and vbnc and
    uqp in a copy row, and LVS reported vbnc and xs as one net. The script now
    stops with the names of any lanes that overlap.
+
+Lanes after the cascode-bias change
+   Seen: with the cascode-bias replica XBCN drawn as four fingers and XBCP
+   as four units, ``make layout`` stopped with "lanes overlap in row 4: xs
+   and zc, row 11: cda and vbpo". Cause: the wider units stretched the
+   spans of zc and cda over their lane neighbours' (the script checks the
+   spans before it draws). Fix: zc moved to the lane of win and cda to the
+   lane of vbp; the stage then passed DRC and LVS (ppf_stage3.toml).

@@ -179,15 +179,17 @@ pytest, and calls `make test`, which builds the GDS of stage 3 and the bias
 The CI run took 16.3 minutes (979 s) on 8 cores with nothing else running:
 pytest 31 s, the layouts a few seconds, then the four configurations side by
 side, ppf 939 s (its rows 858 s and its three planted faults 81 s),
-ppf_stage3 71 s, ppf_schematic 60 s and ppf_bias 51 s. ppf's runs add up to
-91 core-minutes over 67 runs, and the longest run is trim_write at tt
-(6.1 minutes) (`python3 design/run_times.py build/signoff/ppf` after
+ppf_stage3 71 s, ppf_schematic 60 s and ppf_bias 51 s. ppf's rows add up to
+89 core-minutes over 64 runs (budget 150), and the longest run is
+trim_write at tt (6.1 minutes); its faults add 2.3 core-minutes (`python3
+design/run_times.py build/signoff/ppf/spec` and `.../faults` after
 `make test`). The previous version's CI run (commit 54a829f) took 11.5
 minutes, with 61 core-minutes in ppf's rows and trim_write at ff_hot its
 longest run (3.2 minutes); the transients of this version take longer, and
 why was not looked into. ppf's netlist simulates 1,465 MOS devices (budget
 2,000): stage 3's extraction lists 994 and the bias's 135, one a finger, and
-stages 1 and 2 add 168 schematic instances each (`make device-count`).
+stages 1 and 2 add 168 schematic instances each (design/device_count.py on
+the CI run's netlist, as `make device-count` runs it).
 
 Other targets are design aids, run outside CI:
 
