@@ -79,6 +79,59 @@ headroom:
 	$(CROSS) headroom --schematic --corner tt --out build/headroom/tt -j 1
 	$(CROSS) headroom --schematic --corner ff_hot --at vdd=1.08 --out build/headroom/ff_hot_1v08 -j 1
 
+# HIGH-REJECTION MODE, OUTSIDE CI
+# The mode runs each case at its own temperature with the code that the trim search finds at 27 C
+# with the case's process, supply and passives. The locked corners' codes are typed in the mode's
+# rows of signoff/ppf.toml, the crossings' here; make mode-codes runs the searches at 27 C beside
+# the typed codes, and each run's code_offset must read 0.
+MODE_CODE_TT = $(or $(shell python3 benches/centring.py --mode tt),$(error no mode code for tt in signoff/ppf.toml))
+MODE_CODE_SS_COLD = $(or $(shell python3 benches/centring.py --mode ss_cold),$(error no mode code for ss_cold in signoff/ppf.toml))
+MODE_CODE_FF_HOT = $(or $(shell python3 benches/centring.py --mode ff_hot),$(error no mode code for ff_hot in signoff/ppf.toml))
+MODE_CODE_SS_BCS := 8
+MODE_CODE_FF_WCS := 26
+MODE_CODE_FF_HOT_1V08 := 3
+MODE_CODE_SS_COLD_1V32 := 27
+MODE := --at mode=1
+MODE_STAGE := $(CROSS) stage $(MODE) --at tran=0
+
+.PHONY: mode-codes poles-mode headroom-mode mismatch-mode
+mode-codes: layout
+	$(SIM) trim --corner ss_cold,ff_hot --at temp=27 --out build/mode/codes/locked -j 2
+	$(CROSS) trim --corner ss_bcs --at temp=27 --at typed=$(MODE_CODE_SS_BCS) --out build/mode/codes/ss_bcs -j 1
+	$(CROSS) trim --corner ff_wcs --at temp=27 --at typed=$(MODE_CODE_FF_WCS) --out build/mode/codes/ff_wcs -j 1
+	$(CROSS) trim --corner ff_hot --at temp=27 --at vdd=1.08 --at typed=$(MODE_CODE_FF_HOT_1V08) --out build/mode/codes/ff_hot_1v08 -j 1
+	$(CROSS) trim --corner ss_cold --at temp=27 --at vdd=1.32 --at typed=$(MODE_CODE_SS_COLD_1V32) --out build/mode/codes/ss_cold_1v32 -j 1
+
+# Stage nulls in the mode at its nine cases, and the placement of stages 1 and 3 about stage 2
+poles-mode: layout
+	$(MODE_STAGE) --corner tt --at code=$(MODE_CODE_TT) --out build/poles_mode/tt -j 1
+	$(MODE_STAGE) --corner tt --at code=$(MODE_CODE_TT) --at temp=-40,85 --out build/poles_mode/tt_temp -j 2
+	$(MODE_STAGE) --corner ss_cold --at code=$(MODE_CODE_SS_COLD) --out build/poles_mode/ss_cold -j 1
+	$(MODE_STAGE) --corner ff_hot --at code=$(MODE_CODE_FF_HOT) --out build/poles_mode/ff_hot -j 1
+	$(MODE_STAGE) --corner ss_bcs --at code=$(MODE_CODE_SS_BCS) --out build/poles_mode/ss_bcs -j 1
+	$(MODE_STAGE) --corner ff_wcs --at code=$(MODE_CODE_FF_WCS) --out build/poles_mode/ff_wcs -j 1
+	$(MODE_STAGE) --corner ff_hot --at vdd=1.08 --at code=$(MODE_CODE_FF_HOT_1V08) --out build/poles_mode/ff_hot_1v08 -j 1
+	$(MODE_STAGE) --corner ss_cold --at vdd=1.32 --at code=$(MODE_CODE_SS_COLD_1V32) --out build/poles_mode/ss_cold_1v32 -j 1
+	python3 benches/poles.py --hold 2 build/poles_mode/*/spec/stage
+
+# Device margins in the mode at its nine cases, and at ss_cold's top code
+MODE_HEADROOM := $(CROSS) headroom --schematic $(MODE)
+headroom-mode:
+	$(MODE_HEADROOM) --corner tt --at code=$(MODE_CODE_TT) --at temp=-40,27,85 --out build/headroom_mode/tt -j 3
+	$(MODE_HEADROOM) --corner ss_cold --at code=$(MODE_CODE_SS_COLD),31 --out build/headroom_mode/ss_cold -j 2
+	$(MODE_HEADROOM) --corner ff_hot --at code=$(MODE_CODE_FF_HOT) --out build/headroom_mode/ff_hot -j 1
+	$(MODE_HEADROOM) --corner ss_bcs --at code=$(MODE_CODE_SS_BCS) --out build/headroom_mode/ss_bcs -j 1
+	$(MODE_HEADROOM) --corner ff_wcs --at code=$(MODE_CODE_FF_WCS) --out build/headroom_mode/ff_wcs -j 1
+	$(MODE_HEADROOM) --corner ff_hot --at vdd=1.08 --at code=$(MODE_CODE_FF_HOT_1V08) --out build/headroom_mode/ff_hot_1v08 -j 1
+	$(MODE_HEADROOM) --corner ss_cold --at vdd=1.32 --at code=$(MODE_CODE_SS_COLD_1V32) --out build/headroom_mode/ss_cold_1v32 -j 1
+
+# 20 fixed-seed samples in the mode at tt, by the mode's own ac bench and its run-time limit
+mismatch-mode: layout
+	signoff sim design/mode.toml ac_mode --corner tt $(MODE) --at code=$(MODE_CODE_TT) --samples 20 \
+	  --out build/mismatch_mode -j $(MISMATCH_CORES)
+	python3 design/mismatch_summary.py build/mismatch_mode/spec/values.csv --samples 20 \
+	  --row irr_mismatch_mode --at-least 42 --label mode
+
 plots: layout trim-codes model-plots
 	$(SIM) ac --corner tt,ss_cold,ff_hot --samples 0 --out build/plots
 	python3 doc/plots.py build/plots doc
@@ -103,6 +156,15 @@ vcm-range: layout
 
 supply: layout
 	$(AIDS) supply --corner tt,ss_cold,ff_hot -j 2 --out build/supply
+
+# MODE CHANGE, OUTSIDE CI
+# Settling of the output common mode and the wanted amplitude after the high-rejection mode is set
+# and cleared under an 8 MHz tone, at each corner's code found at 27 C
+.PHONY: mode-switch
+mode-switch: layout
+	$(AIDS) mode_switch --corner tt --at code=$(MODE_CODE_TT) --out build/mode_switch/tt -j 1
+	$(AIDS) mode_switch --corner ss_cold --at code=$(MODE_CODE_SS_COLD) --out build/mode_switch/ss_cold -j 1
+	$(AIDS) mode_switch --corner ff_hot --at code=$(MODE_CODE_FF_HOT) --out build/mode_switch/ff_hot -j 1
 
 # MISMATCH, OUTSIDE CI
 # 300 fixed-seed samples of the whole filter on the schematic, and 20 with mismatch in one block

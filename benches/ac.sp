@@ -22,7 +22,7 @@ rqn sqn in_qn 500
 .include $ROOT/benches/trim_code.inc
 
 * FILTER AND LOAD
-X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm trim0 trim1 trim2 trim3 trim4 ppf
+X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm trim0 trim1 trim2 trim3 trim4 mode ppf
 cli out_ip out_in 2p
 clq out_qp out_qn 2p
 

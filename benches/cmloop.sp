@@ -21,7 +21,7 @@ rqn sqn in_qn 500
 
 * FILTER AND LOAD, LOOPS OPEN AT THE CMFB INPUTS
 X1 vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm
-+ ib1 ib2 ib3 ib1 ib2 ib3 cs1 cf1 cs2 cf2 cs3 cf3 trim0 trim1 trim2 trim3 trim4 ppf_core
++ ib1 ib2 ib3 ib1 ib2 ib3 cs1 cf1 cs2 cf2 cs3 cf3 trim0 trim1 trim2 trim3 trim4 mode ppf_core
 cli out_ip out_in 2p
 clq out_qp out_qn 2p
 

@@ -39,7 +39,11 @@ HALF_POWER_DB = 10 * math.log10(2)
 HEADROOM_WINDOW = 2e-6
 HEADROOM_SHORTEST = 3e-6
 # The bias's start-up devices and trim switches sit in triode or off by design.
-TRIODE_BY_DESIGN = ("xb.xmp10", "xb.xmn15", "xb.xmn16", "xb.xmt0", "xb.xmt1", "xb.xmt2", "xb.xmt3", "xb.xmt4")
+TRIODE_BY_DESIGN = ("xb.xmp10", "xb.xmn15", "xb.xmn16", "xb.xmt0", "xb.xmt1", "xb.xmt2", "xb.xmt3", "xb.xmt4",
+                    "xb.xms1", "xb.xms2", "xb.xms3", "xb.xms4", "xb.xms5", "xb.xms6", "xb.xms8", "xb.xms7")
+# The mode's switched units are judged only in the mode that turns them on.
+SWITCHED_UNITS = ("xb.xmp20", "xb.xmp21", "xb.xmp22", "xb.xmp23")
+OFF_CURRENT = 1e-8
 BLOCKS = {"xb": "bias", "x1": "s1", "x2": "s2", "x3": "s3"}
 
 # Split nodes that the stage bench probes by their schematic names (stage 3 is extracted)
@@ -359,6 +363,107 @@ def measure_supply(folder):
     return figures
 
 
+SWITCH_TONE = 8e6
+SWITCH_POINTS = 256
+SETTLE_BAND = 0.01
+# The final value is the mean over the last two periods of the tone before the next step.
+FINAL_STRETCH = 2 / SWITCH_TONE
+# The two halves of that stretch must agree within a tenth of the band, so that a slow drift that
+# happens to stay inside the band does not pass as settled.
+DRIFT_SHARE = 0.1
+STEP_GUARD = 5e-9
+MODE_SWING = 0.5
+
+
+def mode_steps(time, mode, path):
+    # mid-edge times of the mode line's rising and falling steps
+    if mode.max() - mode.min() < MODE_SWING:
+        raise MeasureError(f"{path}: the mode line swings {mode.max() - mode.min():.3g} V, "
+                           f"less than {MODE_SWING:g} V")
+    half = (mode.max() + mode.min()) / 2
+    above = mode > half
+    changes = np.nonzero(above[:-1] != above[1:])[0]
+    if changes.size != 2 or above[changes[0]]:
+        raise MeasureError(f"{path}: the mode line must rise once and then fall once "
+                           f"({changes.size} steps found)")
+    steps = []
+    for index in changes:
+        fraction = (half - mode[index]) / (mode[index + 1] - mode[index])
+        steps.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return steps
+
+
+def period_mean(time, values, period):
+    # centred sliding mean over exactly one period, on a uniform grid
+    step = period / SWITCH_POINTS
+    grid = time[0] + step * np.arange(int((time[-1] - time[0]) / step) + 1)
+    samples = np.interp(grid, time, values)
+    sums = np.concatenate(([0.0], np.cumsum(samples)))
+    means = (sums[SWITCH_POINTS:] - sums[:-SWITCH_POINTS]) / SWITCH_POINTS
+    return grid[:means.size] + (SWITCH_POINTS - 1) * step / 2, means
+
+
+def settling(time, values, start, end, name):
+    # time from start until the values stay within the band about the final value
+    inside = (time >= start) & (time <= end)
+    time, values = time[inside], values[inside]
+    if end - start < 2 * FINAL_STRETCH or time.size < 4:
+        raise MeasureError(f"{name}: only {(end - start) * 1e9:.0f} ns after the step, "
+                           f"need {2 * FINAL_STRETCH * 1e9:.0f} ns")
+    stretch = time >= end - FINAL_STRETCH
+    final = values[stretch].mean()
+    band = SETTLE_BAND * abs(final)
+    if band == 0:
+        raise MeasureError(f"{name}: final value is zero, the band is undefined")
+
+    middle = end - FINAL_STRETCH / 2
+    drift = abs(values[stretch & (time < middle)].mean() - values[stretch & (time >= middle)].mean())
+    if drift > DRIFT_SHARE * band:
+        raise MeasureError(f"{name}: still drifting, {drift:.3g} between the halves of the last "
+                           f"{FINAL_STRETCH * 1e9:.0f} ns against a band of {band:.3g}")
+
+    deviation = np.abs(values - final)
+    outside = np.nonzero(deviation > band)[0]
+    if outside.size == 0:
+        return 0.0, final, deviation.max()
+    last = int(outside[-1])
+    if time[last] >= end - FINAL_STRETCH:
+        raise MeasureError(f"{name}: does not stay within {100 * SETTLE_BAND:g} % of its final "
+                           f"value before {end * 1e9:.0f} ns")
+    fraction = (deviation[last] - band) / (deviation[last] - deviation[last + 1])
+    settled = time[last] + fraction * (time[last + 1] - time[last])
+    return settled - start, final, deviation.max()
+
+
+def measure_mode_switch(folder):
+    # The output common mode and the wanted amplitude |out_i + j out_q|, averaged over one period of
+    # the tone to remove the image residue's ripple at twice the tone, after each step of the mode
+    # line. Each step's segment ends just before the next step, or at the end of the record.
+    path = folder / "mode_switch.dat"
+    time, columns = read_table(path, "time", real_names=("out_i", "out_q", "out_cm", "mode"))
+    rise, fall = mode_steps(time, columns["mode"], path)
+    period = 1 / SWITCH_TONE
+    amp_time, amplitude = period_mean(time, np.abs(columns["out_i"] + 1j * columns["out_q"]), period)
+
+    figures = {}
+    finals = {}
+    for label, start, end in (("up", rise, fall - STEP_GUARD), ("down", fall, time[-1])):
+        settle_cm, _, kick = settling(time, columns["out_cm"], start, end,
+                                      f"{path}: common mode after the {label} step")
+        amp_end = min(end - period / 2, amp_time[-1])
+        settle_amp, finals[label], _ = settling(amp_time, amplitude, start, amp_end,
+                                                f"{path}: wanted amplitude after the {label} step")
+        figures[f"settle_cm_{label}_ns"] = settle_cm * 1e9
+        figures[f"settle_amp_{label}_ns"] = settle_amp * 1e9
+        figures[f"cm_kick_{label}_mv"] = kick * 1e3
+    figures["settle_ns"] = max(figures[f"settle_{kind}_{label}_ns"]
+                               for kind in ("cm", "amp") for label in ("up", "down"))
+    figures["amp_default_mv"] = finals["down"] * 1e3
+    figures["amp_mode_mv"] = finals["up"] * 1e3
+    figures["amp_mode_db"] = db(finals["up"] / finals["down"])
+    return figures
+
+
 def tian_loop_gain(folder, stage):
     # Tian's formula holds for exactly this probe, with vx = v(cf) and iv = i(vt):
     #   vt cf cs dc 0 ac 1   (0 in the current run)
@@ -582,7 +687,7 @@ def read_listing(path):
     return names
 
 
-def rest_margins(show_path, listing_path):
+def rest_margins(show_path, listing_path, currents=None):
     # 'show' walks the devices in the reverse of the listing's order; each cut name is checked.
     devices = read_show(show_path)
     names = list(reversed(read_listing(listing_path)))
@@ -593,6 +698,10 @@ def rest_margins(show_path, listing_path):
         if not full.startswith(cut.lower()):
             raise MeasureError(f"{show_path}: '{cut}' is not the listing's '{full}'")
         margins[full] = 1e3 * (abs(values["vds"]) - abs(values["vdss"]))
+        if currents is not None:
+            if "ids" not in values:
+                raise MeasureError(f"{show_path}: {cut} has no ids")
+            currents[full] = values["ids"]
     return margins
 
 
@@ -605,11 +714,14 @@ def block_of(name):
 
 
 def measure_headroom(folder):
-    margins = rest_margins(folder / "headroom_rest.txt", folder / "headroom_listing.txt")
+    currents = {}
+    margins = rest_margins(folder / "headroom_rest.txt", folder / "headroom_listing.txt", currents)
     figures = {}
     worst = {}
     for name, margin in margins.items():
         if any(f".{device}." in name for device in TRIODE_BY_DESIGN):
+            continue
+        if any(f".{device}." in name for device in SWITCHED_UNITS) and abs(currents[name]) < OFF_CURRENT:
             continue
         block = block_of(name)
         if block not in worst or margin < worst[block][0]:
@@ -678,6 +790,7 @@ KINDS = {
     "im3": measure_im3,
     "noise": measure_noise,
     "supply": measure_supply,
+    "mode_switch": measure_mode_switch,
     "cmloop": measure_cmloop,
     "stage": measure_stage,
     "null": measure_null,

@@ -96,8 +96,9 @@ def read_nulls(folders):
             if not figures[key] > 0:
                 raise PoleError(f"{log}: {key} is {figures[key]}, not a frequency")
             nulls.append(figures[key] * 1e6)
-        # the AC-only setting is no part of the corner's name
+        # the AC-only setting, the code and the mode are no part of the case's name
         name = re.sub(r"_tran_0(\.0*)?(?=_|$)", "", log.parent.name)
+        name = re.sub(r"_(code|mode)_\d+(\.0*)?(?=_|$)", "", name)
         if name in runs:
             raise PoleError(f"{log}: a second run named {name}")
         runs[name] = np.array(nulls)

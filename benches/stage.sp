@@ -8,8 +8,8 @@ ppf stage, LP and HP paths, split-node swing and IM3 of each stage
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
-XB1 vdd 0 r1 r2 r3 trim0 trim1 trim2 trim3 trim4 ppf_bias
-XB2 vdd 0 l2 l3 spare trim0 trim1 trim2 trim3 trim4 ppf_bias
+XB1 vdd 0 r1 r2 r3 trim0 trim1 trim2 trim3 trim4 mode ppf_bias
+XB2 vdd 0 l2 l3 spare trim0 trim1 trim2 trim3 trim4 mode ppf_bias
 XMSPARE spare spare 0 0 sg13_lv_nmos w=5u l=2u ng=4
 
 vtran tran_flag 0 {tran}

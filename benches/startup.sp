@@ -12,6 +12,7 @@ eheld1 htrim1 0 held 0 {floor(code/2) - 2*floor(code/4)}
 eheld2 htrim2 0 held 0 {floor(code/4) - 2*floor(code/8)}
 eheld3 htrim3 0 held 0 {floor(code/8) - 2*floor(code/16)}
 eheld4 htrim4 0 held 0 {floor(code/16) - 2*floor(code/32)}
+ehmode hmode 0 held 0 {mode}
 
 * STAGE LOADS
 * each stage's reference diode, four units of its own
@@ -31,7 +32,7 @@ xload3d load3 load3 0 0 sg13_lv_nmos w=5u l=2u
 .ends
 
 * RAMP CASE
-xbias vdd 0 iref1 iref2 iref3 trim0 trim1 trim2 trim3 trim4 ppf_bias
+xbias vdd 0 iref1 iref2 iref3 trim0 trim1 trim2 trim3 trim4 mode ppf_bias
 vsense1 iref1 load1 0
 vsense2 iref2 load2 0
 vsense3 iref3 load3 0
@@ -41,7 +42,7 @@ xloads load1 load2 load3 stage_loads
 * The operating point holds the core's gates where a core with no current leaves them, so the
 * rest of the bias, the start-up node included, starts from that state at the full supply. Only
 * the start-up injector or leakage can leave it.
-xheld held 0 href1 href2 href3 htrim0 htrim1 htrim2 htrim3 htrim4 ppf_bias
+xheld held 0 href1 href2 href3 htrim0 htrim1 htrim2 htrim3 htrim4 hmode ppf_bias
 vhsense1 href1 hload1 0
 vhsense2 href2 hload2 0
 vhsense3 href3 hload3 0
@@ -51,7 +52,9 @@ xhloads hload1 hload2 hload3 stage_loads
 * The ramp starts at 0 V, so the operating point leaves every node of the ramped bias at 0 V and
 * its core must leave the zero-current state on its own. uic is not used because ngspice then
 * drops the .ic values on nodes that only the kit's MOS models touch.
-.tran 1u 1.2m 0 2u
+* A step of at most 0.5 us: with 2 us the ramp at ss_cold stopped on "timestep too small" at
+* pbias in a few of 40 runs nudged by a fraction of a degree.
+.tran 1u 1.2m 0 0.5u
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from centring import CODES, CentringError, typed_code  # noqa: E402
+from centring import CODES, CentringError, search_kind, typed_code  # noqa: E402
 from measure import MeasureError, measure_ac, measure_stage_ac, signoff_environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,6 +54,19 @@ def simulate(template, code, folder, header, netlist):
 
 
 # SEARCH
+
+def typed_search_code(corner, temperature, typed=None):
+    # A crossing has no row of its own, so the Makefile hands its typed code in as 'typed'.
+    if typed is None:
+        return typed_code(corner, kind=search_kind(corner, temperature))
+    try:
+        value = float(typed)
+    except ValueError:
+        raise TrimError(f"typed code '{typed}' is not a number") from None
+    if value != round(value) or not 0 <= value < CODES:
+        raise TrimError(f"typed code {value:g} is not a 5-bit code")
+    return int(value)
+
 
 def nearest_code(null_of, target, codes=CODES):
     # The null rises with the code, so bisect for the lowest code at or above the target, then
@@ -105,10 +119,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        folder, header, netlist, corner = signoff_environment(
-            ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"))
+        folder, header, netlist, corner, temperature = signoff_environment(
+            ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"))
         folder = Path(folder)
-        typed = typed_code(corner)
+        typed = typed_search_code(corner, temperature, os.environ.get("SIGNOFF_TYPED"))
 
         nulls = {}
 

@@ -7,7 +7,7 @@ ppf trim null, stage 2 driven on I, loaded by stage 3
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
-XB vdd 0 spare ib2 ib3 trim0 trim1 trim2 trim3 trim4 ppf_bias
+XB vdd 0 spare ib2 ib3 trim0 trim1 trim2 trim3 trim4 mode ppf_bias
 XMSPARE spare spare 0 0 sg13_lv_nmos w=5u l=2u ng=4
 
 * POLE TRIM CODE, STATIC

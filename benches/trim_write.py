@@ -15,8 +15,11 @@ from measure import TRAN_RUNS, TRAN_TONES, MeasureError, measure_tran, signoff_e
 DECK = Path("benches/trim_write.sp")
 COSIM_SOURCES = (Path("rtl/ppf_trim_cosim.sv"), Path("rtl/ppf_trim.sv"))
 COSIM_IMAGE = "ppf_trim_cosim.vvp"
-# the code on the trim outputs inside the frame and after it
-CODE_LINES = ("code_before", "code_held")
+# The bias is in its default mode with mode at 0 V, so the register must reset to it.
+DEFAULT_MODE = 0
+MODES = 2
+# the register's outputs inside the frame and after it, with the number of values of each
+READS = {"code_before": CODES, "code_held": CODES, "mode_before": MODES, "mode_held": MODES}
 
 
 class WriteError(Exception):
@@ -45,16 +48,17 @@ def read_code(log_text, log_path, name):
         code = float(values[0])
     except ValueError:
         raise WriteError(f"{log_path}: {name} '{values[0]}' is not a number") from None
-    if code != round(code) or not 0 <= code < CODES:
-        raise WriteError(f"{log_path}: {name} {code:g} is not a 5-bit code")
+    if code != round(code) or not 0 <= code < READS[name]:
+        raise WriteError(f"{log_path}: {name} {code:g} is not a value from 0 to {READS[name] - 1}")
     return int(code)
 
 
-def written_code(code, corner):
-    # Where the centring code is the reset code (tt), writing it would change nothing on the
-    # outputs, so the code one step up is written instead. 18 (10010) against 17 (10001) clears
-    # one bit and sets another, and one step keeps the poles within half a step of centred at
-    # either side, where the band rows still hold.
+def written_code(code, corner, mode=DEFAULT_MODE):
+    # Where the centring code is the reset code (tt) and the mode is the default one, writing them
+    # would change nothing on the outputs, so the code one step up is written instead. 18 (10010)
+    # against 17 (10001) clears one bit and sets another, and one step keeps the poles within half
+    # a step of centred at either side, where the band rows still hold. In the high-rejection
+    # mode the mode bit changes, and the centring code itself is written.
     if code:
         try:
             value = float(code)
@@ -62,10 +66,23 @@ def written_code(code, corner):
             raise WriteError(f"code '{code}' is not a number") from None
     else:
         value = typed_code(corner)
-        if value == RESET_CODE:
+        if value == RESET_CODE and mode == DEFAULT_MODE:
             value += 1
     if value != round(value) or not 0 <= value < CODES:
         raise WriteError(f"code {value:g} is not a 5-bit code")
+    return int(value)
+
+
+def written_mode(mode):
+    # The mode is the run's parameter, the default mode when none is given.
+    if not mode:
+        return DEFAULT_MODE
+    try:
+        value = float(mode)
+    except ValueError:
+        raise WriteError(f"mode '{mode}' is not a number") from None
+    if value not in (0, 1):
+        raise WriteError(f"mode {value:g} is neither 0 nor 1")
     return int(value)
 
 
@@ -80,7 +97,10 @@ def tone_settings(tones):
 
 
 def code_error(before, held, written):
-    return abs(before - RESET_CODE) + abs(held - written)
+    # Each word is a (mode, code) pair. Inside the frame the reset word must hold.
+    reset = (DEFAULT_MODE, RESET_CODE)
+    return sum(abs(value - wanted) for word, target in ((before, reset), (held, written))
+               for value, wanted in zip(word, target))
 
 
 # RUNS
@@ -105,29 +125,30 @@ def simulate(root, folder, run_name, header, netlist, settings):
     (run / "run.log").write_text(log_text)
     if result.returncode != 0 or re.search(r"(?im)^\s*error", log_text):
         raise WriteError(f"{run / 'run.sp'}: ngspice failed (exit {result.returncode}), see run.log")
-    return run, tuple(read_code(log_text, run / "run.log", name) for name in CODE_LINES)
+    return run, {name: read_code(log_text, run / "run.log", name) for name in READS}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the trim code through ppf_trim after a reset release "
-                                                 "and measure the filter's image rejection.")
+    parser = argparse.ArgumentParser(description="Write the mode and the trim code through ppf_trim after a "
+                                                 "reset release and measure the filter's image rejection.")
     parser.parse_args(argv)
 
     try:
         folder, header, netlist = signoff_environment()
         root = Path.cwd()
         folder = Path(folder).resolve()
-        written = written_code(os.environ.get("SIGNOFF_CODE"), os.environ.get("SIGNOFF_CORNER", ""))
-        settings = {"code": written}
+        mode = written_mode(os.environ.get("SIGNOFF_MODE"))
+        code = written_code(os.environ.get("SIGNOFF_CODE"), os.environ.get("SIGNOFF_CORNER", ""), mode)
+        settings = {"code": code, "mode": mode}
 
         compile_register(root, folder)
-        codes = {}
+        reads = {}
         for run_name, tones in TRAN_RUNS.items():
-            run, codes[run_name] = simulate(root, folder, run_name, header, netlist,
+            run, reads[run_name] = simulate(root, folder, run_name, header, netlist,
                                             {**settings, **tone_settings(tones)})
             (folder / f"tran_{run_name}.dat").write_bytes((run / "tran_run.dat").read_bytes())
-        if len(set(codes.values())) != 1:
-            raise WriteError(f"the runs hold different codes: {codes}")
+        if any(values != reads["mixed"] for values in reads.values()):
+            raise WriteError(f"the runs hold different words: {reads}")
         with np.errstate(all="raise", under="ignore"):
             figures = measure_tran(folder)
     except (WriteError, CentringError, MeasureError, FloatingPointError, OSError) as error:
@@ -136,11 +157,14 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.7g}")
-    before, held = codes["mixed"]
-    print(f"code_before = {before}")
-    print(f"code_held = {held}")
-    print(f"code_written = {written}")
-    print(f"code_error = {code_error(before, held, written)}")
+    values = reads["mixed"]
+    for name in READS:
+        print(f"{name} = {values[name]}")
+    print(f"code_written = {code}")
+    print(f"mode_written = {mode}")
+    before = (values["mode_before"], values["code_before"])
+    held = (values["mode_held"], values["code_held"])
+    print(f"code_error = {code_error(before, held, (mode, code))}")
     return 0
 
 

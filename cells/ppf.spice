@@ -1,8 +1,8 @@
 .subckt ppf_core vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm
-+ ib1 ib2 ib3 ir1 ir2 ir3 cs1 cf1 cs2 cf2 cs3 cf3 trim0 trim1 trim2 trim3 trim4
++ ib1 ib2 ib3 ir1 ir2 ir3 cs1 cf1 cs2 cf2 cs3 cf3 trim0 trim1 trim2 trim3 trim4 mode
 
 * BIAS
-XB vdd vss ib1 ib2 ib3 trim0 trim1 trim2 trim3 trim4 ppf_bias
+XB vdd vss ib1 ib2 ib3 trim0 trim1 trim2 trim3 trim4 mode ppf_bias
 
 * STAGES
 X1 vdd vss in_ip in_in in_qp in_qn a_ip a_in a_qp a_qn vcm ir1 cs1 cf1 ppf_stage1
@@ -30,7 +30,7 @@ XW16 vcm vss cparasitic c=60f
 .ends ppf_core
 
 .subckt ppf vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm
-+ trim0 trim1 trim2 trim3 trim4
++ trim0 trim1 trim2 trim3 trim4 mode
 XC vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm
-+ ib1 ib2 ib3 ib1 ib2 ib3 cs1 cs1 cs2 cs2 cs3 cs3 trim0 trim1 trim2 trim3 trim4 ppf_core
++ ib1 ib2 ib3 ib1 ib2 ib3 cs1 cs1 cs2 cs2 cs3 cs3 trim0 trim1 trim2 trim3 trim4 mode ppf_core
 .ends ppf

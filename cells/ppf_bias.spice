@@ -1,4 +1,4 @@
-.subckt ppf_bias vdd vss iref1 iref2 iref3 trim0 trim1 trim2 trim3 trim4
+.subckt ppf_bias vdd vss iref1 iref2 iref3 trim0 trim1 trim2 trim3 trim4 mode
 
 * CORE, PMOS DIODE SIDE
 XMP1 top_a pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ 10 uA a unit at 0.5 uA/um, low Vsg leaves room under pbias at ss_cold, two fingers keep the well tie in reach
@@ -94,8 +94,25 @@ XMP13 iref1 pcas top1 vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ cascode, keeps iref 
 XMP14 top2 pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ two units give 20 uA
 XMP15 top2 pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ second unit
 XMP16 iref2 pcas top2 vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ cascode, as for iref1
-XMP17 top3 pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ two units give 20 uA
-XMP18 top3 pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ second unit
+XMP17 top3 pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ 10 uA
+XMP18 top3 pbias vdd vdd sg13_lv_pmos w=14.4u l=2u ng=2  $ 7.2 uA, the fixed part is 0.86 of iref3 at rest
 XMP19 iref3 pcas top3 vdd sg13_lv_pmos w=20u l=0.5u ng=2  $ cascode, as for iref1
+
+* HIGH-REJECTION MODE
+* Each switched unit is a mirror device of the outputs' density with its own cascode. The cascode's
+* gate is passed pcas to turn the unit on and pulled to vdd to turn it off, so no switch carries
+* the reference current. With mode set, iref1 gains 0.23 and iref3 loses 0.14 of its rest value.
+XMP20 top1m pbias vdd vdd sg13_lv_pmos w=8.9u l=2u  $ 4.6 uA, on in the mode; one finger carries about 3 % more a micron than the two-finger units
+XMP21 iref1 gate1m top1m vdd sg13_lv_pmos w=4.4u l=0.5u  $ cascode at XMP13's density
+XMP22 top3m pbias vdd vdd sg13_lv_pmos w=5.2u l=2u  $ 2.8 uA, on in the default mode; one finger carries about 3 % more a micron, and XMP18 1 %
+XMP23 iref3 gate3m top3m vdd sg13_lv_pmos w=2.8u l=0.5u  $ cascode at XMP19's density
+XMS1 mode_n mode vss vss sg13_lv_nmos w=0.5u l=0.13u  $ mode inverter
+XMS2 mode_n mode vdd vdd sg13_lv_pmos w=1u l=0.13u  $ mode inverter
+XMS3 pcas mode gate1m vss sg13_lv_nmos w=1u l=0.13u  $ passes pcas with mode set
+XMS4 pcas mode_n gate1m vdd sg13_lv_pmos w=1u l=0.13u  $ passes pcas with mode set
+XMS5 gate1m mode vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ turns the unit off in the default mode
+XMS6 pcas mode_n gate3m vss sg13_lv_nmos w=1u l=0.13u  $ passes pcas in the default mode
+XMS7 pcas mode gate3m vdd sg13_lv_pmos w=1u l=0.13u  $ passes pcas in the default mode
+XMS8 gate3m mode_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ turns the unit off with mode set
 
 .ends

@@ -16,8 +16,8 @@ XBP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1     ; 1 uA/um, like the mirrors
 * than Vdsat, and left the cascodes 44 mV inside triode at ff_hot and code 31 and the split diodes
 * 0.2 mV above their Vdsat at ff_hot and code 0.
 XBCP vbnc vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4   ; 40 uA source, four units of XBP
-XBCN vbnc vbnc zc vss sg13_lv_nmos w=1.88u l=0.35u ng=4 ; 0.47 um fingers at 21 uA/um, its Vgs less a cascode's follows the split units' Vdsat
-XBRN zc vss vss rppd w=2u l=7.7u b=0              ; 1.03 kohm, the part of the room that follows the current
+XBCN vbnc vbnc zc vss sg13_lv_nmos w=1.36u l=0.35u ng=2 ; 0.68 um fingers at 29 uA/um, so its Vgs less a cascode's follows the split units' Vdsat from 0.55 to 1.6 of the rest current
+XBRN zc vss vss rppd w=2u l=0.5u b=0              ; short, about 0.1 kohm: a drop that grows with the current took the diode's room at low current
 
 * PMOS CASCODE BIAS
 XBCS vbpc iref vss vss sg13_lv_nmos w=10u l=2u ng=2  ; 10 uA sink

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROW = "irr_mismatch"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
-SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+SAMPLE = re.compile(r"^(\S+)(?: [^ =]+=\S+)* sample (\d+)$")
 
 
 class SummaryError(Exception):
@@ -72,10 +72,11 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, required=True, help="number of samples the run must hold")
     parser.add_argument("--at-least", type=float, default=32.0, help="level for the share, dB")
     parser.add_argument("--label", default="", help="name printed ahead of the figures")
+    parser.add_argument("--row", default=ROW, help="row whose samples are read")
     args = parser.parse_args(argv)
 
     try:
-        samples = read_samples(args.values)
+        samples = read_samples(args.values, args.row)
         if sorted(samples) != list(range(1, args.samples + 1)):
             raise SummaryError(f"{args.values}: {len(samples)} samples, expected 1 to {args.samples}")
         summary = summarize(samples, args.at_least)

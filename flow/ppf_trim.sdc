@@ -33,6 +33,11 @@ foreach bit {0 1 2 3 4} {
     set_load [lindex $code_loads $bit] [get_ports "code\[$bit\]"]
 }
 
+# The mode line carries the mode switches' gates and their wiring in the extracted bias (15.3 fF at
+# most over the corners, charge a swing), in pF. The route from the register is not drawn yet.
+set mode_load 0.016
+set_load $mode_load [get_ports mode]
+
 # The host changes sdi on the falling sclk edge.
 set_input_delay -clock sclk -clock_fall -max 10.0 [get_ports sdi]
 set_input_delay -clock sclk -clock_fall -min 0.0 [get_ports sdi]
@@ -42,6 +47,6 @@ set_input_delay -clock sclk -clock_fall -min 0.0 [get_ports sdi]
 set_input_delay -clock cs_load -max 30.0 [get_ports rst_n]
 set_input_delay -clock cs_load -min 10.0 [get_ports rst_n]
 
-# The code sets static bias switches and only has to settle within the frame that follows.
-set_output_delay -clock cs_load -max 20.0 [get_ports {code[*]}]
-set_output_delay -clock cs_load -min 0.0 [get_ports {code[*]}]
+# The mode and code set static bias switches and only have to settle within the frame that follows.
+set_output_delay -clock cs_load -max 20.0 [get_ports {mode code[*]}]
+set_output_delay -clock cs_load -min 0.0 [get_ports {mode code[*]}]

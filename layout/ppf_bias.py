@@ -46,22 +46,33 @@ ROWS = [
          top=['vss', 'replica', 'resistor', 'wide', 'nbias', 'pcas'],
          bottom=['nbias', 'replica']),
 
-    # NMOS cascode and its replica, start-up pull-down and injector apart at the right
-    dict(kind='nmos', units=['XMN13', '|', 'XMN1', '|8', 'XMN15', 'XMN16'], shift=CORE + 4.0,
-         top=['vss', 'replica', 'wide', 'ncas', 'start', 'pbias', 'nbias'],
-         bottom=['ncas nbias', 'start']),
+    # NMOS cascode and its replica, start-up pull-down and injector apart at the right, mode
+    # switches at the left under their PMOS partners
+    # The gaps and shifts of this row and the next keep the core's devices where they stood
+    # before the mode switches were added, so the straps above still fit them.
+    dict(kind='nmos', units=['XMS1', '|3.01', 'XMS6', '|1.92', 'XMS3', '|6.61', 'XMN13', '|',
+                             'XMN1', '|8', 'XMN15', 'XMN16'], shift=CORE - 4.035,
+         top=['vss', 'replica mode_n gate3m gate1m', 'wide', 'ncas', 'start', 'pbias', 'nbias',
+              'pcas'],
+         bottom=['mode ncas nbias', 'mode_n start']),
 
-    # PMOS cascodes and their bias, start-up pull-up apart at the right
-    dict(kind='pmos', units=['DUMMY', 'XMP13', 'XMP3', 'XMP16', 'XMP6', 'XMP19', 'DUMMY', '|',
-                             'XMP7', '|8', 'XMP10'], shift=CORE + 29.0,
-         top=['vdd', 'top1', 'top_a', 'top2', 'top_b', 'top3', 'iref1', 'pbias', 'iref2',
-              'nbias', 'iref3', 'pcas', 'start'],
-         bottom=['pcas', 'vss']),
+    # PMOS cascodes and their bias, start-up pull-up apart at the right, mode switches and
+    # inverter apart at the left
+    dict(kind='pmos', units=['XMS2', '|1.5', 'XMS8', 'XMS7', '|1.5', 'XMS4', 'XMS5', '|3',
+                             'DUMMY', 'XMP13', 'XMP21', 'XMP3', 'XMP16', 'XMP6', 'XMP23', 'XMP19',
+                             'DUMMY', '|', 'XMP7', '|8', 'XMP10'], shift=CORE + 20.345,
+         top=['vdd', 'top1', 'top_a top1m top3m', 'top2', 'top_b', 'top3', 'iref1', 'pbias',
+              'iref2', 'nbias', 'iref3', 'pcas', 'start mode_n gate3m gate1m'],
+         bottom=['pcas', 'gate3m', 'vss', 'mode', 'mode_n gate1m']),
 
-    # PMOS mirror units, each output's pair about the replica unit XMP8
-    dict(kind='pmos', units=['DUMMY', 'XMP11', 'XMP14', 'XMP17', 'XMP1', 'XMP4', 'XMP8', 'XMP5',
-                             'XMP2', 'XMP18', 'XMP15', 'XMP12', 'DUMMY'], shift=CORE,
-         top=['vdd', 'top1', 'top2', 'top3', 'top_a', 'top_b', 'ncas'],
+    # PMOS mirror units, each output's pair about the replica unit XMP8, the switched units
+    # next to the core pairs
+    # A unit's w sets its height, not its pitch, so resizing a switched unit or XMP18 leaves the
+    # row symmetric and the straps in place.
+    dict(kind='pmos', units=['DUMMY', 'XMP11', 'XMP14', 'XMP17', 'XMP20', 'XMP1', 'XMP4', 'XMP8',
+                             'XMP5', 'XMP2', 'XMP22', 'XMP18', 'XMP15', 'XMP12', 'DUMMY'],
+         shift=CORE,
+         top=['vdd', 'top1', 'top2', 'top3', 'top_a', 'top_b', 'ncas top1m top3m'],
          bottom=['pbias']),
 ]
 
@@ -70,6 +81,8 @@ STRAPS = {
     'top_a': [-48.0], 'top2': [-45.0], 'top_b': [-42.0], 'wide': [-41.0], 'top3': [-39.0],
     'pbias': [-36.0], 'nbias': [-34.5], 'pcas': [-31.0], 'start': [-26.5], 's3': [3.0],
     's2': [43.0], 's1': [63.0], 's0': [73.0], 'foot': [78.0],
+    'top1m': [-56.0], 'top3m': [-33.0], 'gate1m': [-58.6], 'gate3m': [-65.1], 'mode_n': [-67.5],
+    'mode': [-70.5],
 }
 
 # The base resistor's foot and the string's taps carry the reference current, so their lanes,
@@ -173,5 +186,5 @@ block.draw_lanes()
 tap_vias(block, rows)
 tap_wiring(block, rows)
 block.label_ports(['vdd', 'vss', 'iref1', 'iref2', 'iref3', 'trim0', 'trim1', 'trim2', 'trim3',
-                   'trim4'])
+                   'trim4', 'mode'])
 block.write(GDS)

@@ -4,14 +4,16 @@ module ppf_trim (
     input  logic       sdi,
     input  logic       cs_n,
     input  logic       rst_n,
+    output logic       mode,  // high-rejection mode of ppf_bias
     output logic [4:0] code   // code[i] drives trim<i> of ppf_bias
 );
 
   localparam logic [4:0] RESET_CODE = 5'd17;  // untrimmed poles
-  localparam logic [2:0] FRAME_BITS = 3'd5;
+  localparam logic       RESET_MODE = 1'b0;   // default mode
+  localparam logic [2:0] FRAME_BITS = 3'd6;
   localparam logic [2:0] COUNT_FULL = 3'd7;
 
-  logic [4:0] shift;
+  logic [5:0] shift;
   logic [2:0] count;        // bits of the frame so far, held at 7 once past it
   logic       frame_start;  // no bit shifted yet in this frame
 
@@ -27,23 +29,27 @@ module ppf_trim (
     else           frame_start <= 1'b0;
 
   // SHIFT REGISTER
-  // sdi is sampled on the rising edge of sclk, MSB (code[4]) first.
+  // sdi is sampled on the rising edge of sclk, the mode bit first, then code[4] down to code[0].
   always_ff @(posedge sclk or negedge rst_n)
     if (!rst_n) begin
       shift <= '0;
       count <= '0;
     end else begin
-      shift <= {shift[3:0], sdi};
+      shift <= {shift[4:0], sdi};
       if (frame_start)              count <= 3'd1;
       else if (count != COUNT_FULL) count <= count + 3'd1;
     end
 
-  // CODE REGISTER
-  // The word is taken when cs_n rises only if the frame shifted exactly five bits. A shorter
-  // or longer frame is ignored and the code holds. count and shift are settled by then,
-  // because sclk stays idle while cs_n is high.
+  // MODE AND CODE REGISTER
+  // The word is taken when cs_n rises only if the frame shifted exactly six bits. A shorter
+  // or longer frame is ignored and the mode and code hold. count and shift are settled by
+  // then, because sclk stays idle while cs_n is high.
   always_ff @(posedge cs_n or negedge rst_n)
-    if (!rst_n)                   code <= RESET_CODE;
-    else if (count == FRAME_BITS) code <= shift;
+    if (!rst_n) begin
+      mode <= RESET_MODE;
+      code <= RESET_CODE;
+    end else if (count == FRAME_BITS) begin
+      {mode, code} <= shift;
+    end
 
 endmodule

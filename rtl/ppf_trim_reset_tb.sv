@@ -10,12 +10,13 @@ module ppf_trim_reset_tb;
     logic       sdi = 1'b0;
     logic       cs_n = 1'b1;
     logic       rst_n;                  // unknown until the host drives it
+    logic       mode;
     logic [4:0] code;
 
     int unknown_outputs = 0;
     int checks = 0;
 
-    ppf_trim dut (.sclk, .sdi, .cs_n, .rst_n, .code);
+    ppf_trim dut (.sclk, .sdi, .cs_n, .rst_n, .mode, .code);
 
     task automatic check(input string where);
         checks++;
@@ -24,6 +25,10 @@ module ppf_trim_reset_tb;
                 unknown_outputs++;
                 $display("unknown at %0t ns: code[%0d] is %b (%s)", $time, index, code[index], where);
             end
+        if (mode !== 1'b0 && mode !== 1'b1) begin
+            unknown_outputs++;
+            $display("unknown at %0t ns: mode is %b (%s)", $time, mode, where);
+        end
     endtask
 
     task automatic shift_bits(input int length);
@@ -61,6 +66,14 @@ module ppf_trim_reset_tb;
         #(HALF_PERIOD) shift_bits(2);
         #(HALF_PERIOD) cs_n = 1'b1;
         #1 check("short frame after release");
+
+        // whole frame after reset
+        #(HALF_PERIOD) rst_n = 1'b0;
+        #(HALF_PERIOD) rst_n = 1'b1;
+        cs_n = 1'b0;
+        #(HALF_PERIOD) shift_bits(6);
+        #(HALF_PERIOD) cs_n = 1'b1;
+        #1 check("whole frame after release");
 
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -85,3 +85,54 @@ def test_register_without_one_reset_code_fails(tmp_path, text):
 def test_missing_register_fails(tmp_path):
     with pytest.raises(centring.CentringError):
         centring.reset_code(tmp_path / "ppf_trim.sv")
+
+
+def test_mode_codes():
+    codes = centring.typed_codes(CASES / "mode_known.toml", "mode")
+    assert codes == {"tt": 17, "ss_cold": 30, "ff_hot": 1}
+    # the centring codes of the same file are another set
+    assert centring.typed_codes(CASES / "mode_known.toml") == {"tt": 17, "ss_cold": 25}
+
+
+@pytest.mark.parametrize("case", ["mode_not_set.toml", "mode_disagree.toml", "known.toml", "garbled.toml"])
+def test_bad_mode_rows_fail(case):
+    with pytest.raises(centring.CentringError):
+        centring.typed_codes(CASES / case, "mode")
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(centring.CentringError):
+        centring.typed_codes(CASES / "mode_known.toml", "nokit")
+
+
+@pytest.mark.parametrize("corner, temperature, kind", [
+    ("ss_cold", "-40", "centred"), ("ss_cold", "27", "mode"), ("tt", "27.0", "centred"),
+])
+def test_search_kind(corner, temperature, kind):
+    assert centring.search_kind(corner, temperature, CASES / "limits.toml") == kind
+
+
+@pytest.mark.parametrize("corner, temperature", [
+    ("ss_cold", "85"), ("tt", "-40"), ("nokit_corner", "27"), ("ss_cold", "warm"),
+])
+def test_search_kind_fails(corner, temperature):
+    with pytest.raises(centring.CentringError):
+        centring.search_kind(corner, temperature, CASES / "limits.toml")
+
+
+def test_search_kind_without_limits_fails(tmp_path):
+    with pytest.raises(centring.CentringError):
+        centring.search_kind("tt", "27", tmp_path / "ppf.limits.toml")
+
+
+def test_command_prints_the_mode_code():
+    result = run("ss_cold", "--mode", "--config", str(CASES / "mode_known.toml"))
+    assert result.returncode == 0
+    assert result.stdout == "30\n"
+
+
+def test_project_configuration_has_a_mode_code_at_every_locked_corner():
+    codes = centring.typed_codes(kind="mode")
+    assert set(codes) == {"tt", "ss_cold", "ff_hot"}
+    # at tt the search at 27 C is the search at the corner's own temperature
+    assert codes["tt"] == centring.RESET_CODE

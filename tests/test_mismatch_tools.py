@@ -113,3 +113,15 @@ def test_quiet_bad_cell_fails(tmp_path, cells, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not out.exists()
+
+
+def test_summary_reads_the_named_row():
+    # the mode's row beside the specification's in one file; each row is read alone
+    assert summary("mode_rows.csv", 2, "--row", "irr_mismatch_mode", "--at-least", 42) == (38.2, 2, 2, 50.0)
+    assert summary("mode_rows.csv", 2) == (30.5, 1, 2, 50.0)
+
+
+def test_summary_unknown_row_fails():
+    result = run(SUMMARY, VALUES / "mode_rows.csv", "--samples", 2, "--row", "nokit_row")
+    assert result.returncode != 0
+    assert "no mismatch samples" in result.stderr

@@ -87,6 +87,15 @@ def test_script_reads_ac_only_runs(tmp_path):
     assert runs["ff_hot_vdd_1.08"] / 1e6 == pytest.approx([4.3, 8.4, 15.9])
 
 
+def test_script_reads_mode_runs(tmp_path):
+    # the mode's cases each carry their own code, which names no case
+    write_runs(tmp_path, {"tt_code_17.0_mode_1.0_tran_0.0": (4.1, 7.3, 11.3),
+                          "ff_hot_code_1.0_mode_1.0_vdd_1.08_tran_0.0": (3.9, 6.8, 10.8)})
+    runs = poles.read_nulls([tmp_path])
+    assert sorted(runs) == ["ff_hot_vdd_1.08", "tt"]
+    assert runs["tt"] / 1e6 == pytest.approx([4.1, 7.3, 11.3])
+
+
 def test_script_reads_runs(tmp_path):
     write_runs(tmp_path, {"tt": (3.5, 6.9, 13.5), "ss_cold": (2.8, 5.5, 11.2), "ff_hot": (4.3, 8.4, 15.9)})
     result = run_script(tmp_path)

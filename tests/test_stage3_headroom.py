@@ -109,7 +109,7 @@ DEVICES = [
 
 def write_headroom(folder, devices=DEVICES, peak=(0.040, 0.010), cut=21):
     listing = ["* expanded deck"]
-    for number, (name, _, _) in enumerate(devices, start=200):
+    for number, (name, *_) in enumerate(devices, start=200):
         listing.append(f"  {number} : {name} d g s b model w=1e-06 l=1e-06")
         listing.append(f"  {number} : n.x1.xc.x3.xrl.nr1 a b c r3")
     (folder / "headroom_listing.txt").write_text("\n".join(listing) + "\n")
@@ -118,11 +118,11 @@ def write_headroom(folder, devices=DEVICES, peak=(0.040, 0.010), cut=21):
     text = [" PSP103VA: A simulator independent device loaded with OSDI"]
     for start in range(0, len(shown), 3):
         group = shown[start:start + 3]
-        text.append("     device " + " ".join(f"{name[:cut]:>21}" for name, _, _ in group))
+        text.append("     device " + " ".join(f"{device[0][:cut]:>21}" for device in group))
         text.append("      model " + " ".join(f"{'x':>21}" for _ in group))
-        text.append("        vds " + " ".join(f"{vds:21.6g}" for _, vds, _ in group))
-        text.append("       vdss " + " ".join(f"{vdss:21.6g}" for _, _, vdss in group))
-        text.append("        ids " + " ".join(f"{1e-5:21.6g}" for _ in group))
+        text.append("        vds " + " ".join(f"{device[1]:21.6g}" for device in group))
+        text.append("       vdss " + " ".join(f"{device[2]:21.6g}" for device in group))
+        text.append("        ids " + " ".join(f"{(device[3] if len(device) > 3 else 1e-5):21.6g}" for device in group))
         text.append("")
     text += [" r3_cmc: A simulator independent device loaded with OSDI",
              "     device n.x1.xc.x3.xrl.nr1", "        vds             ?????????"]
@@ -192,3 +192,24 @@ def test_headroom_garbled_value(tmp_path):
 def test_headroom_block_missing(tmp_path):
     write_headroom(tmp_path, DEVICES[:4])
     assert_fails("headroom", tmp_path, "block s3")
+
+
+@pytest.mark.parametrize("current, margin", [(0.0, 30.0), (-2.4e-6, -100.0)])
+def test_headroom_switched_unit_counts_only_when_on(tmp_path, current, margin):
+    # an off unit's drain sits at its source; an on unit is judged like any other device
+    devices = DEVICES + [("n.x1.xc.xb.xmp22.nsg13_lv_pmos", 0.05, 0.15, current)]
+    write_headroom(tmp_path, devices)
+    assert figures("headroom", tmp_path)["rest_bias_mv"] == pytest.approx(margin, abs=1e-6)
+
+
+def test_headroom_mode_switch_is_left_out(tmp_path):
+    devices = DEVICES + [("n.x1.xc.xb.xms8.nsg13_lv_pmos", 0.0, 0.6)]
+    write_headroom(tmp_path, devices)
+    assert figures("headroom", tmp_path)["rest_bias_mv"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_headroom_current_missing(tmp_path):
+    write_headroom(tmp_path)
+    path = tmp_path / "headroom_rest.txt"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "ids" not in line))
+    assert_fails("headroom", tmp_path, "no ids")

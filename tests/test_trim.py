@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import centring  # noqa: E402
 import trim  # noqa: E402
 
 
@@ -105,13 +106,15 @@ def test_deck_without_end_fails(tmp_path):
 
 def run_without(tmp_path, dropped, corner="tt"):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_CORNER=corner)
+    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_CORNER=corner,
+               SIGNOFF_TEMP="27")
     env.pop(dropped, None)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], env=env,
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"])
+@pytest.mark.parametrize("name", [
+    "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"])
 def test_missing_environment_fails(tmp_path, name):
     result = run_without(tmp_path, name)
     assert result.returncode != 0
@@ -123,6 +126,18 @@ def test_corner_without_centring_code_fails(tmp_path):
     # fails before any simulation, because the offset could not be printed
     result = run_without(tmp_path, None, corner="nokit_corner")
     assert result.returncode != 0
-    assert "no centring code" in result.stderr
+    assert "nokit_corner" in result.stderr
     assert result.stdout == ""
     assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("typed, code", [("8", 8), ("26.0", 26), (None, None)])
+def test_typed_search_code(typed, code):
+    expected = centring.typed_code("ss_cold", kind="mode") if code is None else code
+    assert trim.typed_search_code("ss_cold", "27", typed) == expected
+
+
+@pytest.mark.parametrize("typed", ["32", "-1", "8.5", "eight"])
+def test_typed_search_code_garbled_fails(typed):
+    with pytest.raises(trim.TrimError):
+        trim.typed_search_code("ss_cold", "27", typed)
