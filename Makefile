@@ -94,7 +94,7 @@ MODE_CODE_SS_COLD_1V32 := 27
 MODE := --at mode=1
 MODE_STAGE := $(CROSS) stage $(MODE) --at tran=0
 
-.PHONY: mode-codes poles-mode headroom-mode mismatch-mode
+.PHONY: mode-codes poles-mode headroom-mode mismatch-mode mode-plots
 mode-codes: layout
 	$(SIM) trim --corner ss_cold,ff_hot --at temp=27 --out build/mode/codes/locked -j 2
 	$(CROSS) trim --corner ss_bcs --at temp=27 --at typed=$(MODE_CODE_SS_BCS) --out build/mode/codes/ss_bcs -j 1
@@ -124,6 +124,15 @@ headroom-mode:
 	$(MODE_HEADROOM) --corner ff_wcs --at code=$(MODE_CODE_FF_WCS) --out build/headroom_mode/ff_wcs -j 1
 	$(MODE_HEADROOM) --corner ff_hot --at vdd=1.08 --at code=$(MODE_CODE_FF_HOT_1V08) --out build/headroom_mode/ff_hot_1v08 -j 1
 	$(MODE_HEADROOM) --corner ss_cold --at vdd=1.32 --at code=$(MODE_CODE_SS_COLD_1V32) --out build/headroom_mode/ss_cold_1v32 -j 1
+
+# The datasheet's curve of both modes at tt, and the mode at ss_cold and ff_hot with and without the
+# trim. The default-mode and untrimmed curves miss the mode's rows by design, so signoff's verdict is
+# ignored here; the plot script fails on any run that left no curve.
+mode-plots: layout
+	-$(SIM) ac_mode --corner tt --at code=$(MODE_CODE_TT) --at mode=0,1 --samples 0 --out build/mode_plots/tt -j 2
+	-$(SIM) ac_mode --corner ss_cold $(MODE) --at code=$(MODE_CODE_SS_COLD),17 --samples 0 --out build/mode_plots/ss_cold -j 2
+	-$(SIM) ac_mode --corner ff_hot $(MODE) --at code=$(MODE_CODE_FF_HOT),17 --samples 0 --out build/mode_plots/ff_hot -j 2
+	python3 doc/mode_plots.py build/mode_plots doc
 
 # 20 fixed-seed samples in the mode at tt, by the mode's own ac bench and its run-time limit
 mismatch-mode: layout

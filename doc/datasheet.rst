@@ -16,12 +16,15 @@ the stage's pole. A constant-gm bias (beta multiplier with an rppd resistor)
 makes the split diodes' gm track 1/R, so the poles move mostly with the RC
 product of the kit. A 5-bit code sets that resistor from a string of rppd
 units, which moves every pole by one common scale. The code is held by a
-small register, ppf_trim, written through a three-wire serial port.
+small register, ppf_trim, written through a three-wire serial port. A
+sixth bit of the register sets a high-rejection mode, which moves stages 1
+and 3 towards stage 2 through their reference currents and, once the trim
+has centred the poles at 27 C, holds 42 dB over 4 to 12 MHz at every corner.
 
 Stage 3 (layout/ppf_stage3.py) and the bias (layout/ppf_bias.py) are drawn,
 and every row of the filter simulates their extracted netlists, with stages
 1 and 2 on the schematic. The row figures are from a run of ``bash
-.ci/run`` on commit 2692176 in a clean clone with an empty HOME
+.ci/run`` on commit 8727c9a in a clean clone with an empty HOME
 (2026-12-23), called the CI run below. In it ppf, ppf_schematic, ppf_stage3
 and ppf_bias each ended SIGNOFF PASS. Other figures come
 from the make targets and ``signoff sim`` runs named beside them. Those
@@ -53,6 +56,9 @@ Ports
    * - trim0 to trim4
      - input
      - pole trim code, trim0 the LSB, at vdd or vss (from ppf_trim); reset code 17
+   * - mode
+     - input
+     - high-rejection mode at vdd, default mode at vss (from ppf_trim, reset to the default mode); 15.3 fF
 
 
 Operating conditions
@@ -74,7 +80,7 @@ Operating conditions
    * - Load
      - 2 pF differential on I and on Q
    * - Supply power at tt, reset code
-     - 4.56 mW at 1.2 V (power bench, CI run)
+     - 4.55 mW at 1.2 V (power bench, CI run)
 
 
 Performance
@@ -95,39 +101,39 @@ stage 3 and the bias extracted.
      - ff_hot
    * - Image rejection, worst 4 to 12 MHz (ac)
      - at least 35 dB
-     - 38.92 dB
-     - 38.06 dB
-     - 39.48 dB
+     - 38.93 dB
+     - 38.01 dB
+     - 39.50 dB
    * - Same, worst of 20 mismatch samples (ac), schematic (ppf_schematic.toml)
      - at least 32 dB
-     - 35.34 dB (sample 5)
+     - 35.99 dB (sample 9)
      -
      -
    * - Same, stage 3 and the bias extracted (ppf.toml)
      - at least 32 dB
-     - 36.33 dB (sample 18)
+     - 35.55 dB (sample 11)
      -
      -
    * - Wanted gain, least over 4 to 12 MHz (ac)
      - at least 0 dB
      - 5.18 dB
      - 4.11 dB
-     - 5.88 dB
+     - 5.89 dB
    * - Image rejection in transient, worse of 4 and 12 MHz (tran)
      - at least 35 dB
-     - 46.25 dB
-     - 37.45 dB
-     - 41.81 dB
+     - 46.27 dB
+     - 37.40 dB
+     - 41.92 dB
    * - IM3, two tones of 50 mV peak (im3)
      - at most -40 dBc
-     - -53.3 dBc
+     - -53.2 dBc
      - -47.7 dBc
-     - -54.0 dBc
+     - -54.1 dBc
    * - CM loop phase margin, worst stage (cmloop)
      - at least 55 deg
-     - 61.1 deg
-     - 64.3 deg
-     - 58.2 deg
+     - 61.3 deg
+     - 64.7 deg
+     - 58.3 deg
    * - Bias current, least of a 1 ms supply ramp and a start from the zero-current state (startup)
      - at least 5 uA
      - 20.4 uA
@@ -155,17 +161,17 @@ stage 3 and the bias extracted.
      -
    * - Trim register, setup and hold slack, slow and fast corners, 5 % derate (trim_flow)
      - at least 0 ns
-     - slow 19.11 ns and 0.379 ns, fast 19.54 ns and 0.126 ns
+     - slow 18.94 ns and 0.379 ns, fast 19.48 ns and 0.129 ns
      -
      -
    * - Image rejection at typical (ac, stretch)
      - at least 42 dB
-     - 38.92 dB, missed
+     - 38.93 dB, missed (42.73 dB in the high-rejection mode)
      -
      -
    * - Input-referred noise 4 to 12 MHz (noise, stretch), schematic (ppf_schematic.toml)
      - at most 100 uV
-     - 186.2 uV, missed
+     - 186.1 uV, missed
      -
      -
    * - Same, stage 3 and the bias extracted (ppf.toml)
@@ -182,10 +188,10 @@ The curves are the ac bench at the three corners and the reset code
 extracted), drawn by doc/plots.py as ``make plots`` does.
 
 The rows of the project's own configuration (the trim at its centring and
-end codes, the mixed-signal write and the model's own band row) are in the
-sections below. Every one of them holds. The CM loop's phase margin is
-about 5 deg lower than on the previous version (66.1, 69.2 and 63.8 deg);
-the cause was not looked into.
+end codes, the high-rejection mode, the mixed-signal write and the model's
+own band row) are in the sections below. Every one of them holds. The CM
+loop's phase margin is about 5 deg lower than on commit 54a829f (66.1, 69.2
+and 63.8 deg); the cause was not looked into.
 
 The specification judges irr_mismatch and noise on the schematic, so
 signoff/ppf_schematic.toml runs those two rows with every block on its
@@ -208,7 +214,9 @@ after the write and read 44.22 dB at tt against 44.24 dB with four 4 us
 runs.
 
 The stretch row of 42 dB cannot be met by poles that also hold 35 dB at
-the corners, and a common pole scale does not narrow the pole spacing. The
+the corners untrimmed, and a common pole scale does not narrow the pole
+spacing. The high-rejection mode reaches it on trimmed parts (see
+High-rejection mode); the stretch row stays at the default mode. The
 noise row is out of reach inside the power rows (see Noise).
 
 
@@ -444,7 +452,7 @@ against 2.6 pF before, and 0.17 pF on trim0.
    * - Item
      - Value
    * - Code
-     - 5 bits, binary, trim0 (LSB) to trim4, static during operation
+     - 5 bits, binary, trim0 (LSB) to trim4, static during operation, and the mode bit
    * - Reset code
      - 17 (10001), defined once as RESET_CODE in rtl/ppf_trim.sv
    * - Pole scale at tt, code 0 to 31
@@ -452,7 +460,7 @@ against 2.6 pF before, and 0.17 pF on trim0.
    * - Step, reset null over null, against the mean step
      - 0.948 to 1.062 at tt, 0.951 to 1.057 at ss_cold, 0.962 to 1.045 at ff_hot, monotonic
    * - Supply power at tt, code 0 and 31
-     - 3.17 and 6.80 mW (power bench, CI run), 4.55 mW at code 17
+     - 3.18 and 6.80 mW (power bench, CI run), 4.55 mW at code 17; 6.63 mW at code 31 in the high-rejection mode
 
 The steps and the pole scale are from ``make trim-codes``' trim_null sweep
 (every code at the three corners, benches/trim_steps.py, schematic) on this
@@ -501,17 +509,17 @@ search finds another code. CI run:
    * - tt
      - 17
      - 7.270 MHz
-     - 38.92 dB
+     - 38.93 dB
      - 5.18 dB
    * - ss_cold
      - 25
      - 7.215 MHz
-     - 38.64 dB
+     - 38.66 dB
      - 5.52 dB
    * - ff_hot
      - 8
      - 7.271 MHz
-     - 39.51 dB
+     - 39.50 dB
      - 4.73 dB
 
 
@@ -540,7 +548,7 @@ and end codes (CI run):
    * - cm_phase_margin_centred_ss_cold
      - ss_cold, code 25
      - at least 55 deg
-     - 63.5 deg
+     - 64.0 deg
    * - im3_centred_ff_hot
      - ff_hot, code 8
      - at most -40 dBc
@@ -552,22 +560,23 @@ and end codes (CI run):
    * - gain_trim_ends
      - codes 0 and 31 at tt, ss_cold, ff_hot
      - at least 0 dB
-     - 2.77 and 7.46, 1.42 and 6.66, 3.76 and 7.72 dB
+     - 2.77 and 7.46, 1.42 and 6.67, 3.76 and 7.73 dB
    * - im3_trim_ends, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot
      - codes 0 and 31 at tt, ss_cold, ff_hot
      - at most -40 dBc
-     - -50.1 and -57.0, -43.8 and -52.5, -53.9 and -43.1 dBc
+     - -50.1 and -57.1, -43.8 and -52.6, -53.9 and -43.9 dBc
    * - power_trim_ends
      - tt, codes 0 and 31
      - at most 7 mW
-     - 3.17 and 6.80 mW
+     - 3.18 and 6.80 mW
 
 At ff_hot and code 31, the top code of the fastest corner, the split units
 run at 2.25 times their nominal current. There the previous version's NMOS
 output copies and cascodes ran out of room under the 0.60 V output common
 mode and IM3 read -37.9 dBc; the split units' W/L of 0.6 and the cascode
-biases that follow the units' Vdsat bring it to -43.1 dBc
-(doc/failures/output_cascode_top_code.rst, see Headroom). The wider trim range raised power at code 31 from 6.47 to
+biases that follow the units' Vdsat brought it to -43.1 dBc
+(doc/failures/output_cascode_top_code.rst, see Headroom), and -43.9 dBc with
+stage 3's split cascode bias of this version. The wider trim range raised power at code 31 from 6.47 to
 6.80 mW, 0.2 mW under the limit.
 
 The band rows (image rejection at least 35 dB and gain at least 0 dB over 4
@@ -599,15 +608,16 @@ at these codes:
 Every row of the specification holds at the reset code at every corner,
 which is where CI runs them, and at each corner's centring code (rows of
 the project's own). The end codes move the band by design; in the CI run
-the band rows read 35.26 and 36.76 dB at tt, 27.30 and 38.63 dB at ss_cold
-and 39.53 and 30.71 dB at ff_hot at codes 0 and 31.
+the band rows read 35.30 and 36.80 dB at tt, 27.31 and 38.65 dB at ss_cold
+and 39.50 and 30.76 dB at ff_hot at codes 0 and 31.
 
 
 Trim register
 -------------
 
-ppf_trim (rtl/ppf_trim.sv) holds the code. A host writes it through a
-three-wire port, and it drives trim0 to trim4 of ppf.
+ppf_trim (rtl/ppf_trim.sv) holds the code and the mode. A host writes them
+through a three-wire port, and the register drives trim0 to trim4 and mode
+of ppf.
 
 .. list-table::
    :header-rows: 1
@@ -620,19 +630,22 @@ three-wire port, and it drives trim0 to trim4 of ppf.
      - serial clock, idle while cs_n is high; sdi is sampled on its rising edge
    * - sdi
      - input
-     - data, code[4] first
+     - data, the mode bit first, then code[4] to code[0]
    * - cs_n
      - input
      - frame select, active low; the word is taken when it rises
    * - rst_n
      - input
-     - active low, asynchronous in both directions; returns code 17
+     - active low, asynchronous in both directions; returns the default mode and code 17
    * - code[4:0]
      - output
      - code[i] drives trim<i> of ppf
+   * - mode
+     - output
+     - drives mode of ppf; 1 sets the high-rejection mode
 
-A frame of exactly five bits is taken when cs_n rises. A shorter or longer
-frame is ignored and the code holds. There is no free-running clock, so the
+A frame of exactly six bits is taken when cs_n rises. A shorter or longer
+frame is ignored and the mode and code hold. There is no free-running clock, so the
 reset is released without a synchroniser. A two-flop release clocked by
 sclk would swallow the first two bits of the first frame. The frame's bit
 count starts from the later of cs_n falling and the reset release, so a
@@ -644,25 +657,27 @@ reset in mid-frame drops the bits already shifted.
    * - Check (CI run)
      - Figure
    * - Self-checking testbench against a reference model (trim_logic): the
-       first frame at once after a release with sclk idle, all 32 codes,
-       short and long frames, 600 random frames from a fixed seed, 60
-       resets in mid-frame, 40 releases each followed at once by a frame
+       first frame at once after a release with sclk idle, all 64 words,
+       the mode bit set and cleared, frames of 5 and 7 bits in both modes,
+       random frames and frame lengths from a fixed seed, resets in
+       mid-frame, releases each followed at once by a frame (7,530 checks)
      - 0 failures
    * - Reset test in Icarus, outputs unknown during and after reset
      - 0
    * - Kit's stock OpenROAD flow (trim_flow), violations after routing
      - 0
    * - Setup and hold slack, slow corner (1.08 V, 125 C), 5 % derate
-     - 19.11 ns and 0.379 ns
+     - 18.94 ns and 0.379 ns
    * - Setup and hold slack, fast corner (1.32 V, -40 C), 5 % derate
-     - 19.54 ns and 0.126 ns
+     - 19.48 ns and 0.129 ns
    * - Maximum-capacitance and maximum-slew violations, slow and fast corners (flow_electrical_violations)
      - 0
 
 The flow (flow/flow.sh, ``make flow``) runs with sclk at 10 MHz. Each code
 output carries its real load in the SDC, the switch's gate (on, at ff) and
 the line's wiring in the extracted bias: 0.183, 0.080, 0.041, 0.021 and
-0.011 pF on code[0] to code[4]. The worst pin is code[0]'s sg13g2_buf_1 at
+0.011 pF on code[0] to code[4], and 0.016 pF on mode (the switches' gates
+and wiring, extracted, 15.3 fF at most over the corners). The worst pin is code[0]'s sg13g2_buf_1 at
 0.19 of its 0.30 pF limit and a slew of 1.17 ns (slow) against 2.51 ns, so
 no stronger cell is needed while the route to the bias, not drawn yet, adds
 under 0.11 pF. cs_n is
@@ -672,12 +687,14 @@ sclk edge of a frame, and rst_n moves only while cs_n is high.
 The mixed-signal bench trim_write runs ppf_trim's RTL in Icarus through
 ngspice's d_cosim, with 3 ns edges at the bridges, inside the whole filter.
 It releases the reset, reads the held code inside the first frame (the
-reset code), writes a code at once, reads the held code again, and then
+reset word, default mode and code 17), writes a mode and a code at once,
+reads the held word again, and then
 measures the image rejection in transient as the tran bench does (worse of
 4 and 12 MHz, three runs of 2 us after the write). At ss_cold and ff_hot it writes the
-centring code. At tt the centring code is the reset code, so it writes 18
+centring code in the default mode. At tt the centring code is the reset code, so it writes 18
 (10010 against 10001), which clears one bit and sets another and keeps the
-poles within one step of centred. CI run:
+poles within one step of centred, and in a second run the mode bit with
+code 17, so that only the mode changes the outputs. CI run:
 
 .. list-table::
    :header-rows: 1
@@ -691,17 +708,383 @@ poles within one step of centred. CI run:
      - 17
      - 18
      - 18
-     - 47.88 dB
+     - 47.84 dB
+   * - tt, mode bit written
+     - 17, default mode
+     - 17, high-rejection mode
+     - 17, high-rejection mode
+     - 48.41 dB
    * - ss_cold
      - 17
      - 25
      - 25
-     - 43.64 dB
+     - 43.68 dB
    * - ff_hot
      - 17
      - 8
      - 8
-     - 48.08 dB
+     - 47.93 dB
+
+
+High-rejection mode
+-------------------
+
+The default mode places the poles so that 35 dB holds at every corner
+untrimmed, which spreads them over the corners' tracking and leaves 38.9 dB
+at tt. Once the trim has centred stage 2's null, only temperature moves the
+poles much, and a narrower placement reaches 42 dB. The mode bit raises
+stage 1's reference current and lowers stage 3's, which moves their nulls
+towards stage 2's (a null goes as about I^0.45 to I^0.52 of its reference
+current over the cases below). Stage 2, the trim search and the circuits of
+the stages are the same in both modes.
+
+The mode is trimmed once at 27 C. At each corner the trim search at 27 C,
+with the corner's process, supply and passives, finds the code, and the
+part keeps that code over temperature. Without the trim the mode misses the
+band (curve below).
+
+Hardware
+~~~~~~~~
+
+iref1 and iref3 of ppf_bias each have a switched PMOS mirror unit beside
+their fixed units, with its own cascode. The cascode's gate is passed pcas
+by a transmission gate to turn the unit on and pulled to vdd to turn it
+off, so no switch sits in a current path. The unit on iref1 (8.9 um, one
+finger) is on in the mode, the unit on iref3 (5.2 um) in the default mode,
+and iref3's fixed part is 0.86 of its rest current. The mode input comes
+from ppf_trim and presents 15.3 fF at most (gates and wiring, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference current at tt, schematic (an op of the bias into three diode loads)
+     - Default mode
+     - High-rejection mode
+   * - iref1
+     - 20.39 uA
+     - 24.95 uA (1.223)
+   * - iref2
+     - 20.39 uA
+     - 20.39 uA
+   * - iref3
+     - 20.40 uA
+     - 17.67 uA (0.867)
+
+Read from the stage nulls at tt (make poles-mode against make poles), the
+mode moves stage 1's null from 3.758 to 4.131 MHz (1.099, a current ratio
+of 1.231) and stage 3's from 12.387 to 11.451 MHz (0.924, 0.853).
+
+Placement
+~~~~~~~~~
+
+The two ratios were searched from the mode's own cases: the stage bench at
+the three corners and six crossings, each at its own temperature with the
+code found at 27 C, with the bias's output units scaled from 0.7 to 1.3 and
+the nulls interpolated between. Two bounds held the search: stage 3's split
+diodes and cascodes keep 10 mV at rest at every case, and stage 1's sources
+and tails stay in range at ss_cold's top code. The ideal product of
+first-order stages was best at 1.24 and 0.84 (41.91 dB worst, at ff, 85 C,
+1.08 V with wcs passives). The ratios were then set from the filter's ac
+runs at the three corners, where ss_cold's worst frequency is the 4 MHz
+edge and ff_hot's the 12 MHz edge. doc/failures/mode_placement.rst records
+each placement that was run.
+
+Stage 3 first missed the headroom bound: its split cascode bias followed the
+current through a 1.03 kohm resistor and left the split diodes 3.3 mV at ff,
+85 C, 1.08 V at code 3 in the mode. The bias now follows the replica's
+overdrive alone (doc/failures/stage3_cascode_low_current.rst), in both
+modes.
+
+Codes found at 27 C (trim search at 27 C, make mode-codes, sources of
+8727c9a; the three corners' codes are also rows of the CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, at 27 C
+     - Code
+     - Stage 2 null
+     - Centring code at the case's own temperature
+   * - tt
+     - 17
+     - 7.270 MHz
+     - 17
+   * - ss, 1.08 V, wcs (ss_cold)
+     - 30
+     - 7.256 MHz
+     - 25
+   * - ff, 1.32 V, bcs (ff_hot)
+     - 1
+     - 7.253 MHz
+     - 8
+   * - ss, 1.08 V, bcs (ss_bcs)
+     - 8
+     - 7.268 MHz
+     -
+   * - ff, 1.08 V, wcs (ff_wcs)
+     - 26
+     - 7.219 MHz
+     -
+   * - ff, 1.08 V, bcs
+     - 3
+     - 7.266 MHz
+     -
+   * - ss, 1.32 V, wcs
+     - 27
+     - 7.220 MHz
+     -
+
+Every code lies within 1 to 30, so the range keeps a code to spare at each
+end. ss_cold at 27 C needs code 30 and ff_hot code 1.
+
+Stage nulls in the mode, each case at its own temperature and its code
+found at 27 C, over their tt values (make poles-mode, stage bench, stages 1
+and 2 schematic, stage 3 and the bias extracted, sources of 8727c9a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stage 1
+     - Stage 2
+     - Stage 3
+     - Ideal product, worst 4 to 12 MHz
+   * - tt (4.131, 7.270, 11.451 MHz)
+     - 1.000
+     - 1.000
+     - 1.000
+     - 42.92 dB
+   * - tt, -40 C
+     - 1.069
+     - 1.064
+     - 1.020
+     - 42.22 dB
+   * - tt, 85 C
+     - 0.928
+     - 0.932
+     - 0.962
+     - 42.44 dB
+   * - ss_cold
+     - 1.061
+     - 1.073
+     - 1.035
+     - 42.78 dB
+   * - ff_hot
+     - 0.954
+     - 0.937
+     - 0.954
+     - 43.39 dB
+   * - ss, -40 C, 1.08 V, bcs
+     - 1.074
+     - 1.054
+     - 1.008
+     - 42.07 dB
+   * - ff, 85 C, 1.08 V, wcs
+     - 0.896
+     - 0.912
+     - 0.954
+     - 41.85 dB
+   * - ff, 85 C, 1.08 V, bcs
+     - 0.947
+     - 0.931
+     - 0.960
+     - 43.22 dB
+   * - ss, -40 C, 1.32 V, wcs
+     - 1.042
+     - 1.054
+     - 1.008
+     - 42.98 dB
+
+benches/poles.py, with stage 2 held, proposes 4.141 and 11.347 MHz for
+41.93 dB, so the placement sits within 0.1 dB of the best that these ratios
+allow. The crossing ff, 85 C, 1.08 V with wcs passives lies under 42 dB
+ideal and stands in signoff/pending.
+
+Rows
+~~~~
+
+The mode's rows are the project's own. Each runs one corner at its own
+temperature with its code found at 27 C; IM3 and the CM loop run at their
+worst corner of design runs (IM3 -50.8, -52.3 and -53.2 dBc at ss_cold, tt
+and ff_hot, phase margin 63.9, 61.8 and 59.8 deg, bias on its schematic with
+the first switched widths, ratios of about 1.25 and 0.88).
+Each of the mode's benches has a run-time limit (6 minutes for ac, cmloop
+and power, 20 for im3), so a run that hangs fails at once. CI run, stage 3
+and the bias extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt, code 17
+     - ss_cold, code 30
+     - ff_hot, code 1
+     - Default mode (rows of the specification, reset code)
+   * - Image rejection 4 to 12 MHz (irr_mode_*)
+     - at least 42 dB
+     - 42.73 dB
+     - 42.60 dB
+     - 43.05 dB
+     - 38.93, 38.01, 39.50 dB
+   * - Wanted gain, least 4 to 12 MHz (gain_mode_*)
+     - at least 0 dB
+     - 5.45 dB
+     - 6.73 dB
+     - 4.15 dB
+     - 5.18, 4.11, 5.89 dB
+   * - IM3 (im3_mode_ss_cold)
+     - at most -40 dBc
+     -
+     - -50.6 dBc
+     -
+     - -53.2, -47.7, -54.1 dBc
+   * - CM phase margin, worst stage (cm_phase_margin_mode_ff_hot)
+     - at least 55 deg
+     -
+     -
+     - 59.9 deg
+     - 61.3, 64.7, 58.3 deg
+   * - Code found at 27 C against the typed code (trim_code_offset_27c, at tt trim_code_offset)
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - Power at code 31, tt (power_top_code_in_mode)
+     - at most 7 mW
+     - 6.63 mW
+     -
+     -
+     - 6.80 mW at code 31, 4.55 mW at code 17
+   * - Mode bit written through ppf_trim at tt, word errors and rejection after the write (trim_write_mode_code, trim_write_mode_irr)
+     - 0, at least 35 dB
+     - 0, 48.41 dB
+     -
+     -
+     -
+
+Power at code 31 is lower in the mode than in the default mode because
+stage 3 loses more current (0.14 of 20 uA, and stage 3 carries the largest
+share) than stage 1 gains.
+
+.. image:: ppf_mode.png
+
+The curves are the ac bench in both modes at tt, and in the mode at
+ss_cold and ff_hot with their codes found at 27 C and untrimmed at code 17
+(``make mode-plots``, sources of 8727c9a, stage 3 and the bias extracted,
+the same figures as the CI run's rows where they overlap). Untrimmed, the
+mode reads 34.83 dB at ss_cold and 37.98 dB at ff_hot: its poles hold 42 dB
+only over the narrow spread that temperature leaves once the trim has
+centred them.
+
+Mismatch, headroom and switching
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Random mismatch, not the placement, sets the mode's floor, as it sets the
+default mode's. The mode's worst of 20 at tt reads 38.27 dB (sample 11),
+and 10 of the 20 samples read 42 dB or more (``make mismatch-mode``, sources
+of 8727c9a, stage 3 and the bias extracted, each run limited to 6 minutes;
+none stalled). The specification's 42 dB stretch figure is worded without
+mismatch, and the 20 samples are printed beside it.
+
+Least margin above Vdsat at rest in the mode, each case at its code found
+at 27 C (``make headroom-mode``, schematic, sources of 8727c9a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Bias
+     - Stage 1
+     - Stage 2
+     - Stage 3
+     - Stage 3's split diode and cascode
+   * - tt, code 17, -40 / 27 / 85 C
+     - 22.8 / 24.1 / 26.5 mV
+     - 38.0 / 31.1 / 20.3 mV
+     - 33.9 / 29.4 / 25.9 mV
+     - 41.6 / 35.2 / 27.3 mV
+     - 43.2 / 35.2 / 27.3 mV
+   * - ss_cold, code 30 and 31
+     - 11.7 and 6.7 mV (XMN1)
+     - 27.3 and 26.8 mV
+     - 29.8 and 29.3 mV
+     - 39.9 and 40.4 mV
+     - 47.9 and 48.3 mV
+   * - ff_hot, code 1
+     - 22.5 mV
+     - 21.9 mV
+     - 7.3 mV (XMLNC)
+     - 15.5 mV
+     - 15.5 mV
+   * - ss, -40 C, 1.08 V, bcs, code 8
+     - 13.2 mV
+     - 31.1 mV
+     - 29.8 mV
+     - 35.5 mV
+     - 44.6 mV
+   * - ff, 85 C, 1.08 V, wcs, code 26
+     - 13.8 mV
+     - 7.3 mV (XMKN5)
+     - 12.6 mV
+     - 13.9 mV
+     - 13.9 mV
+   * - ff, 85 C, 1.08 V, bcs, code 3
+     - 12.0 mV
+     - 14.5 mV
+     - 14.6 mV
+     - 12.6 mV
+     - 12.6 mV
+   * - ss, -40 C, 1.32 V, wcs, code 27
+     - 28.9 mV
+     - 45.7 mV
+     - 41.1 mV
+     - 51.4 mV
+     - 59.2 mV
+
+Stage 3's split diodes and cascodes keep at least 12.6 mV at every case,
+and stage 1 keeps 26.8 mV at ss_cold's top code in the mode, which were the
+two bounds of the placement. Stage 2 at ff_hot's code 1 and stage 1 at ff,
+85 C, 1.08 V with wcs passives keep 7.3 mV, the bias's XMN1 6.7 mV at
+ss_cold's code 31 as in the default mode; these stand in signoff/pending.
+At the two-tone peak stage 3's signal devices reach triode at the fast
+cases, as in the default mode (-17.3 mV at ff_hot code 1).
+
+Switching the mode while the filter runs (``make mode-switch``, 8 MHz
+wanted tone, mode set at 1 us and cleared at 2 us, sources of 8727c9a,
+stage 3 and the bias extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Output CM settles within 1 %, set / cleared
+     - Wanted amplitude settles within 1 %, set / cleared
+     - Output CM kick, set / cleared
+     - Amplitude step
+   * - tt, 17
+     - 90 / 85 ns
+     - 100 / 112 ns
+     - 15.1 / 20.3 mV
+     - +0.31 dB
+   * - ss_cold, 30
+     - 83 / 79 ns
+     - 103 / 135 ns
+     - 17.3 / 23.8 mV
+     - +0.31 dB
+   * - ff_hot, 1
+     - 98 / 93 ns
+     - 99 / 109 ns
+     - 14.2 / 20.2 mV
+     - +0.32 dB
+
+The amplitude is the magnitude of out_i + j out_q averaged over one period
+of the tone, so the image residue's ripple does not read as unsettled. The
+bias's pcas node takes a kick of 69 to 91 mV on the extracted bias (41 mV
+on the schematic) and is back within 1 mV in about 50 ns; the plan had
+about 30 mV and 6 ns, and the difference is the wiring of the switched
+cascodes' gate lanes (signoff/pending).
 
 
 Model
@@ -722,13 +1105,13 @@ at tt, stage 3 and the bias extracted:
    * - Figure (model bench, tt)
      - Value
    * - Model, worst image rejection 4 to 12 MHz (model_irr_band, at least 35 dB)
-     - 39.05 dB
+     - 39.06 dB
    * - Transistors, same
-     - 38.92 dB
+     - 38.93 dB
    * - Agreement (model_agreement, at most 3 dB)
      - 0.13 dB
    * - Model, 1000 mismatch draws: mean, sigma, 1st percentile, worst
-     - 38.05, 0.72, 36.07 and 35.20 dB
+     - 38.49, 0.43, 37.24 and 36.92 dB
    * - Model noise
      - 215 uV
 
@@ -740,7 +1123,7 @@ gain and a pole sigma alone made the spread about 1 dB too pessimistic
 stage2_split_cap (stage 2 given stage 1's split capacitor) takes the
 model's worst-band figure at tt to 30.07 dB (``signoff sim
 signoff/ppf.toml model --corner tt`` on a patched copy, 0.13 dB from its
-transistors, previous version). In the CI run it reads 30.92 dB.
+transistors, previous version). In the CI run it reads 30.96 dB.
 
 The model was not run at ss_cold and ff_hot on this design, and its plots
 of the earlier design were removed.
@@ -767,11 +1150,11 @@ extracted):
    * - Null, I and Q block
      - 3.758 and 3.758 MHz
      - 7.270 and 7.250 MHz
-     - 12.351 and 12.413 MHz
+     - 12.327 and 12.389 MHz
    * - HP/LP vector error, I and Q block
      - 1.16 and 1.16 %
      - 2.35 and 2.23 %
-     - 2.30 and 2.53 %
+     - 2.38 and 2.61 %
 
 The stage bench without its transient at the nine cases of ``make poles``
 (sources of commit 2692176, stage 3 and the bias extracted, stages 1 and 2
@@ -834,9 +1217,9 @@ Stage 3 alone, extracted
 The stage3 bench (signoff/ppf_stage3.toml) drives stage 3 from stage 2
 through the 1 kohm source, loads it with 2 pF, solves stage 3's two-by-two
 response from a wanted and an image run, and gives its rejection at its own
-null. CI run, extracted: 36.15, 36.30 and 35.80 dB at tt, ss_cold and
-ff_hot, against 35 dB (36.17, 35.61 and 36.73 dB before its split cascode
-bias changed). Its matching repair is planned with the drawing of stages 1
+null. CI run, extracted: 35.74, 36.20 and 35.72 dB at tt, ss_cold and
+ff_hot, against 35 dB (36.15, 36.30 and 35.80 dB on commit 2692176, before
+its split cascode bias followed the replica's overdrive alone). Its matching repair is planned with the drawing of stages 1
 and 2.
 
 .. list-table::
@@ -851,9 +1234,9 @@ and 2.
    * - Size
      - 164.5 by 292.3 um, 48,073 um2
    * - Extracted wiring capacitance
-     - 4,692 fF
+     - 4,688 fF (sum of the extracted capacitors in the CI run's netlist)
    * - Extracted MOS devices
-     - 994 (1,578 before the cascodes went to 10 um fingers)
+     - 992 (1,578 before the cascodes went to 10 um fingers)
 
 
 .. image:: ppf_stage3_layout.png
@@ -882,7 +1265,13 @@ row with a dummy at each end, and neighbouring units join head to head on
 Metal1 with no via in the string. The base resistor has a row of its own.
 Each of the five switches sits under the middle of the segment that it
 shorts, and the start-up devices stand apart from the core. vdd and vss
-straps 2 um wide stand in pairs at both sides.
+straps 2 um wide stand in pairs at both sides. The mode's switched units
+sit in the mirror row beside the core pairs, mirrored about XMP8, with
+their cascodes beside XMP13 and XMP19; the transmission gates, pull-ups and
+inverter sit at the left of the cascode rows, off the matched groups. In
+the default mode iref1's centroid in the mirror row is unchanged and
+iref3's is 0.14 pitch off; with the mode set they are 0.4 and 0.65 pitch
+off.
 
 .. list-table::
    :header-rows: 1
@@ -894,11 +1283,15 @@ straps 2 um wide stand in pairs at both sides.
    * - LVS
      - match
    * - Size
-     - 181.0 by 125.1 um, 22,634 um2
+     - 181.0 by 126.9 um, 22,960 um2
    * - Extracted wiring capacitance
-     - 582 fF
+     - 642 fF (sum of the extracted capacitors in the CI run's netlist)
+   * - Extracted MOS devices
+     - 147
    * - bias_startup, extracted (tt, ss_cold, ff_hot)
      - 20.40, 13.48 and 29.63 uA
+   * - bias_startup_mode, extracted, mode set (tt, ss_cold, ff_hot)
+     - 17.68, 11.69 and 25.67 uA
 
 
 .. image:: ppf_bias_layout.png
@@ -917,7 +1310,10 @@ of each trim switch is part of its resistance (see Pole trim).
 The startup bench runs two biases: one on a 1 ms ramp from 0 V with every
 node at 0 V, and one on a supply that is already up, started from the
 zero-current state (pbias and pcas at vdd, nbias and ncas at 0 V). The row
-takes the lower current. A core with no start-up injection leaves the zero
+takes the lower current, the least of the three outputs (iref3 in the
+mode). Its step is at most 0.5 us: with 2 us the ramp at ss_cold stopped on
+"timestep too small" in a few of 40 runs nudged by a fraction of a degree,
+with either mode and on the schematic before the mode units too. A core with no start-up injection leaves the zero
 state by leakage alone at tt and ff_hot within a ramp, so only the second
 case shows the start-up at every corner. The planted fault
 bias_startup_drain ties the injector's drain to vss; its bias reads
@@ -939,12 +1335,12 @@ instance share one draw.
      - Worst irr_min_db
      - At or above 32 dB
    * - 20 samples at tt, schematic (irr_mismatch in ppf_schematic.toml, CI run)
-     - 35.34 dB (sample 5)
+     - 35.99 dB (sample 9)
      - 20 of 20
    * - 20 samples at tt, stage 3 and the bias extracted (irr_mismatch in ppf.toml, CI run)
-     - 36.33 dB (sample 18)
+     - 35.55 dB (sample 11)
      - 20 of 20
-   * - 300 samples at tt, schematic (``make mismatch`` on the sources of commit 2692176, whose cells are those of the CI run)
+   * - 300 samples at tt, schematic (``make mismatch`` on the sources of commit 2692176, before stage 3's split cascode bias and the bias's mode units changed; not run again)
      - 34.58 dB (sample 154)
      - 300 of 300 (100 %); 300 at or above 34 dB
    * - 20 samples at ss_cold, stage 3 and the bias extracted (``signoff sim signoff/ppf.toml ac`` while designing, not a row of the specification, which samples at tt)
@@ -1262,7 +1658,8 @@ at rest is taken with the tones silenced (doc/failures/headroom_rest_tones.rst).
 Start-up devices and the trim switches are left out, since they sit in
 triode by design. Every device of the stages and the bias must keep 10 mV
 at rest at the reset code of every corner and crossing. Runs on the sources
-of commit 2692176 (schematic):
+of commit 8727c9a (schematic), in the default mode; the high-rejection mode's
+cases are in its own section:
 
 .. list-table::
    :header-rows: 1
@@ -1277,75 +1674,74 @@ of commit 2692176 (schematic):
      - 24.1
      - 29.4
      - 29.4
-     - 39.4
-     - 69.2
+     - 36.2
+     - 73.1
    * - ss_cold, code 0
      - 6.5
      - 22.1
      - 22.1
      - 30.2
-     - 75.7
+     - 75.6
    * - ss_cold, code 17
      - 12.1
      - 28.6
      - 28.6
-     - 36.3
+     - 36.6
      - 47.2
    * - ss_cold, code 25 (centring)
      - 15.8
      - 31.7
      - 31.8
-     - 39.2
-     - 29.0
+     - 39.8
+     - 28.9
    * - ss_cold, code 31
      - 6.7
      - 29.4
      - 29.5
-     - 41.6
-     - 12.1
+     - 42.5
+     - 12.0
    * - ff_hot, code 0
      - 22.3
      - 5.7
      - 5.6
-     - 17.5
-     - -3.9
+     - 20.1
+     - -9.7
    * - ff_hot, code 8 (centring)
      - 24.1
      - 18.0
-     - 18.2
-     - 22.0
-     - -2.3
+     - 18.1
+     - 24.1
+     - -4.5
    * - ff_hot, code 17
      - 25.8
      - 24.9
      - 25.2
-     - 27.5
-     - -26.7
+     - 25.4
+     - -24.2
    * - ff_hot, code 31
      - 12.0
      - 1.2
      - -0.7
      - 13.5
-     - -93.8
+     - -81.9
    * - ff, 85 C, 1.08 V
      - 14.0
      - 11.9
      - 11.7
-     - 14.5
-     - -23.4
+     - 13.7
+     - -23.3
    * - ss, -40 C, bcs passives, 1.08 V
      - 16.9
      - 30.9
      - 31.0
-     - 40.5
+     - 40.7
      - 30.2
    * - ff, 85 C, wcs passives, 1.08 V
      - 12.3
      - 15.2
      - 15.2
-     - 17.0
-     - 5.0
-
+     - 13.7
+     - 8.5
 
 The rule holds at every corner and crossing at the reset code, with at
 least 11.7 mV (stage 2 at ff, 85 C, 1.08 V), and at the centring codes.
@@ -1355,7 +1751,7 @@ units 6.5 mV at code 0; at ff_hot
 and code 31 the NMOS output cascodes of stages 1 and 2 keep 1.2 and -0.7 mV
 and at code 0 their split cascodes 5.7 and 5.6 mV. Stage 3's signal devices
 go into triode at the two-tone peak at ff_hot and at ff, 85 C, where IM3
-still reads -54.0 dBc at the reset code and -43.1 dBc at code 31 (CI run).
+still reads -54.1 dBc at the reset code and -43.9 dBc at code 31 (CI run).
 
 The split-diode drains of every stage now follow the split units' Vdsat
 (doc/failures/output_cascode_top_code.rst). In stages 1 and 2 the split
@@ -1363,10 +1759,13 @@ units have W/L = 0.6 (w = 2.2 um, l = 3.65 um, the gate area of the earlier
 w = 2 um, l = 4 um unit), and the NMOS cascode bias takes a split-unit
 replica's Vgs less the Vgs of a wide follower near its threshold, with the
 replica's current cascoded so that it does not follow vdd. In stage 3 the
-narrow replica is four 0.47 um fingers at 40 uA over 1.03 kohm, in place of
-one 2.9 um finger at 10 uA over 17.6 kohm. The earlier biases rose in
-proportion to the current and left the output cascodes 44 to 80 mV inside
-their Vdsat at ff_hot and code 31, where IM3 read -37.9 dBc.
+narrow replica is two 0.68 um fingers at 40 uA over a short rppd (about
+0.1 kohm), in place of one 2.9 um finger at 10 uA over 17.6 kohm and later
+four 0.47 um fingers over 1.03 kohm. The earlier biases rose in proportion
+to the current and left the output cascodes 44 to 80 mV inside their Vdsat
+at ff_hot and code 31, where IM3 read -37.9 dBc; the 1.03 kohm version then
+left stage 3's split diodes 3.3 mV at the low currents that the codes found
+at 27 C give (doc/failures/stage3_cascode_low_current.rst).
 
 The stages got their room from three changes
 (doc/failures/cascode_room_at_rest.rst). The PMOS cascode bias is a short
@@ -1461,8 +1860,9 @@ Limits of this version
 
 Each of these stands in signoff/pending with its figure.
 
-- The stretch rows are missed: 38.92 dB against 42 dB at typical, and
-  186.2 uV of noise against 100 uV on the schematic.
+- The stretch rows are missed: 38.93 dB against 42 dB at typical in the
+  default mode (42.73 dB in the high-rejection mode), and 186.1 uV of noise
+  against 100 uV on the schematic.
 - The HP/LP vector error is above the plan's 1.5 % budget in stage 2 (1.97
   to 2.52 %) and stage 3 (2.30 to 2.88 %, extracted) over the nine cases of
   ``make poles``.
@@ -1474,7 +1874,13 @@ Each of these stands in signoff/pending with its figure.
   go into triode at the two-tone peak at ff_hot and ff, 85 C.
 - The ideal product of the stage nulls reads 37.20 dB at the worst case of
   ``make poles`` against the plan's 37.4 dB; moving stage 2 to 7.65 MHz
-  would give 37.85 dB (computed) and was not done.
+  would give 37.85 dB (computed) and was not done. In the high-rejection
+  mode it reads 41.85 dB at ff, 85 C, 1.08 V with wcs passives, a crossing.
+- In the high-rejection mode, stage 2's split cascodes at ff_hot's code 1
+  and stage 1's output copies at ff, 85 C, 1.08 V with wcs passives keep
+  7.3 mV at rest. The mode's worst of 20 mismatch samples reads 38.27 dB.
+  The mode bit's kick on pcas (69 to 91 mV extracted) is larger than the
+  plan's 30 mV.
 - A design run at ss_cold read 31.88 dB in one of 20 mismatch samples
   (see Mismatch); the specification samples at tt, where the row holds.
 - ``make crossings`` (other than headroom), ``make vcm-range``, the stages'
@@ -1483,5 +1889,5 @@ Each of these stands in signoff/pending with its figure.
 - The strap resistance of stage 3's split nets is not computed.
 - Stages 1 and 2 are not drawn.
 - ppf_trim has been through the flow as a block of its own. It is not
-  placed beside the filter, and trim_write simulates its RTL, not its
-  gate-level netlist.
+  placed beside the filter, its SDC loads leave out the route to the bias,
+  and trim_write simulates its RTL, not its gate-level netlist.

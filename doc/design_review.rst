@@ -9,7 +9,8 @@ the pole trim. A third round, after the filter was signed off, added U1 to
 U5 (noise), W1 to W5 (every block drawn) and X1 to X5 (half the capacitor
 area). A fourth round, before stages 1 and 2 are drawn, added Y1 to Y5
 (room at rest, trim switches, the tran records, the CI budget and the
-schematic rows). The table keeps each failing case, its severity, what we
+schematic rows), and a fifth, on the high-rejection mode, added Z1 to Z5.
+The table keeps each failing case, its severity, what we
 changed and the bench that shows it. The status column says whether that
 bench runs in CI now (covered), runs only as a make target outside CI
 (partly covered, with the target) or waits for a later part (open).
@@ -425,3 +426,52 @@ table names.
      - irr_mismatch and noise in signoff/ppf_schematic.toml
      - covered: 35.22 dB on the schematic against 35.96 dB extracted, noise
        185.4 against 184.0 uV (CI run)
+   * - Z1
+     - The trim range cannot hold the codes found at 27 C: ff at 27 C needed
+       code 0 and ss code 30 on a narrower range.
+     - high
+     - The trim unit of 78 ohm at f = 10 % spans 0.81 to 1.26 of the reset
+       poles. The codes found at 27 C are 17 (tt), 30 (ss_cold), 1
+       (ff_hot), 8, 26, 3 and 27 at the four crossings, and the centring
+       codes 25 and 8, all within 1 to 30.
+     - trim_code_offset_27c at ss_cold and ff_hot; ``make mode-codes``
+     - covered: 30 and 1, offset 0 (CI run); crossings 0 offset (``make
+       mode-codes``, sources of 8727c9a)
+   * - Z2
+     - The trial's placement missed its worst case, ff_hot with its 27 C
+       code (41.28 dB).
+     - high
+     - Ratios searched from the mode's own cases under the two headroom
+       bounds and set from the ac runs at the three corners: 1.23 and 0.86
+       (doc/failures/mode_placement.rst).
+     - irr_mode_tt, irr_mode_ss_cold, irr_mode_ff_hot; ``make poles-mode``
+     - covered: 42.73, 42.60 and 43.05 dB (CI run); ideal worst 41.85 dB at
+       a crossing, in signoff/pending
+   * - Z3
+     - A mismatch sample that stalls would hold a core until the time-out
+       in every CI run.
+     - high
+     - The mode's worst of 20 is a make target, and every mode bench has a
+       run-time limit (6 minutes for ac, cmloop and power, 20 for im3).
+     - ``make mismatch-mode``
+     - partly covered: 20 of 20 samples ran, none stalled, worst 38.27 dB
+       (sources of 8727c9a)
+   * - Z4
+     - The mode's rows as first listed add 44 to 98 core-minutes.
+     - medium
+     - In CI one ac run a corner, IM3 and the CM margin at their worst
+       corner, power at code 31, two searches at 27 C and one write of the
+       mode bit; the worst of 20 and the headroom as make targets.
+     - CI time and core-minutes in the README
+     - covered: 995 s, 96 core-minutes in ppf's rows (CI run)
+   * - Z5
+     - At ff_hot with its 27 C code stage 3 runs at about 0.55 of its rest
+       current and its split stack goes into triode.
+     - medium
+     - Stage 3's split cascode bias follows the replica's overdrive alone
+       (short rppd, replica two 0.68 um fingers), and the placement bounds
+       stage 3's current
+       (doc/failures/stage3_cascode_low_current.rst).
+     - headroom bench in the mode at its nine cases (``make headroom-mode``)
+     - partly covered: stage 3's split stack keeps at least 12.6 mV at
+       every case of the mode (sources of 8727c9a)

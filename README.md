@@ -4,12 +4,13 @@ pucpolyphase is an active polyphase filter for the low-IF receiver on IHP
 SG13G2. It takes the mixer's quadrature differential outputs, passes the
 wanted sequence and rejects the image from 4 to 12 MHz. It is built from three
 current-mode low-high-pass stages with staggered poles, each with its own
-common-mode loop, and a constant-gm bias with a 5-bit pole trim, all on
+common-mode loop, and a constant-gm bias with a 5-bit pole trim and a
+high-rejection mode, all on
 sg13_lv devices, rppd resistors and cap_cmim capacitors for 1.08 to 1.32 V
 and -40 to 85 C.
 
 ```
-            stage 1 (3.75 MHz)    stage 2 (7.26 MHz)    stage 3 (12.36 MHz)
+            stage 1 (3.75 MHz)    stage 2 (7.26 MHz)    stage 3 (12.33 MHz)
 in_ip ----> +-------------+       +-------------+       +-------------+ ----> out_ip
 in_in ----> | LHF block I |  I    | LHF block I |  I    | LHF block I | ----> out_in
 in_qp ----> | LHF block Q | ====> | LHF block Q | ====> | LHF block Q | ----> out_qp
@@ -20,7 +21,7 @@ in_qn ----> | sum, R load |  Q    | sum, R load |  Q    | sum, R load | ----> ou
             +------+---------------------+---------------------+------+
             | ppf_bias: beta multiplier (rppd), trim string, start-up  |
             +------------------------------^---------------------------+
-vcm (0.60 V from the receiver)              | trim0..trim4 from ppf_trim
+vcm (0.60 V from the receiver)              | trim0..trim4, mode from ppf_trim
 goes to the CMFB of every stage
 ```
 
@@ -31,37 +32,37 @@ the schematic).
 ## Results
 
 All figures below are from one complete run of `bash .ci/run` on commit
-2692176 in a clean clone with an empty HOME (2026-12-23), called the CI run.
+8727c9a in a clean clone with an empty HOME (2026-12-23), called the CI run.
 In it ppf, ppf_schematic, ppf_stage3 and ppf_bias ran to the end and each
 ended SIGNOFF PASS: every row of the specification and of the project's own
-configurations holds. A second clean-clone run, of commit 9f1f5a1, ended
-the same way in 1,033 s with every figure equal. The later commits change the Makefile (it prints
-`signoff/pending` after the logs), comments and the documents, not the
+configurations holds. The later commits change the documents, the pending
+list and the design targets of the Makefile (make mode-plots), not the
 circuits, benches or rows. Stage 3 and the bias are drawn, and every row of ppf
 simulates their extracted netlists with stages 1 and 2 on the schematic. The
-rows of the specification run at the reset code of the pole trim.
+rows of the specification run in the default mode at the reset code of the
+pole trim.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Image rejection 4 to 12 MHz, stage 3 and bias extracted (irr_band) | at least 35 dB | 38.92 | 38.06 | 39.48 |
-| Image rejection, worst of 20 mismatch samples, schematic (irr_mismatch, ppf_schematic.toml) | at least 32 dB | 35.34 |  |  |
-| Same, stage 3 and bias extracted (irr_mismatch, ppf.toml) | at least 32 dB | 36.33 |  |  |
-| Image rejection at typical (irr_typical, stretch) | at least 42 dB | 38.92, missed |  |  |
-| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.18 | 4.11 | 5.88 |
-| IM3, 9.5 and 10.5 MHz at 50 mV peak each (im3) | at most -40 dBc | -53.3 | -47.7 | -54.0 |
-| Image rejection in transient (function_typical, function) | at least 35 dB | 46.25 | 37.45 | 41.81 |
-| CM loop phase margin, worst stage (cm_phase_margin) | at least 55 deg | 61.1 | 64.3 | 58.2 |
+| Image rejection 4 to 12 MHz, stage 3 and bias extracted (irr_band) | at least 35 dB | 38.93 | 38.01 | 39.50 |
+| Image rejection, worst of 20 mismatch samples, schematic (irr_mismatch, ppf_schematic.toml) | at least 32 dB | 35.99 |  |  |
+| Same, stage 3 and bias extracted (irr_mismatch, ppf.toml) | at least 32 dB | 35.55 |  |  |
+| Image rejection at typical (irr_typical, stretch) | at least 42 dB | 38.93, missed |  |  |
+| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.18 | 4.11 | 5.89 |
+| IM3, 9.5 and 10.5 MHz at 50 mV peak each (im3) | at most -40 dBc | -53.2 | -47.7 | -54.1 |
+| Image rejection in transient (function_typical, function) | at least 35 dB | 46.27 | 37.40 | 41.92 |
+| CM loop phase margin, worst stage (cm_phase_margin) | at least 55 deg | 61.3 | 64.7 | 58.3 |
 | Bias current, least of a 1 ms ramp and a start from zero current (bias_startup) | at least 5 uA | 20.4 | 13.5 | 29.6 |
 | Supply power (power) | at most 7 mW | 4.55 |  |  |
-| Input-referred noise 4 to 12 MHz, schematic (noise, ppf_schematic.toml, stretch) | at most 100 uV | 186.2, missed |  |  |
+| Input-referred noise 4 to 12 MHz, schematic (noise, ppf_schematic.toml, stretch) | at most 100 uV | 186.1, missed |  |  |
 | Same, stage 3 and bias extracted (noise, ppf.toml, stretch) | at most 100 uV | 184.7, missed |  |  |
 | Model against transistors, worst-band rejection (model_agreement) | at most 3 dB | 0.13 |  |  |
 | Trim register testbench failures (logic_bench) | 0 | 0 |  |  |
 | Trim register outputs unknown after reset (logic_reset) | 0 | 0 |  |  |
 | Trim register routing violations (flow_violations) | 0 | 0 |  |  |
-| Trim register setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 19.11, 0.379 |  |  |
-| Trim register setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 19.54, 0.126 |  |  |
-| Stage 3 alone at its own null, extracted (stage3_null_irr, ppf_stage3.toml) | at least 35 dB | 36.15 | 36.30 | 35.80 |
+| Trim register setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 18.94, 0.379 |  |  |
+| Trim register setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 19.48, 0.129 |  |  |
+| Stage 3 alone at its own null, extracted (stage3_null_irr, ppf_stage3.toml) | at least 35 dB | 35.74 | 36.20 | 35.72 |
 | Drawn bias alone, extracted (bias_startup, ppf_bias.toml) | at least 5 uA | 20.40 | 13.48 | 29.63 |
 
 Rows of the project's own configuration, same run:
@@ -70,38 +71,61 @@ Rows of the project's own configuration, same run:
 |---|---|---|---|---|
 | Centring code found by the trim bench, against the typed code (trim_code_offset) | 0 | 17, 0 | 25, 0 | 8, 0 |
 | Stage 2 null at that code against its tt reset value (trim_centring_error) | at most 1 % | 0.13 % | 0.62 % | 0.15 % |
-| Image rejection 4 to 12 MHz at that code (trim_centred_irr) | at least 35 dB | 38.92 | 38.64 | 39.51 |
+| Image rejection 4 to 12 MHz at that code (trim_centred_irr) | at least 35 dB | 38.93 | 38.66 | 39.50 |
 | Wanted gain at that code (trim_centred_gain) | at least 0 dB | 5.18 | 5.52 | 4.73 |
 | IM3 at the centring code (im3_centred_*) | at most -40 dBc |  | -49.9 | -54.6 |
-| CM phase margin at the centring code (cm_phase_margin_centred_*) | at least 55 deg |  | 63.5 | 58.8 |
-| Gain at codes 0 and 31 (gain_trim_ends) | at least 0 dB | 2.77, 7.46 | 1.42, 6.66 | 3.76, 7.72 |
-| IM3 at codes 0 and 31 (im3_trim_ends at tt, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot) | at most -40 dBc | -50.1, -57.0 | -43.8, -52.5 | -53.9, -43.1 |
-| Power at codes 0 and 31 (power_trim_ends) | at most 7 mW | 3.17, 6.80 |  |  |
-| Transient rejection after a code is written through ppf_trim (trim_write_irr); 18 at tt, the centring code elsewhere | at least 35 dB | 47.88 | 43.64 | 48.08 |
-| Reset code before the write and written code after it, errors (trim_write_code) | 0 | 0 | 0 | 0 |
+| CM phase margin at the centring code (cm_phase_margin_centred_*) | at least 55 deg |  | 64.0 | 58.8 |
+| Gain at codes 0 and 31 (gain_trim_ends) | at least 0 dB | 2.77, 7.46 | 1.42, 6.67 | 3.76, 7.73 |
+| IM3 at codes 0 and 31 (im3_trim_ends at tt, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot) | at most -40 dBc | -50.1, -57.1 | -43.8, -52.6 | -53.9, -43.9 |
+| Power at codes 0 and 31 (power_trim_ends) | at most 7 mW | 3.18, 6.80 |  |  |
+| Transient rejection after a code is written through ppf_trim (trim_write_irr); 18 at tt, the centring code elsewhere | at least 35 dB | 47.84 | 43.68 | 47.93 |
+| Reset word before the write and written word after it, errors (trim_write_code) | 0 | 0 | 0 | 0 |
 | Trim register maximum-capacitance and maximum-slew violations, slow and fast corners (flow_electrical_violations) | 0 | 0 |  |  |
-| Model's worst-band rejection (model_irr_band) | at least 35 dB | 39.05 |  |  |
+| Model's worst-band rejection (model_irr_band) | at least 35 dB | 39.06 |  |  |
+| Start-up with the mode bit set, drawn bias (bias_startup_mode, ppf_bias.toml) | at least 5 uA | 17.68 | 11.69 | 25.67 |
 
-The planted faults are stage 3's high-pass copies (irr_band, 31.92 to 32.86
-dB over the corners), stage 2's split capacitor (model_irr_band, 30.92 dB,
+The high-rejection mode, trimmed once at 27 C (rows of the project's own, same
+run). Each corner runs at its own temperature with the code that the trim
+search finds at 27 C with the corner's process, supply and passives:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Code found at 27 C, against the typed code (trim_code_offset_27c; at tt trim_code_offset) | 0 | 17, 0 | 30, 0 | 1, 0 |
+| Image rejection 4 to 12 MHz in the mode at that code (irr_mode_*) | at least 42 dB | 42.73 | 42.60 | 43.05 |
+| Wanted gain in the mode at that code (gain_mode_*) | at least 0 dB | 5.45 | 6.73 | 4.15 |
+| IM3 in the mode, worst corner (im3_mode_ss_cold) | at most -40 dBc |  | -50.6 |  |
+| CM phase margin in the mode, worst corner (cm_phase_margin_mode_ff_hot) | at least 55 deg |  |  | 59.9 |
+| Power in the mode at code 31 (power_top_code_in_mode) | at most 7 mW | 6.63 |  |  |
+| Mode bit and reset code written through ppf_trim, word errors and transient rejection (trim_write_mode_code, trim_write_mode_irr) | 0, at least 35 dB | 0, 48.41 |  |  |
+
+Power at tt reads 4.55 mW in the default mode at code 17 and 6.80 and 6.63
+mW at code 31 in the default mode and in the mode. The mode's worst of 20
+mismatch samples at tt reads 38.27 dB (`make mismatch-mode`, sources of
+8727c9a, not a row).
+Untrimmed, the mode misses the band at ss_cold and ff_hot (datasheet).
+
+The planted faults are stage 3's high-pass copies (irr_band, 31.96 to 32.88
+dB over the corners), stage 2's split capacitor (model_irr_band, 30.96 dB,
 the model's figure), a
 capacitor unit in stage 3's layout script (LVS), the code register clocked
-on the wrong edge of cs_n (logic_bench), and the bias's start-up injector
-with its drain on vss (bias_startup). The CI run caught all five.
+on the wrong edge of cs_n (logic_bench, 620 failures), and the bias's
+start-up injector with its drain on vss (bias_startup). The CI run caught
+all five.
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, worst-case
 passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives). The two stretch
 rows are missed, and they stand in `signoff/pending` with every other
 figure of this version that is not met or not run. The datasheet gives the
-trim, the model, the capacitor area, the mismatch runs (300 samples), the
-noise budget, the crossings, the pole placement and the device headroom.
+trim, the high-rejection mode, the model, the capacitor area, the mismatch
+runs (300 samples), the noise budget, the crossings, the pole placement and
+the device headroom.
 
 ## Area
 
 | Block | Drawn size | Area |
 |---|---|---|
 | ppf_stage3 | 164.5 by 292.3 um | 48,073 um2 (LVS) |
-| ppf_bias | 181.0 by 125.1 um | 22,634 um2 (LVS) |
+| ppf_bias | 181.0 by 126.9 um | 22,960 um2 (LVS) |
 | ppf_stage1, ppf_stage2 | not drawn | |
 
 The filter's schematic holds 29,163 um2 of cmim (split and CMFB capacitors
@@ -129,15 +153,19 @@ channel has Q lagging I by 90 degrees.
 | vcm | input | equal to the input common mode, gates only |
 | out_ip, out_in, out_qp, out_qn | output | common mode at vcm |
 | trim0 to trim4 | input | pole trim code from ppf_trim, trim0 the LSB; reset code 17 |
+| mode | input | high-rejection mode from ppf_trim at vdd, default mode at vss (reset); 15.3 fF |
 
-The top cell is `ppf` in `cells/ppf.spice`. The pole trim code is held by
-`ppf_trim` in `rtl/ppf_trim.sv`: five bits shifted MSB first on rising sclk
-while cs_n is low, taken when cs_n rises if the frame had exactly five bits,
-and an active-low asynchronous reset to code 17, the one definition of the
-reset code (the decks take it from `benches/trim_code.inc`, which a test holds
-to the register). The centring codes, 25 at ss_cold and 8 at ff_hot, are
-typed once, in the rows of `signoff/ppf.toml`
-that run at them. The datasheet is [doc/datasheet.rst](doc/datasheet.rst),
+The top cell is `ppf` in `cells/ppf.spice`. The pole trim code and the mode
+are held by `ppf_trim` in `rtl/ppf_trim.sv`: six bits shifted on rising sclk
+while cs_n is low, the mode bit first and then the code MSB first, taken
+when cs_n rises if the frame had exactly six bits, and an active-low
+asynchronous reset to the default mode and code 17, the one definition of
+the reset code (the decks take it from `benches/trim_code.inc`, which a test
+holds to the register). The centring codes, 25 at ss_cold and 8 at ff_hot,
+and the high-rejection mode's codes found at 27 C, 17 at tt, 30 at ss_cold
+and 1 at ff_hot, are typed once, in the rows of `signoff/ppf.toml` that run
+at them. The mode is trimmed once at 27 C: a part in the mode keeps the code
+that the trim search finds for it at 27 C. The datasheet is [doc/datasheet.rst](doc/datasheet.rst),
 and the review of the plan with the run that covers each finding is
 [doc/design_review.rst](doc/design_review.rst).
 
@@ -176,20 +204,19 @@ with `signoff sim signoff/ppf.toml BENCH --corner tt`.
 pytest, and calls `make test`, which builds the GDS of stage 3 and the bias
 (`make layout`, under build/gds, never committed) before signoff runs.
 
-The CI run took 16.3 minutes (979 s) on 8 cores with nothing else running:
-pytest 31 s, the layouts a few seconds, then the four configurations side by
-side, ppf 939 s (its rows 858 s and its three planted faults 81 s),
-ppf_stage3 71 s, ppf_schematic 60 s and ppf_bias 51 s. ppf's rows add up to
-89 core-minutes over 64 runs (budget 150), and the longest run is
-trim_write at tt (6.1 minutes); its faults add 2.3 core-minutes (`python3
-design/run_times.py build/signoff/ppf/spec` and `.../faults` after
-`make test`). The previous version's CI run (commit 54a829f) took 11.5
-minutes, with 61 core-minutes in ppf's rows and trim_write at ff_hot its
-longest run (3.2 minutes); the transients of this version take longer, and
-why was not looked into. ppf's netlist simulates 1,465 MOS devices (budget
-2,000): stage 3's extraction lists 994 and the bias's 135, one a finger, and
-stages 1 and 2 add 168 schematic instances each (design/device_count.py on
-the CI run's netlist, as `make device-count` runs it).
+The CI run took 16.6 minutes (995 s) on 8 cores with nothing else running:
+pytest 39 s, the layouts a few seconds, then the four configurations side by
+side, ppf 950 s (its rows 856 s and its three planted faults 93 s),
+ppf_stage3 68 s, ppf_bias 68 s and ppf_schematic 54 s. ppf's rows add up to
+96 core-minutes over 73 runs (budget 150), and the longest run is trim_write
+at ff_hot (4.5 minutes); its faults add 2.3 core-minutes (`python3
+design/run_times.py build/signoff/ppf/spec` and `.../faults` after `make
+test`). The high-rejection mode added nine runs (three ac, one each of im3,
+cmloop and power, two trim searches at 27 C and one trim_write). ppf's
+netlist simulates 1,475 MOS devices (budget 2,000): the extractions of stage
+3 and the bias, one a finger, and 168 schematic instances in each of stages
+1 and 2 (design/device_count.py on the CI run's netlist, as `make
+device-count` runs it).
 
 Other targets are design aids, run outside CI:
 
@@ -209,13 +236,19 @@ Other targets are design aids, run outside CI:
 | `make mismatch-stages` | 20 samples with mismatch in one block at a time |
 | `make plots` | the datasheet's curves (with trim-codes, mismatch and model-plots) and the layout pictures; needs matplotlib |
 | `make device-count` | the MOS devices that ppf's netlist simulates (extracted fingers and schematic instances) |
+| `make mode-codes` | the trim search at 27 C at the corners and crossings beside the typed codes of the high-rejection mode |
+| `make poles-mode` | the stage bench in the mode at its nine cases with their codes found at 27 C, and the placement of stages 1 and 3 about stage 2 |
+| `make headroom-mode` | device margins in the mode at its nine cases and at ss_cold's top code |
+| `make mismatch-mode` | the mode's worst of 20 mismatch samples at tt (design/mode.toml, each run limited to 6 minutes) |
+| `make mode-switch` | the filter's settling when the mode is set and cleared under an 8 MHz tone, at the three corners |
+| `make mode-plots` | the datasheet's curve of both modes at tt and the mode with and without the trim; needs matplotlib |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: ppf, ppf_bias, ppf_stage1..3 (stage 3 flat, with every unit listed), the shared stage body ppf_stage, ppf_lhfd, ppf_cmfb |
-| benches/ | ngspice decks for ac, tran, im3, cmloop, startup, power, noise, stage, stage3, headroom, supply, trim_null and trim_write, measure.py, poles.py, noise_budget.py, centring.py, trim_steps.py, and the command benches trim.py, trim_write.py, trim_logic.py, trim_flow.py and curve.py |
+| benches/ | ngspice decks for ac, tran, im3, cmloop, startup, power, noise, stage, stage3, headroom, supply, trim_null, trim_write and mode_switch, measure.py, poles.py, noise_budget.py, centring.py, trim_steps.py, and the command benches trim.py, trim_write.py, trim_logic.py, trim_flow.py and curve.py |
 | model/ | ppf_model.py, the Python model, and bench.py, its command bench |
 | rtl/ | ppf_trim.sv, its testbench, reset test and d_cosim wrapper |
 | flow/ | the OpenROAD flow script for ppf_trim, its settings and SDC |
