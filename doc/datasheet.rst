@@ -973,7 +973,8 @@ share) than stage 1 gains.
 The curves are the ac bench in both modes at tt, and in the mode at
 ss_cold and ff_hot with their codes found at 27 C and untrimmed at code 17
 (``make mode-plots``, sources of 8727c9a, stage 3 and the bias extracted,
-the same figures as the CI run's rows where they overlap). Untrimmed, the
+the same figures as the CI run's rows where they overlap), drawn by
+doc/mode_plots.py. Untrimmed, the
 mode reads 34.83 dB at ss_cold and 37.98 dB at ff_hot: its poles hold 42 dB
 only over the narrow spread that temperature leaves once the trim has
 centred them.
