@@ -205,7 +205,7 @@ table names.
      - medium
      - Reset released asynchronously with no synchroniser, sclk idle while
        cs_n is high, and a word taken only from a frame of exactly five
-       bits.
+       bits (six since the mode bit was added).
      - testbench cases of a frame written at once after a reset release
        (trim_logic), and the mixed-signal bench trim_write, which writes
        the centring code through ppf_trim in Icarus directly after a reset
