@@ -41,8 +41,11 @@ HEADROOM_SHORTEST = 3e-6
 # The bias's start-up devices and trim switches sit in triode or off by design.
 TRIODE_BY_DESIGN = ("xb.xmp10", "xb.xmn15", "xb.xmn16", "xb.xmt0", "xb.xmt1", "xb.xmt2", "xb.xmt3", "xb.xmt4",
                     "xb.xms1", "xb.xms2", "xb.xms3", "xb.xms4", "xb.xms5", "xb.xms6", "xb.xms8", "xb.xms7")
-# The mode's switched units are judged only in the mode that turns them on.
-SWITCHED_UNITS = ("xb.xmp20", "xb.xmp21", "xb.xmp22", "xb.xmp23")
+# The mode's switched units are judged only in the mode that turns them on. Exactly one pair
+# (a unit and its cascode) must be off, so a unit that a broken switch leaves off is an error,
+# not a device left out.
+SWITCHED_PAIRS = (("xb.xmp20", "xb.xmp21"), ("xb.xmp22", "xb.xmp23"))
+SWITCHED_UNITS = tuple(device for pair in SWITCHED_PAIRS for device in pair)
 OFF_CURRENT = 1e-8
 BLOCKS = {"xb": "bias", "x1": "s1", "x2": "s2", "x3": "s3"}
 
@@ -716,6 +719,12 @@ def block_of(name):
 def measure_headroom(folder):
     currents = {}
     margins = rest_margins(folder / "headroom_rest.txt", folder / "headroom_listing.txt", currents)
+    switched = {device: name for name in margins for device in SWITCHED_UNITS if f".{device}." in name}
+    if switched:
+        off = {device for device, name in switched.items() if abs(currents[name]) < OFF_CURRENT}
+        if len(switched) != len(SWITCHED_UNITS) or not any(off == set(pair) for pair in SWITCHED_PAIRS):
+            raise MeasureError(f"mode units off: {', '.join(sorted(off)) or 'none'} of "
+                               f"{', '.join(sorted(switched))}; exactly one pair must be off")
     figures = {}
     worst = {}
     for name, margin in margins.items():

@@ -752,12 +752,14 @@ by a transmission gate to turn the unit on and pulled to vdd to turn it
 off, so no switch sits in a current path. The unit on iref1 (8.9 um, one
 finger) is on in the mode, the unit on iref3 (5.2 um) in the default mode,
 and iref3's fixed part is 0.86 of its rest current. The mode input comes
-from ppf_trim and presents 15.3 fF at most (gates and wiring, extracted).
+from ppf_trim and presents 15.3 fF at most over the corners (gates and
+wiring, extracted bias, measured with ``signoff sim`` on the drawing before
+XMP22 went from 5.6 to 5.2 um; the mode net's wiring was not measured again).
 
 .. list-table::
    :header-rows: 1
 
-   * - Reference current at tt, schematic (an op of the bias into three diode loads)
+   * - Reference current at tt, schematic (an op of the bias into three diode loads, sources of 8727c9a)
      - Default mode
      - High-rejection mode
    * - iref1
@@ -770,9 +772,11 @@ from ppf_trim and presents 15.3 fF at most (gates and wiring, extracted).
      - 20.40 uA
      - 17.67 uA (0.867)
 
-Read from the stage nulls at tt (make poles-mode against make poles), the
-mode moves stage 1's null from 3.758 to 4.131 MHz (1.099, a current ratio
-of 1.231) and stage 3's from 12.387 to 11.451 MHz (0.924, 0.853).
+Read from the stage nulls at tt (the model bench of the CI run in the
+default mode against ``make poles-mode``, sources of 8727c9a, stage 3 and
+the bias extracted), the mode moves stage 1's null from 3.758 to 4.131 MHz
+(1.099, a current ratio of 1.231 at I^0.455) and stage 3's from 12.327 to
+11.451 MHz (0.929, 0.861 at I^0.493).
 
 Placement
 ~~~~~~~~~
@@ -795,8 +799,9 @@ current through a 1.03 kohm resistor and left the split diodes 3.3 mV at ff,
 overdrive alone (doc/failures/stage3_cascode_low_current.rst), in both
 modes.
 
-Codes found at 27 C (trim search at 27 C, make mode-codes, sources of
-8727c9a; the three corners' codes are also rows of the CI run):
+Codes found at 27 C (trim search at 27 C, ``make mode-codes``, sources of
+8727c9a, stage 3 and the bias extracted; the three corners' codes are also
+rows of the CI run):
 
 .. list-table::
    :header-rows: 1
@@ -907,7 +912,8 @@ The mode's rows are the project's own. Each runs one corner at its own
 temperature with its code found at 27 C; IM3 and the CM loop run at their
 worst corner of design runs (IM3 -50.8, -52.3 and -53.2 dBc at ss_cold, tt
 and ff_hot, phase margin 63.9, 61.8 and 59.8 deg, bias on its schematic with
-the first switched widths, ratios of about 1.25 and 0.88).
+the first switched widths, ratios of about 1.25 and 0.88, ``signoff sim``
+on the working sources before 8727c9a).
 Each of the mode's benches has a run-time limit (6 minutes for ac, cmloop
 and power, 20 for im3), so a run that hangs fails at once. CI run, stage 3
 and the bias extracted:
@@ -1083,7 +1089,9 @@ stage 3 and the bias extracted):
 The amplitude is the magnitude of out_i + j out_q averaged over one period
 of the tone, so the image residue's ripple does not read as unsettled. The
 bias's pcas node takes a kick of 69 to 91 mV on the extracted bias (41 mV
-on the schematic) and is back within 1 mV in about 50 ns; the plan had
+on the schematic) and is back within 1 mV in about 50 ns (a transient of
+the bias alone, one thread, on the drawing before XMP22 went from 5.6 to
+5.2 um; not a make target); the plan had
 about 30 mV and 6 ns, and the difference is the wiring of the switched
 cascodes' gate lanes (signoff/pending).
 
@@ -1873,8 +1881,8 @@ Each of these stands in signoff/pending with its figure.
   the output cascodes of stages 1 and 2 at code 31 (1.2 and -0.7 mV) and
   their split cascodes at code 0 (5.7 and 5.6 mV). Stage 3's signal devices
   go into triode at the two-tone peak at ff_hot and ff, 85 C.
-- The ideal product of the stage nulls reads 37.20 dB at the worst case of
-  ``make poles`` against the plan's 37.4 dB; moving stage 2 to 7.65 MHz
+- The ideal product of the stage nulls read 37.20 dB at the worst case of
+  ``make poles`` on commit 2692176 against the plan's 37.4 dB; moving stage 2 to 7.65 MHz
   would give 37.85 dB (computed) and was not done. In the high-rejection
   mode it reads 41.85 dB at ff, 85 C, 1.08 V with wcs passives, a crossing.
 - In the high-rejection mode, stage 2's split cascodes at ff_hot's code 1

@@ -194,12 +194,42 @@ def test_headroom_block_missing(tmp_path):
     assert_fails("headroom", tmp_path, "block s3")
 
 
-@pytest.mark.parametrize("current, margin", [(0.0, 30.0), (-2.4e-6, -100.0)])
-def test_headroom_switched_unit_counts_only_when_on(tmp_path, current, margin):
+def mode_units(off, margin_on=(0.05, 0.15)):
+    # the two switched pairs of the bias, the pair named in off carrying no current
+    devices = []
+    for pair in (("xmp20", "xmp21"), ("xmp22", "xmp23")):
+        for device in pair:
+            current = 0.0 if pair == off else -2.4e-6
+            devices.append((f"n.x1.xc.xb.{device}.nsg13_lv_pmos", *margin_on, current))
+    return devices
+
+
+@pytest.mark.parametrize("off", [("xmp20", "xmp21"), ("xmp22", "xmp23")])
+def test_headroom_switched_pair_counts_only_when_on(tmp_path, off):
     # an off unit's drain sits at its source; an on unit is judged like any other device
-    devices = DEVICES + [("n.x1.xc.xb.xmp22.nsg13_lv_pmos", 0.05, 0.15, current)]
-    write_headroom(tmp_path, devices)
-    assert figures("headroom", tmp_path)["rest_bias_mv"] == pytest.approx(margin, abs=1e-6)
+    write_headroom(tmp_path, DEVICES + mode_units(off))
+    assert figures("headroom", tmp_path)["rest_bias_mv"] == pytest.approx(-100.0, abs=1e-6)
+
+
+def test_headroom_off_pair_left_out(tmp_path):
+    write_headroom(tmp_path, DEVICES + mode_units(("xmp22", "xmp23"), margin_on=(0.25, 0.15)))
+    assert figures("headroom", tmp_path)["rest_bias_mv"] == pytest.approx(30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["both_on", "both_off", "one_unit_off", "unit_missing"])
+def test_headroom_broken_mode_switch_fails(tmp_path, case):
+    devices = mode_units(("xmp20", "xmp21"))
+    if case == "both_on":
+        devices = mode_units(None)
+    elif case == "both_off":
+        devices = [(name, vds, vdss, 0.0) for name, vds, vdss, _ in devices]
+    elif case == "one_unit_off":
+        devices = mode_units(None)
+        devices[2] = devices[2][:3] + (0.0,)
+    else:
+        devices = devices[:3]
+    write_headroom(tmp_path, DEVICES + devices)
+    assert_fails("headroom", tmp_path, "exactly one pair must be off")
 
 
 def test_headroom_mode_switch_is_left_out(tmp_path):

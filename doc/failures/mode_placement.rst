@@ -6,7 +6,10 @@ Seen
    before the one adopted. Each figure is the ac bench's worst rejection over
    4 to 12 MHz with stage 3 extracted and the bias on its schematic, at each
    corner with the code that the trim search finds at 27 C (tt 17, ss_cold
-   30, ff_hot 1).
+   30, ff_hot 1). The trial's row is the plan's (section "High-rejection
+   mode"); the others are ``signoff sim`` runs on the working sources
+   before commit 8727c9a, and the adopted row equals the CI run of 8727c9a,
+   where the bias is extracted.
 
    ========================  ==========  =========  ==========  =========
    iref1, iref3 in the mode  tt          ss_cold    ff_hot      stage 3

@@ -19,8 +19,10 @@ Cause
 Fix
    XBRN is cut to 0.5 um (about 0.1 kohm), and the room follows the
    replica's overdrive alone. The replica's width was set by a sweep of the
-   headroom bench (schematic) at ff_hot code 1 and ff, 85 C, 1.08 V code 3
-   in the mode, and ff_hot code 31 in the default mode:
+   headroom bench (schematic, ``signoff sim`` on the working sources before
+   commit 8727c9a) at ff_hot code 1 and ff, 85 C, 1.08 V code 3 in the
+   mode, and ff_hot code 31 in the default mode. The first and the 1.57 um
+   rows scaled the bias's output units in place of the switched units:
 
    =====================  =================  ======================
    XBCN                   diode / cascode    diode / cascode
