@@ -36,8 +36,10 @@ All figures below are from one complete run of `bash .ci/run` on commit
 In it ppf, ppf_schematic, ppf_stage3 and ppf_bias ran to the end and each
 ended SIGNOFF PASS: every row of the specification and of the project's own
 configurations holds. The later commits change the documents, the pending
-list and the design targets of the Makefile (make mode-plots), not the
-circuits, benches or rows. Stage 3 and the bias are drawn, and every row of ppf
+list, the design targets of the Makefile (make mode-plots) and the headroom
+bench's reading of the mode's switched units (a design aid outside CI), not
+the circuits, the rows or the benches that they run. Clean-clone runs of
+e8851f0 and c094175 ended the same way, with every figure equal. Stage 3 and the bias are drawn, and every row of ppf
 simulates their extracted netlists with stages 1 and 2 on the schematic. The
 rows of the specification run in the default mode at the reset code of the
 pole trim.
