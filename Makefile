@@ -88,9 +88,9 @@ MODE_CODE_TT = $(or $(shell python3 benches/centring.py --mode tt),$(error no mo
 MODE_CODE_SS_COLD = $(or $(shell python3 benches/centring.py --mode ss_cold),$(error no mode code for ss_cold in signoff/ppf.toml))
 MODE_CODE_FF_HOT = $(or $(shell python3 benches/centring.py --mode ff_hot),$(error no mode code for ff_hot in signoff/ppf.toml))
 MODE_CODE_SS_BCS := 8
-MODE_CODE_FF_WCS := 26
-MODE_CODE_FF_HOT_1V08 := 3
-MODE_CODE_SS_COLD_1V32 := 27
+MODE_CODE_FF_WCS := 27
+MODE_CODE_FF_HOT_1V08 := 2
+MODE_CODE_SS_COLD_1V32 := 28
 MODE := --at mode=1
 MODE_STAGE := $(CROSS) stage $(MODE) --at tran=0
 

@@ -18,10 +18,8 @@ FILTER_DECK = ROOT / "benches" / "ac.sp"
 
 # The search aims at stage 2's null at tt and the reset code on the current design, as the
 # trim_null deck measures it (stage 3 and the bias extracted, stages 1 and 2 schematic). It must
-# be set again whenever a stage or the bias changes. The present design reads 7.270 MHz there,
-# 0.13 % above the target; a target of 7.270 MHz puts ss_cold midway between codes 25 and 26
-# (0.75 and 0.73 % off), so the target stays where ss_cold's nearest code is clear.
-TARGET_NULL_MHZ = 7.260
+# be set again whenever a stage or the bias changes.
+TARGET_NULL_MHZ = 6.998
 
 
 class TrimError(Exception):

@@ -16,6 +16,8 @@ GDS = 'build/gds/ppf_bias.gds'  # doc/layout_plots.py draws the PNG from it
 
 CORE = -45.0  # centre of the core's rows, towards the base resistor
 
+SEGMENTS = {'XRZ': 2}
+
 TRIM_STRING = (['XRT4' + letter for letter in 'ABCDEFGHIJKLMNOP']
                + ['XRT3' + letter for letter in 'ABCDEFGH']
                + ['XRT2' + letter for letter in 'ABCD']
@@ -33,26 +35,30 @@ ROWS = [
          top=['foot', 'vss'],
          bottom=['trim_top s3 s2 s1 s0', 'vss']),
 
-    # base resistor, one unit in a row of its own, so that the string's taps stay short
-    # Each extra pair of heads would add its contact resistance to R_bias.
-    dict(kind='res', units=['DUMMY', 'XR~', 'DUMMY'], shift=-77.5,
-         top=['resistor', 'vss'],
+    # base resistor, one unit, so that the string's taps stay short, and the follower's load
+    # beside it in two segments
+    # Each extra pair of heads would add its contact resistance to R_bias. XRZ is halved to fit
+    # under the base resistor's height; its extra pair adds about 70 ohm to 12.5 kohm.
+    dict(kind='res', units=['DUMMY', 'XR~', 'DUMMY', 'XRZ.1~', 'XRZ.2', 'DUMMY'], joined=True,
+         shift=-74.5,
+         top=['resistor', 'zc', 'vss'],
          bottom=['trim_top', 'vss']),
 
-    # gm units with the core diode and the replica diode, ABBA about the middle
-    dict(kind='nmos', units=['DUMMY', 'XMN14', 'XMN2', 'XMN3', 'XMN10', 'XMN4', 'XMN5',
-                             'XMN6', 'XMN7', 'XMN11', 'XMN8', 'XMN9', 'XMN12', 'DUMMY'],
+    # gm units and the core diode, W W D W W D W W about the row's middle, with XMN12 at the right
+    # and a second dummy in its place at the left
+    dict(kind='nmos', units=['DUMMY', 'DUMMY', 'XMN2', 'XMN3', 'XMN10', 'XMN4', 'XMN5', 'XMN11',
+                             'XMN6', 'XMN7', 'XMN12', 'DUMMY'],
          shift=CORE,
-         top=['vss', 'replica', 'resistor', 'wide', 'nbias', 'pcas'],
-         bottom=['nbias', 'replica']),
+         top=['vss', 'resistor', 'wide', 'nbias', 'pcas'],
+         bottom=['nbias']),
 
-    # NMOS cascode and its replica, start-up pull-down and injector apart at the right, mode
-    # switches at the left under their PMOS partners
-    # The gaps and shifts of this row and the next keep the core's devices where they stood
-    # before the mode switches were added, so the straps above still fit them.
-    dict(kind='nmos', units=['XMS1', '|3.01', 'XMS6', '|1.92', 'XMS3', '|6.61', 'XMN13', '|',
-                             'XMN1', '|8', 'XMN15', 'XMN16'], shift=CORE - 4.035,
-         top=['vss', 'replica mode_n gate3m gate1m', 'wide', 'ncas', 'start', 'pbias', 'nbias',
+    # NMOS cascode and its bias, start-up pull-down and injector, the cascode bias's follower at
+    # the right, mode switches at the left under their PMOS partners
+    # The gaps and the shift hold the mode switches under their partners and the other devices
+    # next to their straps.
+    dict(kind='nmos', units=['XMS1', '|3.01', 'XMS6', '|1.92', 'XMS3', '|6.29', 'XMN13', '|8.02',
+                             'XMN1', '|4.96', 'XMN15', 'XMN16', '|2', 'XMFL'], shift=CORE + 10.62,
+         top=['vss', 'vdd', 'zc mode_n gate3m gate1m', 'wide', 'ncas', 'start', 'pbias', 'nbias',
               'pcas'],
          bottom=['mode ncas nbias', 'mode_n start']),
 
@@ -65,7 +71,7 @@ ROWS = [
               'iref2', 'nbias', 'iref3', 'pcas', 'start mode_n gate3m gate1m'],
          bottom=['pcas', 'gate3m', 'vss', 'mode', 'mode_n gate1m']),
 
-    # PMOS mirror units, each output's pair about the replica unit XMP8, the switched units
+    # PMOS mirror units, each output's pair about the cascode bias unit XMP8, the switched units
     # next to the core pairs
     # A unit's w sets its height, not its pitch, so resizing a switched unit or XMP18 leaves the
     # row symmetric and the straps in place.
@@ -77,7 +83,7 @@ ROWS = [
 ]
 
 STRAPS = {
-    'resistor': [-78.5], 'trim_top': [-75.5], 'replica': [-54.0], 'ncas': [-52.5], 'top1': [-51.0],
+    'resistor': [-78.5], 'trim_top': [-75.5], 'zc': [-54.0], 'ncas': [-52.5], 'top1': [-51.0],
     'top_a': [-48.0], 'top2': [-45.0], 'top_b': [-42.0], 'wide': [-41.0], 'top3': [-39.0],
     'pbias': [-36.0], 'nbias': [-34.5], 'pcas': [-31.0], 'start': [-26.5], 's3': [3.0],
     's2': [43.0], 's1': [63.0], 's0': [73.0], 'foot': [78.0],
@@ -169,7 +175,7 @@ def tap_wiring(block, rows):
 
 # LAYOUT
 
-block = Block('ppf_bias', SCHEMATIC, power_strap=2.0, wide_lanes=WIDE)
+block = Block('ppf_bias', SCHEMATIC, SEGMENTS, power_strap=2.0, wide_lanes=WIDE)
 rows = block.add_rows(ROWS)
 
 
