@@ -24,13 +24,14 @@ has centred the poles at 27 C, holds 42 dB over 4 to 12 MHz at every corner.
 Stage 3 (layout/ppf_stage3.py) and the bias (layout/ppf_bias.py) are drawn,
 and every row of the filter simulates their extracted netlists, with stages
 1 and 2 on the schematic. The row figures are from a run of ``bash
-.ci/run`` on commit 8727c9a in a clean clone with an empty HOME
-(2026-12-23), called the CI run below. In it ppf, ppf_schematic, ppf_stage3
-and ppf_bias each ended SIGNOFF PASS. Other figures come
-from the make targets and ``signoff sim`` runs named beside them. Those
-that were run on this version say so; sections that still quote the
-previous version of the stages and the bias (commit 44146f6, before the
-stages were given room at rest and the trim switches were re-sized) name it.
+.ci/run`` on commit 41e5420 in a clean clone with an empty HOME
+(2026-12-24), called the CI run below. In it ppf, ppf_far_corners,
+ppf_schematic, ppf_stage3 and ppf_bias each ended SIGNOFF PASS. Other
+figures come from the make targets and ``signoff sim`` runs named beside
+them, each with the commit of its sources. Commit 41e5420 changed the bias
+core, the split capacitors and the codes (see Pole placement and Bias,
+drawn), so a figure named by an earlier commit describes the previous
+circuit and was not run again on this version unless the text says so.
 
 Ports
 -----
@@ -101,52 +102,52 @@ stage 3 and the bias extracted.
      - ff_hot
    * - Image rejection, worst 4 to 12 MHz (ac)
      - at least 35 dB
-     - 38.93 dB
-     - 38.01 dB
-     - 39.50 dB
+     - 38.37 dB
+     - 36.16 dB
+     - 37.55 dB
    * - Same, worst of 20 mismatch samples (ac), schematic (ppf_schematic.toml)
      - at least 32 dB
-     - 35.99 dB (sample 9)
+     - 33.00 dB (sample 7)
      -
      -
    * - Same, stage 3 and the bias extracted (ppf.toml)
      - at least 32 dB
-     - 35.55 dB (sample 11)
+     - 35.16 dB (sample 8)
      -
      -
    * - Wanted gain, least over 4 to 12 MHz (ac)
      - at least 0 dB
-     - 5.18 dB
-     - 4.11 dB
-     - 5.89 dB
+     - 5.01 dB
+     - 3.05 dB
+     - 6.19 dB
    * - Image rejection in transient, worse of 4 and 12 MHz (tran)
      - at least 35 dB
-     - 46.27 dB
-     - 37.40 dB
-     - 41.92 dB
+     - 42.47 dB
+     - 35.56 dB
+     - 37.58 dB
    * - IM3, two tones of 50 mV peak (im3)
      - at most -40 dBc
      - -53.2 dBc
-     - -47.7 dBc
-     - -54.1 dBc
+     - -46.2 dBc
+     - -53.3 dBc
    * - CM loop phase margin, worst stage (cmloop)
      - at least 55 deg
      - 61.3 deg
-     - 64.7 deg
-     - 58.3 deg
+     - 65.3 deg
+     - 57.9 deg
    * - Bias current, least of a 1 ms supply ramp and a start from the zero-current state (startup)
      - at least 5 uA
-     - 20.4 uA
-     - 13.5 uA
-     - 29.6 uA
+     - 20.0 uA
+     - 11.6 uA
+     - 32.1 uA
    * - Supply power (power)
      - at most 7 mW
-     - 4.55 mW
+     - 4.49 mW
      -
      -
    * - Model against transistors, worst-band rejection (model)
      - at most 3 dB
-     - 0.13 dB
+     - 0.12 dB
      -
      -
    * - Trim register, testbench failures and unknown outputs after reset (trim_logic)
@@ -166,17 +167,17 @@ stage 3 and the bias extracted.
      -
    * - Image rejection at typical (ac, stretch)
      - at least 42 dB
-     - 38.93 dB, missed (42.73 dB in the high-rejection mode)
+     - 38.37 dB, missed (43.58 dB in the high-rejection mode)
      -
      -
    * - Input-referred noise 4 to 12 MHz (noise, stretch), schematic (ppf_schematic.toml)
      - at most 100 uV
-     - 186.1 uV, missed
+     - 188.7 uV, missed
      -
      -
    * - Same, stage 3 and the bias extracted (ppf.toml)
      - at most 100 uV
-     - 184.7 uV, missed
+     - 187.0 uV, missed
      -
      -
 
@@ -185,13 +186,47 @@ stage 3 and the bias extracted.
 
 The curves are the ac bench at the three corners and the reset code
 (``signoff sim signoff/ppf.toml ac --samples 0``, stage 3 and the bias
-extracted), drawn by doc/plots.py as ``make plots`` does.
+extracted), drawn by doc/plots.py as ``make plots`` does, on commit 6387757;
+they were not drawn again for this version.
+
+At the process corners with their own passives at the other end of the
+temperature range the passives' spread and the poles' temperature drift
+add. signoff/ppf_far_corners.toml runs the same ac bench and the transient
+there, at the reset code in the default mode (CI run, stage 3 and the bias
+extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Image rejection, worst 4 to 12 MHz (ac, at least 35 dB)
+     - Wanted gain (ac, at least 0 dB)
+     - Image rejection in transient (tran, at least 35 dB)
+   * - ff, bcs passives, -40 C, 1.32 V (ff_cold)
+     - 36.97 dB
+     - 5.92 dB
+     - 37.22 dB
+   * - ff, bcs passives, -40 C, 1.08 V
+     - 38.52 dB
+     - 5.27 dB
+     -
+   * - ss, wcs passives, 85 C, 1.08 V (ss_hot)
+     - 37.41 dB
+     - 3.79 dB
+     - 37.83 dB
+   * - ss, wcs passives, 85 C, 1.32 V
+     - 37.74 dB
+     - 4.64 dB
+     -
+
+With these and the locked corners the filter holds 35 dB untrimmed at
+every corner of process with its passives, supply and temperature. Before
+the bias core was changed the first two cases read 32.74 and 33.85 dB and
+ss_hot 33.81 dB (doc/failures/pole_temperature_tracking.rst).
 
 The rows of the project's own configuration (the trim at its centring and
 end codes, the high-rejection mode, the mixed-signal write and the model's
-own band row) are in the sections below. Every one of them holds. The CM
-loop's phase margin is about 5 deg lower than on commit 54a829f (66.1, 69.2
-and 63.8 deg); the cause was not looked into.
+own band row) are in the sections below. Every one of them holds.
 
 The specification judges irr_mismatch and noise on the schematic, so
 signoff/ppf_schematic.toml runs those two rows with every block on its
@@ -223,10 +258,10 @@ noise row is out of reach inside the power rows (see Noise).
 Capacitor area
 --------------
 
-On this version the schematic holds 29,163 um2 of cmim (computed from the
-cells, dummies not counted): stage 1 has four 4.26 pF split halves and a
-4 pF CMFB capacitor (14,027 um2), stage 2 four 1.79 pF halves and 4.2 pF
-(7,573 um2), and stage 3 sixteen 14.93 um units and 6 pF (7,563 um2). The
+On this version the schematic holds 29,292 um2 of cmim (computed from the
+cells, dummies not counted): stage 1 has four 4.37 pF split halves and a
+4 pF CMFB capacitor (14,320 um2), stage 2 four 1.87 pF halves and 4.2 pF
+(7,787 um2), and stage 3 sixteen 14.11 um units and 6 pF (7,185 um2). The
 denser split units of stages 1 and 2 (W/L = 0.6, see Headroom) have about
 half the gm of the w = 4 um, l = 2 um units at the same current, so their
 split capacitors are about half of that version's for the same poles; W/L
@@ -310,87 +345,123 @@ Pole placement
 --------------
 
 The poles are placed from the stage bench's measured nulls, not from an
-ideal RC spread. ``make poles`` runs the stage bench without its transient
-at the locked corners and six crossings, takes each stage's null over its
-tt value, and benches/poles.py searches stage 1 and stage 2 for the best
-worst case of three ideal first-order stages over 4 to 12 MHz, with stage 3
-held at its drawn value. The figures below are from a ``make poles`` run on
-the sources of commit 2692176 (stages 1 and 2 on the schematic, stage 3 and
-the bias extracted), a design aid outside CI.
+ideal RC spread. The stage bench runs without its transient at each case,
+each stage's null is taken over its tt value, and benches/poles.py searches
+the placement for the best worst case of three ideal first-order stages
+over 4 to 12 MHz.
+
+A constant-gm bias makes the split diodes' gm track 1/R only where the
+split diode and the core's gm unit share their channel length and
+inversion level. The split units of stages 1 and 2 are long (l = 3.65 um),
+and the core's gm units are now of the same length (w = 3.3 um, l = 3.65 um
+at 11 uA a square, against the split units' 16.6), so the poles of stages 1
+and 2 follow the RC product over temperature. Stage 3's split unit (l = 1 um)
+drifts about 3 % the other way, which no single core can remove. The nulls
+over their tt values, from stage bench runs on the working sources before
+commit 41e5420 (stage 3 extracted with the final split units, the bias on
+its schematic, stages 1 and 2 with their capacitors before the last
+placement step, a design aid outside CI), beside the ideal product at the
+placed nulls of this version (3.648, 6.998 and 13.201 MHz at tt):
 
 .. list-table::
    :header-rows: 1
 
-   * - Null over tt (stage bench)
+   * - Case
      - Stage 1
      - Stage 2
      - Stage 3
-   * - ss_cold
-     - 0.868
-     - 0.888
-     - 0.848
-   * - ff_hot
-     - 1.128
-     - 1.097
-     - 1.135
-   * - ss, -40 C, 1.32 V
-     - 0.886
-     - 0.908
-     - 0.864
-   * - ff, 85 C, 1.08 V
-     - 1.092
-     - 1.059
-     - 1.110
-   * - ss, -40 C, bcs passives, 1.08 V
-     - 1.189
-     - 1.175
-     - 1.138
-   * - ff, 85 C, wcs passives, 1.08 V
-     - 0.820
-     - 0.826
-     - 0.844
+     - Ideal product, worst 4 to 12 MHz
    * - tt, -40 C
-     - 1.060
-     - 1.064
-     - 1.023
+     - 1.004
+     - 1.008
+     - 0.969
+     - 38.67 dB
    * - tt, 85 C
-     - 0.936
-     - 0.932
-     - 0.960
-
-
-The stage nulls in MHz (I block, reset code):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Stage 1
-     - Stage 2
-     - Stage 3
-   * - tt
-     - 3.76
-     - 7.27
-     - 12.35
+     - 0.968
+     - 0.962
+     - 0.994
+     - 37.97 dB
    * - ss_cold
-     - 3.26
-     - 6.46
-     - 10.47
+     - 0.808
+     - 0.829
+     - 0.791
+     - 36.69 dB
    * - ff_hot
-     - 4.24
-     - 7.97
-     - 14.01
+     - 1.177
+     - 1.143
+     - 1.185
+     - 38.01 dB
+   * - ff, bcs, -40 C, 1.32 V
+     - 1.247
+     - 1.224
+     - 1.186
+     - 37.16 dB
+   * - ff, bcs, -40 C, 1.08 V
+     - 1.225
+     - 1.201
+     - 1.168
+     - 38.75 dB
+   * - ss, wcs, 85 C, 1.08 V
+     - 0.797
+     - 0.808
+     - 0.833
+     - 37.90 dB
+   * - ss, wcs, 85 C, 1.32 V
+     - 0.823
+     - 0.837
+     - 0.851
+     - 37.90 dB
+   * - ss, -40 C, 1.32 V
+     - 0.825
+     - 0.846
+     - 0.806
+     - 38.13 dB
+   * - ff, 85 C, 1.08 V
+     - 1.137
+     - 1.100
+     - 1.161
+     - 37.54 dB
+   * - ss, -40 C, bcs passives, 1.08 V
+     - 1.129
+     - 1.117
+     - 1.077
+     - 39.10 dB
+   * - ff, 85 C, wcs passives, 1.08 V
+     - 0.847
+     - 0.851
+     - 0.875
+     - 38.02 dB
+   * - ss, 27 C, wcs passives, 1.08 V
+     - 0.817
+     - 0.833
+     - 0.829
+     - 37.96 dB
+   * - ff, 27 C, bcs passives, 1.32 V
+     - 1.226
+     - 1.198
+     - 1.206
+     - 38.57 dB
 
-At these nulls the ideal product of three first-order stages reads
-37.20 dB at the worst of the nine runs (ff, 85 C, 1.08 V, wcs passives),
-under the plan's budget of 37.4 dB.
-benches/poles.py proposes stage 1 at 3.79 MHz and stage 2 at 7.65 MHz,
-37.85 dB at the worst run (computed, not simulated). Stage 2 stays at
-7.26 MHz, the target of the trim search, because moving it would move the
-centring codes again; the filter's own rejection (irr_band in the CI run)
-reads 38.06 dB or more at the locked corners. The missed budget and the
-proposal stand in signoff/pending.
+The previous core (w = 2 um, l = 1 um units, K = 4) put the nulls at 1.060,
+1.064 and 1.023 of their tt values at -40 C and 0.936, 0.932 and 0.960 at
+85 C (``make poles`` on commit 2692176), so the locked corners, which pair
+wcs passives with -40 C and bcs with 85 C, saw part of the passives' spread
+cancelled while the other pairs saw it doubled
+(doc/failures/pole_temperature_tracking.rst).
 
+The placement was searched over these fifteen cases together with the
+high-rejection mode's cases (see High-rejection mode). The best worst case
+of the default mode alone is 37.39 dB with stage 3 at 13.33 MHz; the chosen
+placement gives up 0.7 dB of it so that the mode's steps stay within 1.30
+and 0.78 of the reference currents. Stage 3 moved from 12.33 to 13.20 MHz
+(split units from 14.93 to 14.11 um), stage 1 from 3.76 to 3.65 MHz (cs
+4.37 pF) and stage 2 from 7.27 to 7.00 MHz (cs 1.87 pF). The stage nulls at
+tt in the CI run (model bench, I block, stage 3 and the bias extracted) are
+3.648, 6.998 and 13.202 MHz.
+
+The ideal worst case, 36.69 dB at ss_cold, is under the plan's budget of
+37.4 dB and stands in signoff/pending. The filter's own figure there is
+36.16 dB (irr_band, CI run).
 
 Pole trim
 ---------
@@ -456,15 +527,15 @@ against 2.6 pF before, and 0.17 pF on trim0.
    * - Reset code
      - 17 (10001), defined once as RESET_CODE in rtl/ppf_trim.sv
    * - Pole scale at tt, code 0 to 31
-     - 0.806 to 1.263 of the reset value
+     - 0.82 to 1.23 of the reset value (gm of a split unit of stages 1 and 2 fed from the bias, op at tt, schematic, sources of 41e5420)
    * - Step, reset null over null, against the mean step
      - 0.948 to 1.062 at tt, 0.951 to 1.057 at ss_cold, 0.962 to 1.045 at ff_hot, monotonic
    * - Supply power at tt, code 0 and 31
-     - 3.18 and 6.80 mW (power bench, CI run), 4.55 mW at code 17; 6.63 mW at code 31 in the high-rejection mode
+     - 3.12 and 6.64 mW (power bench, CI run), 4.49 mW at code 17; 6.28 mW at code 31 in the high-rejection mode
 
-The steps and the pole scale are from ``make trim-codes``' trim_null sweep
-(every code at the three corners, benches/trim_steps.py, schematic) on this
-bias with the previous stages; it was not run again after the stages were merged in.
+The steps are from ``make trim-codes``' trim_null sweep (every code at the
+three corners, benches/trim_steps.py, schematic) on the previous bias core
+with the previous stages; it was not run again on this version.
 The step is taken on the reset null over the null, a figure linear in
 R_bias, since a step in per cent of the pole cannot be constant even for a
 perfect string.
@@ -483,20 +554,15 @@ Centring
 ~~~~~~~~
 
 The trim bench bisects over the code at each corner for the code whose
-stage 2 null lies nearest 7.260 MHz, the null of the design at tt and the
-reset code (trim_null deck at tt and code 17, stage 3 and the bias
-extracted) before the split units were re-sized; this version reads
-7.270 MHz there, 0.13 % off (row trim_centring_error at tt). With 7.270 MHz
-as the target, ss_cold falls midway between codes 25 and 26 (0.75 and
-0.73 % off; the CI run of commit 8e41767 failed on trim_code_offset
-there), so the target stays at 7.260 MHz, where code 25 is the clear
-nearest (0.62 against 0.87 %, computed from the nulls of those two runs). The null rises with the code, and the
-bench checks that it
-does at every code it probes. It then runs the whole filter's AC at that
-code. The worst-band figure itself is flat against a common scale, so it
-cannot steer the search. The centring codes are typed once, in the rows of
-signoff/ppf.toml that run at them, and row trim_code_offset fails when the
-search finds another code. CI run:
+stage 2 null lies nearest 6.998 MHz, the null of this version at tt and the
+reset code (trim_null deck, stage 3 extracted, the bias on its schematic,
+while designing; the CI run reads 6.998 MHz with the bias extracted). The
+null rises with the code, and the bench checks that it does at every code
+it probes. It then runs the whole filter's AC at that code. The worst-band
+figure itself is flat against a common scale, so it cannot steer the
+search. The centring codes are typed once, in the rows of signoff/ppf.toml
+that run at them, and row trim_code_offset fails when the search finds
+another code. CI run:
 
 .. list-table::
    :header-rows: 1
@@ -508,19 +574,19 @@ search finds another code. CI run:
      - Wanted gain, least
    * - tt
      - 17
-     - 7.270 MHz
-     - 38.93 dB
-     - 5.18 dB
+     - 6.998 MHz
+     - 38.37 dB
+     - 5.01 dB
    * - ss_cold
-     - 25
-     - 7.215 MHz
-     - 38.66 dB
-     - 5.52 dB
+     - 30
+     - 7.002 MHz
+     - 38.05 dB
+     - 5.47 dB
    * - ff_hot
-     - 8
-     - 7.271 MHz
-     - 39.50 dB
-     - 4.73 dB
+     - 3
+     - 6.982 MHz
+     - 38.08 dB
+     - 4.51 dB
 
 
 With the poles centred the rejection barely moves, because the reset poles
@@ -542,33 +608,33 @@ and end codes (CI run):
      - Limit
      - Figure
    * - im3_centred_ss_cold
-     - ss_cold, code 25
+     - ss_cold, code 30
      - at most -40 dBc
-     - -49.9 dBc
+     - -50.0 dBc
    * - cm_phase_margin_centred_ss_cold
-     - ss_cold, code 25
+     - ss_cold, code 30
      - at least 55 deg
-     - 64.0 deg
+     - 63.9 deg
    * - im3_centred_ff_hot
-     - ff_hot, code 8
+     - ff_hot, code 3
      - at most -40 dBc
      - -54.6 dBc
    * - cm_phase_margin_centred_ff_hot
-     - ff_hot, code 8
+     - ff_hot, code 3
      - at least 55 deg
      - 58.8 deg
    * - gain_trim_ends
      - codes 0 and 31 at tt, ss_cold, ff_hot
      - at least 0 dB
-     - 2.77 and 7.46, 1.42 and 6.67, 3.76 and 7.73 dB
+     - 2.58 and 7.24, 0.17 and 5.67, 4.16 and 7.84 dB
    * - im3_trim_ends, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot
      - codes 0 and 31 at tt, ss_cold, ff_hot
      - at most -40 dBc
-     - -50.1 and -57.1, -43.8 and -52.6, -53.9 and -43.9 dBc
+     - -49.9 and -56.9, -42.0 and -50.3, -54.4 and -41.8 dBc
    * - power_trim_ends
      - tt, codes 0 and 31
      - at most 7 mW
-     - 3.18 and 6.80 mW
+     - 3.12 and 6.64 mW
 
 At ff_hot and code 31, the top code of the fastest corner, the split units
 run at 2.25 times their nominal current. There the previous version's NMOS
@@ -576,8 +642,11 @@ output copies and cascodes ran out of room under the 0.60 V output common
 mode and IM3 read -37.9 dBc; the split units' W/L of 0.6 and the cascode
 biases that follow the units' Vdsat brought it to -43.1 dBc
 (doc/failures/output_cascode_top_code.rst, see Headroom), and -43.9 dBc with
-stage 3's split cascode bias of this version. The wider trim range raised power at code 31 from 6.47 to
-6.80 mW, 0.2 mW under the limit.
+stage 3's split cascode bias of commit 8727c9a. With the bias core of this
+version it reads -41.8 dBc (CI run), and ss_cold at code 0 reads -42.0 dBc
+IM3 and 0.17 dB of gain, the least margins of the trim's end-code rows. The
+wider trim range raised power at code 31 from 6.47 to 6.80 mW; this version
+reads 6.64 mW.
 
 The band rows (image rejection at least 35 dB and gain at least 0 dB over 4
 to 12 MHz) were run at every code at the three corners by ``make
@@ -608,8 +677,8 @@ at these codes:
 Every row of the specification holds at the reset code at every corner,
 which is where CI runs them, and at each corner's centring code (rows of
 the project's own). The end codes move the band by design; in the CI run
-the band rows read 35.30 and 36.80 dB at tt, 27.31 and 38.65 dB at ss_cold
-and 39.50 and 30.76 dB at ff_hot at codes 0 and 31.
+the band rows read 38.36 and 37.81 dB at tt, 25.75 and 38.05 dB at ss_cold
+and 38.16 and 30.15 dB at ff_hot at codes 0 and 31.
 
 
 Trim register
@@ -741,7 +810,131 @@ the stages are the same in both modes.
 The mode is trimmed once at 27 C. At each corner the trim search at 27 C,
 with the corner's process, supply and passives, finds the code, and the
 part keeps that code over temperature. Without the trim the mode misses the
-band (curve below).
+band (curve below, previous version).
+
+This version
+~~~~~~~~~~~~
+
+The bias core of commit 41e5420 makes the poles follow 1/(R C) over
+temperature much more closely (see Pole placement), and the default mode's
+poles were placed again for the wider spread of the corners, at 3.65, 7.00
+and 13.20 MHz at tt. The mode therefore needs larger steps than before. Its
+switched units now move iref1 by 1.30 and iref3 by 0.78 of their rest
+values, the bounds that the placement search was given for stage 1's range
+at ss_cold's top code and stage 3's room at low current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference current at tt, schematic (an op of the bias into three diode loads, sources of 41e5420)
+     - Default mode
+     - High-rejection mode
+   * - iref1 (XMP20, 12.06 um, on in the mode)
+     - 20.04 uA
+     - 26.04 uA (1.300)
+   * - iref2
+     - 20.04 uA
+     - 20.04 uA
+   * - iref3 (XMP22, 8.8 um, on in the default mode; fixed part 0.78)
+     - 20.05 uA
+     - 15.61 uA (0.779)
+
+The ratios were chosen with the ideal product of first-order stages over
+the stage bench's nulls (stage 3 extracted, the bias on its schematic,
+working sources before commit 41e5420): the default placement over the
+three corners, the four cases of signoff/ppf_far_corners.toml and six
+crossings, and the mode over tt, tt at -40 and 85 C, and ss and ff with
+their passives at their own temperatures with the codes found at 27 C. The
+chosen placement reads 36.69 dB worst in the default mode and 42.92 dB in
+the mode, ideal.
+
+Codes found at 27 C (trim search at 27 C, stage 3 and the bias extracted;
+the corners' codes are rows of the CI run, the crossings' were searched with
+design/crossings.toml on the sources of commit 41e5420, as ``make
+mode-codes`` runs them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, at 27 C
+     - Code
+     - Stage 2 null
+     - Centring code at the case's own temperature
+   * - tt
+     - 17
+     - 6.998 MHz
+     - 17
+   * - ss, 1.08 V, wcs (ss_cold)
+     - 31
+     - 6.994 MHz
+     - 30
+   * - ff, 1.32 V, bcs (ff_hot)
+     - 0
+     - 6.995 MHz
+     - 3
+   * - ss, 1.08 V, bcs (ss_bcs)
+     - 8
+     - 7.018 MHz
+     -
+   * - ff, 1.08 V, wcs (ff_wcs)
+     - 27
+     - 7.015 MHz
+     -
+   * - ff, 1.08 V, bcs
+     - 2
+     - 7.009 MHz
+     -
+   * - ss, 1.32 V, wcs
+     - 28
+     - 6.952 MHz
+     -
+
+Now that the poles no longer narrow with temperature at the locked
+corners, ss with wcs passives and ff with bcs passives at 27 C take the two
+end codes of the trim, so the range keeps no code to spare there
+(signoff/pending).
+
+Rows of the mode in the CI run, each corner at its own temperature with
+its code found at 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt (17)
+     - ss_cold (31)
+     - ff_hot (0)
+   * - irr_mode (at least 42 dB)
+     - 43.58
+     - 43.68
+     - 43.21
+   * - gain_mode (at least 0 dB)
+     - 5.26
+     - 5.92
+     - 4.43
+   * - im3_mode_ss_cold (at most -40 dBc)
+     -
+     - -48.1
+     -
+   * - cm_phase_margin_mode_ff_hot (at least 55 deg)
+     -
+     -
+     - 60.0
+   * - power_top_code_in_mode (at most 7 mW, code 31)
+     - 6.28
+     -
+     -
+   * - trim_write_mode_code and trim_write_mode_irr
+     - 0 and 49.83 dB
+     -
+     -
+
+At ss with wcs passives, 85 C and 1.08 V, with its code 31, the mode reads
+39.50 dB, under 42 dB (see Crossings). ``make poles-mode``, ``make
+headroom-mode``, ``make mismatch-mode``, ``make mode-switch`` and ``make
+mode-plots`` were not run on this version. The
+subsections below describe the version of commit 8727c9a, with its bias
+core and placement.
 
 Hardware
 ~~~~~~~~
@@ -1114,15 +1307,15 @@ at tt, stage 3 and the bias extracted:
    * - Figure (model bench, tt)
      - Value
    * - Model, worst image rejection 4 to 12 MHz (model_irr_band, at least 35 dB)
-     - 39.06 dB
+     - 38.49 dB
    * - Transistors, same
-     - 38.93 dB
+     - 38.37 dB
    * - Agreement (model_agreement, at most 3 dB)
-     - 0.13 dB
+     - 0.12 dB
    * - Model, 1000 mismatch draws: mean, sigma, 1st percentile, worst
-     - 38.49, 0.43, 37.24 and 36.92 dB
+     - 37.33, 0.70, 35.46 and 34.80 dB
    * - Model noise
-     - 215 uV
+     - 216 uV
 
 
 We draw the LP gain, HP gain and pole errors of each stage independently.
@@ -1132,7 +1325,7 @@ gain and a pole sigma alone made the spread about 1 dB too pessimistic
 stage2_split_cap (stage 2 given stage 1's split capacitor) takes the
 model's worst-band figure at tt to 30.07 dB (``signoff sim
 signoff/ppf.toml model --corner tt`` on a patched copy, 0.13 dB from its
-transistors, previous version). In the CI run it reads 30.96 dB.
+transistors, previous version). In the CI run it reads 29.07 dB.
 
 The model was not run at ss_cold and ff_hot on this design, and its plots
 of the earlier design were removed.
@@ -1157,13 +1350,18 @@ extracted):
      - Stage 2
      - Stage 3
    * - Null, I and Q block
-     - 3.758 and 3.758 MHz
-     - 7.270 and 7.250 MHz
-     - 12.327 and 12.389 MHz
+     - 3.648 and 3.648 MHz
+     - 6.998 and 6.980 MHz
+     - 13.202 and 13.263 MHz
    * - HP/LP vector error, I and Q block
-     - 1.16 and 1.16 %
-     - 2.35 and 2.23 %
-     - 2.38 and 2.61 %
+     - 1.15 and 1.15 %
+     - 2.29 and 2.18 %
+     - 2.59 and 2.69 %
+
+Over the fifteen cases of the placement runs of this version (see Pole
+placement) the worse block reads up to 1.62 % in stage 1, 2.88 % in stage 2
+and 3.11 % in stage 3, at ff, -40 C, 1.08 V with bcs passives. The table
+below is from the previous version.
 
 The stage bench without its transient at the nine cases of ``make poles``
 (sources of commit 2692176, stage 3 and the bias extracted, stages 1 and 2
@@ -1265,9 +1463,21 @@ the script's placement list, not LVS's.
 Bias, drawn
 -----------
 
+The core is a beta multiplier whose gm units have the length of the split
+units of stages 1 and 2 (w = 3.3 um, l = 3.65 um, 10 uA a unit at tt), two
+on the diode side and six on the wide side (K = 3), over a 3.6 kohm base
+resistor and the trim string. The wide side's NMOS cascode XMN1 is biased
+from zc, the source of a follower (XMFL) near its threshold below nbias,
+which sits near the gm units' overdrive above the resistor's drop at every
+corner and code; XMN13 lifts the cascode's source a little above zc, and a
+12.5 kohm rppd (XRZ) sinks the follower and XMN13.
+
 layout/ppf_bias.py draws the bias with IHP's PCells from one placement list,
-unit by unit. The gm units with the core diode and the replica diode form
-one NMOS row in ABBA order with dummies. The PMOS mirror units form one row
+unit by unit. The gm units and the core diode form one NMOS row, W W D W W
+D W W about the row's middle, with XMN12 at the right, a second dummy in
+its place at the left and dummies at the ends. The follower sits at the
+right of the cascode row, and XRZ, in two series segments, shares the base
+resistor's row. The PMOS mirror units form one row
 with each output's pair centred on XMP8 and dummies at the ends, and the
 PMOS cascodes another. The base resistor and the 31 trim units share one
 row with a dummy at each end, and neighbouring units join head to head on
@@ -1292,21 +1502,22 @@ off.
    * - LVS
      - match
    * - Size
-     - 181.0 by 126.9 um, 22,960 um2
+     - 181.0 by 140.7 um, 25,465 um2
    * - Extracted wiring capacitance
-     - 642 fF (sum of the extracted capacitors in the CI run's netlist)
+     - 783 fF (signoff's wiring figure)
    * - Extracted MOS devices
-     - 147
+     - 145
    * - bias_startup, extracted (tt, ss_cold, ff_hot)
-     - 20.40, 13.48 and 29.63 uA
+     - 20.04, 11.63 and 32.14 uA
    * - bias_startup_mode, extracted, mode set (tt, ss_cold, ff_hot)
-     - 17.68, 11.69 and 25.67 uA
+     - 15.62, 9.07 and 25.04 uA
 
 
 .. image:: ppf_bias_layout.png
 
-The picture is drawn by doc/layout_plots.py from the GDS of ``make layout``.
-The base resistor is drawn as one 23.52 um unit. Drawn as six series
+The picture is drawn by doc/layout_plots.py from the GDS of ``make layout``
+on commit 8727c9a, before the core changed; it was not drawn again.
+The base resistor is drawn as one 27.6 um unit. Drawn as six series
 segments it took the extracted currents about 6 % low, because each pair
 of heads adds the model's head resistance and LVS merges the segments
 (doc/failures/bias_layout_slips.rst). The mirror units are two fingers of
@@ -1344,10 +1555,10 @@ instance share one draw.
      - Worst irr_min_db
      - At or above 32 dB
    * - 20 samples at tt, schematic (irr_mismatch in ppf_schematic.toml, CI run)
-     - 35.99 dB (sample 9)
+     - 33.00 dB (sample 7)
      - 20 of 20
    * - 20 samples at tt, stage 3 and the bias extracted (irr_mismatch in ppf.toml, CI run)
-     - 35.55 dB (sample 11)
+     - 35.16 dB (sample 8)
      - 20 of 20
    * - 300 samples at tt, schematic (``make mismatch`` on the sources of commit 2692176, before stage 3's split cascode bias and the bias's mode units changed; not run again)
      - 34.58 dB (sample 154)
@@ -1595,13 +1806,15 @@ raise it):
 Crossings
 ---------
 
-The figures in this section are from the previous version (commit
-44146f6), except the headroom, which is in its own section; ``make
-crossings`` was not run again on this version. ``make crossings`` runs each
-block's shortest benches at the cases that the ranges allow and no locked
-corner holds. The passives against the
-transistors use design/crossings.toml, which CI does not run. Stage 3 and
-the bias are extracted.
+The crossings are the cases that the specification's ranges allow and no
+locked corner holds. The four cases of signoff/ppf_far_corners.toml (each
+process corner with its own passives at the other end of the temperature
+range) run their image rejection, gain and transient rows in CI (see
+Performance). The other rows were run at every crossing with the benches
+of ``make crossings`` (ac, im3, cmloop and startup, ``signoff sim
+design/crossings.toml`` at the reset code, stage 3 and the bias extracted,
+sources of commit 41e5420). The ac figures of the four far cases are the
+CI run's.
 
 .. list-table::
    :header-rows: 1
@@ -1612,48 +1825,80 @@ the bias are extracted.
      - IM3 (dBc)
      - CM margin (deg)
      - Bias (uA)
-   * - ff, 85 C, 1.08 V
-     - 39.53
-     - 5.05
-     - -49.2
-     - 73.2
-     - 29.3
-   * - ss, -40 C, 1.32 V
-     - 38.61
-     - 4.48
+   * - ff, bcs passives, -40 C, 1.32 V
+     - 36.97
+     - 5.92
      - -48.0
-     - 77.1
-     - 13.7
-   * - tt, -40 C
-     - 39.16
-     - 5.11
-     - -48.4
-     - 74.8
-     - 15.4
-   * - tt, 85 C
-     - 38.99
-     - 4.73
-     - -57.9
-     - 75.6
-     - 25.8
-   * - ss, -40 C, bcs passives, 1.08 V
-     - 38.91
-     - 5.20
-     - -47.9
-     - 72.0
-     - 18.0
-   * - ff, 85 C, wcs passives, 1.08 V
-     - 38.55
+     - 58.6
+     - 16.1
+   * - ff, bcs passives, -40 C, 1.08 V
+     - 38.52
+     - 5.27
+     - -47.6
+     - 60.7
+     - 15.8
+   * - ss, wcs passives, 85 C, 1.08 V
+     - 37.41
      - 3.79
-     - -53.6
-     - 78.2
-     - 21.7
+     - -54.3
+     - 65.3
+     - 23.2
+   * - ss, wcs passives, 85 C, 1.32 V
+     - 37.74
+     - 4.64
+     - -59.8
+     - 63.1
+     - 23.7
+   * - ff, 85 C, 1.08 V
+     - 37.11
+     - 5.30
+     - -46.8
+     - 61.2
+     - 31.5
+   * - ss, -40 C, 1.32 V
+     - 37.73
+     - 3.82
+     - -46.4
+     - 63.5
+     - 11.9
+   * - tt, -40 C
+     - 38.58
+     - 4.59
+     - -47.2
+     - 62.2
+     - 13.7
+   * - tt, 85 C
+     - 37.50
+     - 5.09
+     - -56.1
+     - 61.6
+     - 27.2
+   * - ss, -40 C, bcs passives, 1.08 V
+     - 38.96
+     - 4.60
+     - -46.9
+     - 58.6
+     - 15.9
+   * - ff, 85 C, wcs passives, 1.08 V
+     - 37.52
+     - 4.20
+     - -52.8
+     - 66.2
+     - 22.9
 
-Every row holds at every crossing. These runs are at the reset code: the
-target's rows at the trim's other codes and its stage bench were stopped
-at the crossings, and the stage bench ran there without its transient in
-``make poles`` (see Pole placement).
+Every row of the specification holds at every crossing, at the reset code
+(limits 35 dB, 0 dB, -40 dBc, 55 deg and 5 uA). The rows at the trim's
+other codes and in the high-rejection mode were not run at the crossings,
+except the mode's image rejection at the far cases below.
 
+The high-rejection mode at the far cases, each with the code found at 27 C
+for its process, supply and passives (ac_mode, ``signoff sim
+signoff/ppf.toml``, sources of 41e5420), reads 44.91 dB for ff with bcs
+passives at -40 C and 1.32 V (code 0), 45.23 dB at 1.08 V (code 2) and
+42.01 dB for ss with wcs passives at 85 C and 1.32 V (code 28), but 39.50 dB
+for ss with wcs passives at 85 C and 1.08 V (code 31), where the bias's
+wide-side cascode and pcas bias are in triode (see Headroom). The mode's 42
+dB is therefore not held there (signoff/pending).
 
 Headroom
 --------
@@ -1666,9 +1911,21 @@ code; ``make crossings`` adds the two passive crossings at 1.08 V. The state
 at rest is taken with the tones silenced (doc/failures/headroom_rest_tones.rst).
 Start-up devices and the trim switches are left out, since they sit in
 triode by design. Every device of the stages and the bias must keep 10 mV
-at rest at the reset code of every corner and crossing. Runs on the sources
-of commit 8727c9a (schematic), in the default mode; the high-rejection mode's
-cases are in its own section:
+at rest at the reset code of every corner and crossing.
+
+``make headroom`` was not run on this version. Its bias was probed alone
+(an op into three diode loads, schematic, sources of 41e5420) at tt, ss_cold
+and ff_hot at codes 0, 17 and 31 and at ff, 85 C, 1.08 V and ss, 85 C, 1.08
+V with wcs passives at codes 0, 17 and 31. At the rule's cases the wide
+side's cascode XMN1 keeps at least 20.2 mV and the gm units at least 23.0
+mV; the mirror units XMP1/XMP2 keep 3.6 mV at ss_cold and code 0, as
+before. At code 31, at ff, 85 C, 1.08 V and at ss, 85 C, 1.08 V with wcs
+passives, XMN1 and the pcas bias XMN12 sit 80 to 95 mV in triode. An ss
+part with wcs passives trimmed at 27 C takes code 31, so such a part meets
+that case in the high-rejection mode at 85 C (signoff/pending).
+
+Runs on the sources of commit 8727c9a (schematic), in the default mode; the
+high-rejection mode's cases are in its own section:
 
 .. list-table::
    :header-rows: 1
@@ -1869,32 +2126,31 @@ Limits of this version
 
 Each of these stands in signoff/pending with its figure.
 
-- The stretch rows are missed: 38.93 dB against 42 dB at typical in the
-  default mode (42.73 dB in the high-rejection mode), and 186.1 uV of noise
+- The stretch rows are missed: 38.37 dB against 42 dB at typical in the
+  default mode (43.58 dB in the high-rejection mode), and 188.7 uV of noise
   against 100 uV on the schematic.
-- The HP/LP vector error is above the plan's 1.5 % budget in stage 2 (1.97
-  to 2.52 %) and stage 3 (2.30 to 2.88 %, extracted) over the nine cases of
-  ``make poles``.
-- Outside the rule's cases some devices keep less than 10 mV at rest: the
-  bias's XMN1 at ss_cold and code 31 (6.7 mV) and its PMOS mirror units
-  at code 0 (6.5 mV), and at ff_hot
-  the output cascodes of stages 1 and 2 at code 31 (1.2 and -0.7 mV) and
-  their split cascodes at code 0 (5.7 and 5.6 mV). Stage 3's signal devices
-  go into triode at the two-tone peak at ff_hot and ff, 85 C.
-- The ideal product of the stage nulls read 37.20 dB at the worst case of
-  ``make poles`` on commit 2692176 against the plan's 37.4 dB; moving stage 2 to 7.65 MHz
-  would give 37.85 dB (computed) and was not done. In the high-rejection
-  mode it reads 41.85 dB at ff, 85 C, 1.08 V with wcs passives, a crossing.
-- In the high-rejection mode, stage 2's split cascodes at ff_hot's code 1
-  and stage 1's output copies at ff, 85 C, 1.08 V with wcs passives keep
-  7.3 mV at rest. The mode's worst of 20 mismatch samples reads 38.27 dB.
-  The mode bit's kick on pcas (69 to 91 mV extracted) is larger than the
-  plan's 30 mV.
-- A design run at ss_cold read 31.88 dB in one of 20 mismatch samples
-  (see Mismatch); the specification samples at tt, where the row holds.
-- ``make crossings`` (other than headroom), ``make vcm-range``, the stages'
-  own IM3 at ss_cold and ff_hot, ``make model-plots`` and the band part of
-  ``make trim-codes`` were not run on this version.
+- The HP/LP vector error is above the plan's 1.5 % budget in stage 2 (up to
+  2.88 %) and stage 3 (up to 3.11 %, extracted) over the placement runs.
+- The ideal product of the stage nulls reads 36.69 dB at ss_cold, the worst
+  of the placement runs, against the plan's 37.4 dB; 0.7 dB of the best
+  default placement was given up for the high-rejection mode's steps.
+- The codes found at 27 C for ss with wcs passives and ff with bcs passives
+  are the end codes 31 and 0, with no code to spare.
+- At code 31 at ss, 85 C, 1.08 V with wcs passives, and at ff, 85 C, 1.08 V,
+  the bias's XMN1 and XMN12 sit 80 to 95 mV in triode; an ss part with wcs
+  passives trimmed at 27 C runs there in the high-rejection mode when hot.
+  The bias's PMOS mirror units keep 3.6 mV at ss_cold and code 0.
+- In the high-rejection mode, ss with wcs passives at 85 C and 1.08 V reads
+  39.50 dB with its code found at 27 C, under the mode's 42 dB.
+- irr_mismatch on the schematic reads 33.00 dB, under the plan's goal of
+  34 dB (the row is 32 dB).
+- ppf's rows took 188 core-minutes in the CI run against the plan's 150, and
+  the CI run 29.8 minutes.
+- ``make headroom``, ``make headroom-mode``, ``make poles-mode``, ``make
+  mismatch``, ``make mismatch-mode``, ``make mode-switch``, ``make
+  vcm-range``, the stages' own IM3 at ss_cold and ff_hot, ``make
+  model-plots``, ``make plots`` and ``make trim-codes`` were not run on this
+  version; the sections that quote them name the commit of their run.
 - The strap resistance of stage 3's split nets is not computed.
 - Stages 1 and 2 are not drawn.
 - ppf_trim has been through the flow as a block of its own. It is not

@@ -10,6 +10,7 @@ U5 (noise), W1 to W5 (every block drawn) and X1 to X5 (half the capacitor
 area). A fourth round, before stages 1 and 2 are drawn, added Y1 to Y5
 (room at rest, trim switches, the tran records, the CI budget and the
 schematic rows), and a fifth, on the high-rejection mode, added Z1 to Z5.
+Case P1 is a fault found at corners that no locked file held.
 The table keeps each failing case, its severity, what we
 changed and the bench that shows it. The status column says whether that
 bench runs in CI now (covered), runs only as a make target outside CI
@@ -475,3 +476,9 @@ table names.
      - headroom bench in the mode at its nine cases (``make headroom-mode``)
      - partly covered: stage 3's split stack keeps at least 12.6 mV at
        every case of the mode (sources of 8727c9a)
+   * - P1
+     - ff with bcs passives cold and ss with wcs passives hot missed 35 dB; the poles drifted 12 % over temperature.
+     - high
+     - Bias gm units at the split units' length (doc/failures/pole_temperature_tracking.rst).
+     - signoff/ppf_far_corners.toml
+     - covered: 36.97 dB worst (CI run)

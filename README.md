@@ -10,7 +10,7 @@ sg13_lv devices, rppd resistors and cap_cmim capacitors for 1.08 to 1.32 V
 and -40 to 85 C.
 
 ```
-            stage 1 (3.75 MHz)    stage 2 (7.26 MHz)    stage 3 (12.33 MHz)
+            stage 1 (3.65 MHz)    stage 2 (7.00 MHz)    stage 3 (13.20 MHz)
 in_ip ----> +-------------+       +-------------+       +-------------+ ----> out_ip
 in_in ----> | LHF block I |  I    | LHF block I |  I    | LHF block I | ----> out_in
 in_qp ----> | LHF block Q | ====> | LHF block Q | ====> | LHF block Q | ----> out_qp
@@ -32,59 +32,73 @@ the schematic).
 ## Results
 
 All figures below are from one complete run of `bash .ci/run` on commit
-8727c9a in a clean clone with an empty HOME (2026-12-23), called the CI run.
-In it ppf, ppf_schematic, ppf_stage3 and ppf_bias ran to the end and each
-ended SIGNOFF PASS: every row of the specification and of the project's own
-configurations holds. The later commits change the documents, the pending
-list, the design targets of the Makefile (make mode-plots) and the headroom
-bench's reading of the mode's switched units (a design aid outside CI), not
-the circuits, the rows or the benches that they run. Clean-clone runs of
-e8851f0 and c094175 ended the same way, with every figure equal. Stage 3 and the bias are drawn, and every row of ppf
-simulates their extracted netlists with stages 1 and 2 on the schematic. The
-rows of the specification run in the default mode at the reset code of the
-pole trim.
+41e5420 in a clean clone with an empty HOME (2026-12-24), called the CI run.
+In it ppf, ppf_far_corners, ppf_schematic, ppf_stage3 and ppf_bias ran to
+the end and each ended SIGNOFF PASS: every row of the specification and of
+the project's own configurations holds. Stage 3 and the bias are drawn, and
+every row of ppf and ppf_far_corners simulates their extracted netlists
+with stages 1 and 2 on the schematic. The rows of the specification run in
+the default mode at the reset code of the pole trim, untrimmed.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Image rejection 4 to 12 MHz, stage 3 and bias extracted (irr_band) | at least 35 dB | 38.93 | 38.01 | 39.50 |
-| Image rejection, worst of 20 mismatch samples, schematic (irr_mismatch, ppf_schematic.toml) | at least 32 dB | 35.99 |  |  |
-| Same, stage 3 and bias extracted (irr_mismatch, ppf.toml) | at least 32 dB | 35.55 |  |  |
-| Image rejection at typical (irr_typical, stretch) | at least 42 dB | 38.93, missed |  |  |
-| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.18 | 4.11 | 5.89 |
-| IM3, 9.5 and 10.5 MHz at 50 mV peak each (im3) | at most -40 dBc | -53.2 | -47.7 | -54.1 |
-| Image rejection in transient (function_typical, function) | at least 35 dB | 46.27 | 37.40 | 41.92 |
-| CM loop phase margin, worst stage (cm_phase_margin) | at least 55 deg | 61.3 | 64.7 | 58.3 |
-| Bias current, least of a 1 ms ramp and a start from zero current (bias_startup) | at least 5 uA | 20.4 | 13.5 | 29.6 |
-| Supply power (power) | at most 7 mW | 4.55 |  |  |
-| Input-referred noise 4 to 12 MHz, schematic (noise, ppf_schematic.toml, stretch) | at most 100 uV | 186.1, missed |  |  |
-| Same, stage 3 and bias extracted (noise, ppf.toml, stretch) | at most 100 uV | 184.7, missed |  |  |
-| Model against transistors, worst-band rejection (model_agreement) | at most 3 dB | 0.13 |  |  |
+| Image rejection 4 to 12 MHz, stage 3 and bias extracted (irr_band) | at least 35 dB | 38.37 | 36.16 | 37.55 |
+| Image rejection, worst of 20 mismatch samples, schematic (irr_mismatch, ppf_schematic.toml) | at least 32 dB | 33.00 |  |  |
+| Same, stage 3 and bias extracted (irr_mismatch, ppf.toml) | at least 32 dB | 35.16 |  |  |
+| Image rejection at typical (irr_typical, stretch) | at least 42 dB | 38.37, missed |  |  |
+| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.01 | 3.05 | 6.19 |
+| IM3, 9.5 and 10.5 MHz at 50 mV peak each (im3) | at most -40 dBc | -53.2 | -46.2 | -53.3 |
+| Image rejection in transient (function_typical, function) | at least 35 dB | 42.47 | 35.56 | 37.58 |
+| CM loop phase margin, worst stage (cm_phase_margin) | at least 55 deg | 61.3 | 65.3 | 57.9 |
+| Bias current, least of a 1 ms ramp and a start from zero current (bias_startup) | at least 5 uA | 20.0 | 11.6 | 32.1 |
+| Supply power (power) | at most 7 mW | 4.49 |  |  |
+| Input-referred noise 4 to 12 MHz, schematic (noise, ppf_schematic.toml, stretch) | at most 100 uV | 188.7, missed |  |  |
+| Same, stage 3 and bias extracted (noise, ppf.toml, stretch) | at most 100 uV | 187.0, missed |  |  |
+| Model against transistors, worst-band rejection (model_agreement) | at most 3 dB | 0.12 |  |  |
 | Trim register testbench failures (logic_bench) | 0 | 0 |  |  |
 | Trim register outputs unknown after reset (logic_reset) | 0 | 0 |  |  |
 | Trim register routing violations (flow_violations) | 0 | 0 |  |  |
 | Trim register setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 18.94, 0.379 |  |  |
 | Trim register setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 19.48, 0.129 |  |  |
-| Stage 3 alone at its own null, extracted (stage3_null_irr, ppf_stage3.toml) | at least 35 dB | 35.74 | 36.20 | 35.72 |
-| Drawn bias alone, extracted (bias_startup, ppf_bias.toml) | at least 5 uA | 20.40 | 13.48 | 29.63 |
+| Stage 3 alone at its own null, extracted (stage3_null_irr, ppf_stage3.toml) | at least 35 dB | 35.25 | 35.51 | 35.19 |
+| Drawn bias alone, extracted (bias_startup, ppf_bias.toml) | at least 5 uA | 20.04 | 11.63 | 32.14 |
+
+The same rows at the process corners with their own passives at the other
+end of the temperature range, where the passives' spread and the poles'
+temperature drift add (signoff/ppf_far_corners.toml, same run, reset code,
+default mode, the ac bench's source and load; the transient at the two
+cases where the poles spread furthest):
+
+| Row | Limit | ff, bcs, -40 C, 1.32 V (ff_cold) | ff, bcs, -40 C, 1.08 V | ss, wcs, 85 C, 1.08 V (ss_hot) | ss, wcs, 85 C, 1.32 V |
+|---|---|---|---|---|---|
+| Image rejection 4 to 12 MHz (irr_band) | at least 35 dB | 36.97 | 38.52 | 37.41 | 37.74 |
+| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.92 | 5.27 | 3.79 | 4.64 |
+| Image rejection in transient (function) | at least 35 dB | 37.22 |  | 37.83 |  |
+
+So the filter holds 35 dB untrimmed at every corner of process with its
+passives, supply and temperature that the specification's ranges give. At
+the other crossings of those ranges every row of the specification holds
+at the reset code too (datasheet, Crossings: benches of `make crossings`
+run with `signoff sim` on the sources of 41e5420, not CI).
 
 Rows of the project's own configuration, same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Centring code found by the trim bench, against the typed code (trim_code_offset) | 0 | 17, 0 | 25, 0 | 8, 0 |
-| Stage 2 null at that code against its tt reset value (trim_centring_error) | at most 1 % | 0.13 % | 0.62 % | 0.15 % |
-| Image rejection 4 to 12 MHz at that code (trim_centred_irr) | at least 35 dB | 38.93 | 38.66 | 39.50 |
-| Wanted gain at that code (trim_centred_gain) | at least 0 dB | 5.18 | 5.52 | 4.73 |
-| IM3 at the centring code (im3_centred_*) | at most -40 dBc |  | -49.9 | -54.6 |
-| CM phase margin at the centring code (cm_phase_margin_centred_*) | at least 55 deg |  | 64.0 | 58.8 |
-| Gain at codes 0 and 31 (gain_trim_ends) | at least 0 dB | 2.77, 7.46 | 1.42, 6.67 | 3.76, 7.73 |
-| IM3 at codes 0 and 31 (im3_trim_ends at tt, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot) | at most -40 dBc | -50.1, -57.1 | -43.8, -52.6 | -53.9, -43.9 |
-| Power at codes 0 and 31 (power_trim_ends) | at most 7 mW | 3.18, 6.80 |  |  |
-| Transient rejection after a code is written through ppf_trim (trim_write_irr); 18 at tt, the centring code elsewhere | at least 35 dB | 47.84 | 43.68 | 47.93 |
+| Centring code found by the trim bench, against the typed code (trim_code_offset) | 0 | 17, 0 | 30, 0 | 3, 0 |
+| Stage 2 null at that code against its tt reset value (trim_centring_error) | at most 1 % | 0.005 % | 0.05 % | 0.23 % |
+| Image rejection 4 to 12 MHz at that code (trim_centred_irr) | at least 35 dB | 38.37 | 38.05 | 38.08 |
+| Wanted gain at that code (trim_centred_gain) | at least 0 dB | 5.01 | 5.47 | 4.51 |
+| IM3 at the centring code (im3_centred_*) | at most -40 dBc |  | -50.0 | -54.6 |
+| CM phase margin at the centring code (cm_phase_margin_centred_*) | at least 55 deg |  | 63.9 | 58.8 |
+| Gain at codes 0 and 31 (gain_trim_ends) | at least 0 dB | 2.58, 7.24 | 0.17, 5.67 | 4.16, 7.84 |
+| IM3 at codes 0 and 31 (im3_trim_ends at tt, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot) | at most -40 dBc | -49.9, -56.9 | -42.0, -50.3 | -54.4, -41.8 |
+| Power at codes 0 and 31 (power_trim_ends) | at most 7 mW | 3.12, 6.64 |  |  |
+| Transient rejection after a code is written through ppf_trim (trim_write_irr); 18 at tt, the centring code elsewhere | at least 35 dB | 41.78 | 41.84 | 41.53 |
 | Reset word before the write and written word after it, errors (trim_write_code) | 0 | 0 | 0 | 0 |
 | Trim register maximum-capacitance and maximum-slew violations, slow and fast corners (flow_electrical_violations) | 0 | 0 |  |  |
-| Model's worst-band rejection (model_irr_band) | at least 35 dB | 39.06 |  |  |
-| Start-up with the mode bit set, drawn bias (bias_startup_mode, ppf_bias.toml) | at least 5 uA | 17.68 | 11.69 | 25.67 |
+| Model's worst-band rejection (model_irr_band) | at least 35 dB | 38.49 |  |  |
+| Start-up with the mode bit set, drawn bias (bias_startup_mode, ppf_bias.toml) | at least 5 uA | 15.62 | 9.07 | 25.04 |
 
 The high-rejection mode, trimmed once at 27 C (rows of the project's own, same
 run). Each corner runs at its own temperature with the code that the trim
@@ -92,22 +106,27 @@ search finds at 27 C with the corner's process, supply and passives:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Code found at 27 C, against the typed code (trim_code_offset_27c; at tt trim_code_offset) | 0 | 17, 0 | 30, 0 | 1, 0 |
-| Image rejection 4 to 12 MHz in the mode at that code (irr_mode_*) | at least 42 dB | 42.73 | 42.60 | 43.05 |
-| Wanted gain in the mode at that code (gain_mode_*) | at least 0 dB | 5.45 | 6.73 | 4.15 |
-| IM3 in the mode, worst corner (im3_mode_ss_cold) | at most -40 dBc |  | -50.6 |  |
-| CM phase margin in the mode, worst corner (cm_phase_margin_mode_ff_hot) | at least 55 deg |  |  | 59.9 |
-| Power in the mode at code 31 (power_top_code_in_mode) | at most 7 mW | 6.63 |  |  |
-| Mode bit and reset code written through ppf_trim, word errors and transient rejection (trim_write_mode_code, trim_write_mode_irr) | 0, at least 35 dB | 0, 48.41 |  |  |
+| Code found at 27 C, against the typed code (trim_code_offset_27c; at tt trim_code_offset) | 0 | 17, 0 | 31, 0 | 0, 0 |
+| Image rejection 4 to 12 MHz in the mode at that code (irr_mode_*) | at least 42 dB | 43.58 | 43.68 | 43.21 |
+| Wanted gain in the mode at that code (gain_mode_*) | at least 0 dB | 5.26 | 5.92 | 4.43 |
+| IM3 in the mode, worst corner (im3_mode_ss_cold) | at most -40 dBc |  | -48.1 |  |
+| CM phase margin in the mode, worst corner (cm_phase_margin_mode_ff_hot) | at least 55 deg |  |  | 60.0 |
+| Power in the mode at code 31 (power_top_code_in_mode) | at most 7 mW | 6.28 |  |  |
+| Mode bit and reset code written through ppf_trim, word errors and transient rejection (trim_write_mode_code, trim_write_mode_irr) | 0, at least 35 dB | 0, 49.83 |  |  |
 
-Power at tt reads 4.55 mW in the default mode at code 17 and 6.80 and 6.63
-mW at code 31 in the default mode and in the mode. The mode's worst of 20
-mismatch samples at tt reads 38.27 dB (`make mismatch-mode`, sources of
-8727c9a, not a row).
-Untrimmed, the mode misses the band at ss_cold and ff_hot (datasheet).
+Power at tt reads 4.49 mW in the default mode at code 17 and 6.64 and 6.28
+mW at code 31 in the default mode and in the mode. The codes found at 27 C
+for ss and ff with their passives are the two end codes of the trim, so the
+range keeps no code to spare there (signoff/pending). In the mode, ss with
+wcs passives at 85 C and 1.08 V reads 39.50 dB with its code found at 27 C
+(31), under 42 dB, because the bias's wide-side cascode runs out of room
+at that code (a design run, not a row; signoff/pending). The mode's worst of
+20 mismatch samples was not run on this version.
+Untrimmed, the mode misses the band at ss_cold and ff_hot (datasheet, from
+the previous version).
 
-The planted faults are stage 3's high-pass copies (irr_band, 31.96 to 32.88
-dB over the corners), stage 2's split capacitor (model_irr_band, 30.96 dB,
+The planted faults are stage 3's high-pass copies (irr_band, 29.79 to 30.64
+dB over the corners), stage 2's split capacitor (model_irr_band, 29.07 dB,
 the model's figure), a
 capacitor unit in stage 3's layout script (LVS), the code register clocked
 on the wrong edge of cs_n (logic_bench, 620 failures), and the bias's
@@ -127,15 +146,15 @@ the device headroom.
 | Block | Drawn size | Area |
 |---|---|---|
 | ppf_stage3 | 164.5 by 292.3 um | 48,073 um2 (LVS) |
-| ppf_bias | 181.0 by 126.9 um | 22,960 um2 (LVS) |
+| ppf_bias | 181.0 by 140.7 um | 25,465 um2 (LVS) |
 | ppf_stage1, ppf_stage2 | not drawn | |
 
-The filter's schematic holds 29,163 um2 of cmim (split and CMFB capacitors
-of the three stages, without dummies, computed from the cells): 14,027 um2
-in stage 1 (four 4.26 pF split halves and 4 pF), 7,573 um2 in stage 2 (four
-1.79 pF halves and 4.2 pF) and 7,563 um2 in stage 3 (sixteen 14.93 um units
+The filter's schematic holds 29,292 um2 of cmim (split and CMFB capacitors
+of the three stages, without dummies, computed from the cells): 14,320 um2
+in stage 1 (four 4.37 pF split halves and 4 pF), 7,787 um2 in stage 2 (four
+1.87 pF halves and 4.2 pF) and 7,185 um2 in stage 3 (sixteen 14.11 um units
 and 6 pF), against about 105,000 um2 in a passive RC polyphase network with
-the same poles. The kit recommends at most 174,800 um2 of MIM on a chip
+the poles of the previous version (within 2 % of these). The kit recommends at most 174,800 um2 of MIM on a chip
 (rule MIM.gR). Stage 3's drawn dummy ring adds to its figure.
 
 ## Use
@@ -163,9 +182,9 @@ while cs_n is low, the mode bit first and then the code MSB first, taken
 when cs_n rises if the frame had exactly six bits, and an active-low
 asynchronous reset to the default mode and code 17, the one definition of
 the reset code (the decks take it from `benches/trim_code.inc`, which a test
-holds to the register). The centring codes, 25 at ss_cold and 8 at ff_hot,
-and the high-rejection mode's codes found at 27 C, 17 at tt, 30 at ss_cold
-and 1 at ff_hot, are typed once, in the rows of `signoff/ppf.toml` that run
+holds to the register). The centring codes, 30 at ss_cold and 3 at ff_hot,
+and the high-rejection mode's codes found at 27 C, 17 at tt, 31 at ss_cold
+and 0 at ff_hot, are typed once, in the rows of `signoff/ppf.toml` that run
 at them. The mode is trimmed once at 27 C: a part in the mode keeps the code
 that the trim search finds for it at 27 C. The datasheet is [doc/datasheet.rst](doc/datasheet.rst),
 and the review of the plan with the run that covers each finding is
@@ -206,19 +225,19 @@ with `signoff sim signoff/ppf.toml BENCH --corner tt`.
 pytest, and calls `make test`, which builds the GDS of stage 3 and the bias
 (`make layout`, under build/gds, never committed) before signoff runs.
 
-The CI run took 16.6 minutes (995 s) on 8 cores with nothing else running:
-pytest 39 s, the layouts a few seconds, then the four configurations side by
-side, ppf 950 s (its rows 856 s and its three planted faults 93 s),
-ppf_stage3 68 s, ppf_bias 68 s and ppf_schematic 54 s. ppf's rows add up to
-96 core-minutes over 73 runs (budget 150), and the longest run is trim_write
-at ff_hot (4.5 minutes); its faults add 2.3 core-minutes (`python3
-design/run_times.py build/signoff/ppf/spec` and `.../faults` after `make
-test`). The high-rejection mode added nine runs (three ac, one each of im3,
-cmloop and power, two trim searches at 27 C and one trim_write). ppf's
-netlist simulates 1,475 MOS devices (budget 2,000): the extractions of stage
-3 and the bias, one a finger, and 168 schematic instances in each of stages
-1 and 2 (design/device_count.py on the CI run's netlist, as `make
-device-count` runs it).
+The CI run took 29.8 minutes (1787 s) on 8 cores with nothing else running:
+pytest 59 s, the layouts a few seconds, then the five configurations side by
+side, ppf 1718 s (its faults 132 s), ppf_far_corners 467 s, ppf_bias 213 s,
+ppf_stage3 195 s and ppf_schematic 158 s. ppf's rows add up to 188
+core-minutes over 73 runs, against the plan's budget of 150, and the
+longest run is im3 at tt (8.1 minutes); its faults add 3.7 core-minutes
+(`python3 design/run_times.py build/signoff/ppf/spec` and `.../faults` after
+`make test`). These are wall times of each run while five configurations
+shared the 8 cores, so they count the waiting too; the missed budget stands
+in `signoff/pending`. ppf's netlist simulates 1,473 MOS devices (budget
+2,000): the extractions of stage 3 and the bias, one a finger, and 168
+schematic instances in each of stages 1 and 2 (design/device_count.py on
+the CI run's netlist, as `make device-count` runs it).
 
 Other targets are design aids, run outside CI:
 
@@ -255,7 +274,7 @@ Other targets are design aids, run outside CI:
 | rtl/ | ppf_trim.sv, its testbench, reset test and d_cosim wrapper |
 | flow/ | the OpenROAD flow script for ppf_trim, its settings and SDC |
 | layout/ | ppf_stage3.py and ppf_bias.py, the klayout.db scripts, and placement.py, their shared helpers |
-| signoff/ | ppf.toml, ppf_schematic.toml, ppf_stage3.toml and ppf_bias.toml, their locked limits and the pending list |
+| signoff/ | ppf.toml, ppf_far_corners.toml, ppf_schematic.toml, ppf_stage3.toml and ppf_bias.toml, the locked limits and the pending list |
 | design/ | configurations and scripts for the design aids that CI does not run, with device_count.py and run_times.py for the CI budget |
 | tests/ | tests of the project's measurement scripts, their cases, and the planted faults |
 | doc/ | datasheet, review table, failure notes, plots |
