@@ -2145,7 +2145,7 @@ Each of these stands in signoff/pending with its figure.
 - irr_mismatch on the schematic reads 33.00 dB, under the plan's goal of
   34 dB (the row is 32 dB).
 - ppf's rows took 188 core-minutes in the CI run against the plan's 150, and
-  the CI run 29.8 minutes.
+  the CI run 29.8 minutes; a second clean-clone run took 34.4 minutes.
 - ``make headroom``, ``make headroom-mode``, ``make poles-mode``, ``make
   mismatch``, ``make mismatch-mode``, ``make mode-switch``, ``make
   vcm-range``, the stages' own IM3 at ss_cold and ff_hot, ``make

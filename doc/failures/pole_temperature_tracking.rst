@@ -40,23 +40,28 @@ Attempts
       under a replica cascode). The drift of stages 1 and 2 fell from
       +7.0/-5.0 % to +2.8/-2.0 % and stage 3's to -0.6/0.0 %, but the long
       units' higher Vgs left the wide side's cascode XMN1 36 mV in triode at
-      ss_cold and code 31, and at ff, 85 C, 1.08 V and code 17 the wide side's
-      stack had 13 mV for its two devices together.
+      ss_cold and code 31.
    2. The same without the wide side's cascode (its drain on pbias). Every
       device kept its room, but the core's gm moved by 4.6 % between 1.08 and
       1.32 V at tt and by 10.8 % from -40 to 85 C, worse than the cascoded
       core's 7.0 %.
-   3. Core gm units of w = 3.3 um, l = 3.65 um at 11 uA a square, K = 3, and
-      the wide side's drain set by a follower: XMFL near threshold puts zc
-      about the gm units' overdrive above the resistor's drop at every corner
-      and code, and XMN13 lifts the cascode's source a little above zc. The
-      replica's old stack of a gm unit's Vgs had followed the long units'
-      threshold, which rises at ss and -40 C while pbias falls. A gm unit as
-      the follower's sink sat in triode at ff_hot, so the sink is an rppd of
-      12.5 kohm. This is the adopted fix.
+   3. The same units, K = 2.5, with the wide side's drain set by a follower:
+      XMFL near threshold puts zc about the gm units' overdrive above the
+      resistor's drop at every corner and code, and XMN13 lifts the
+      cascode's source a little above zc. The replica's old stack of a gm
+      unit's Vgs had followed the long units' threshold, which rises at ss
+      and -40 C while pbias falls. The margins now tracked over the corners,
+      but at ff, 85 C, 1.08 V and code 17 the wide side's stack had 13 mV for
+      XMN1 and the gm units together, because the dense units' overdrive
+      took the room.
+   4. Core gm units of w = 3.3 um, l = 3.65 um at 11 uA a square, K = 3, the
+      follower bias of attempt 3 with XMN1 widened to 12 um, and an rppd of
+      12.5 kohm as the follower's sink, since a gm unit there sat in triode
+      at ff_hot. This is the adopted fix. The lower density costs about 1 %
+      of the tracking of stages 1 and 2.
 
 Fix
-   With the third bias the stage nulls at tt move by 1.004 and 0.968
+   With the adopted bias the stage nulls at tt move by 1.004 and 0.968
    (stage 1), 1.008 and 0.962 (stage 2) and 0.969 and 0.994 (stage 3) of
    their 27 C values at -40 and 85 C (stage bench without its transient,
    stage 3 extracted, bias on its schematic, working sources before the

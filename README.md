@@ -234,7 +234,10 @@ longest run is im3 at tt (8.1 minutes); its faults add 3.7 core-minutes
 (`python3 design/run_times.py build/signoff/ppf/spec` and `.../faults` after
 `make test`). These are wall times of each run while five configurations
 shared the 8 cores, so they count the waiting too; the missed budget stands
-in `signoff/pending`. ppf's netlist simulates 1,473 MOS devices (budget
+in `signoff/pending`. A second clean-clone run, of 2a3562f (documents and
+the pending list only changed after 41e5420), ended the same way with
+every figure equal, but took 34.4 minutes (2061 s, ppf's rows 219
+core-minutes), past the 30-minute aim. ppf's netlist simulates 1,473 MOS devices (budget
 2,000): the extractions of stage 3 and the bias, one a finger, and 168
 schematic instances in each of stages 1 and 2 (design/device_count.py on
 the CI run's netlist, as `make device-count` runs it).
