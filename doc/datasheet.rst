@@ -1893,7 +1893,7 @@ except the mode's image rejection at the far cases below.
 
 The high-rejection mode at the far cases, each with the code found at 27 C
 for its process, supply and passives (ac_mode, ``signoff sim
-signoff/ppf.toml``, sources of 41e5420), reads 44.91 dB for ff with bcs
+signoff/ppf.toml``, sources of 41e5420, stage 3 and the bias extracted), reads 44.91 dB for ff with bcs
 passives at -40 C and 1.32 V (code 0), 45.23 dB at 1.08 V (code 2) and
 42.01 dB for ss with wcs passives at 85 C and 1.32 V (code 28), but 39.50 dB
 for ss with wcs passives at 85 C and 1.08 V (code 31), where the bias's

@@ -120,7 +120,8 @@ for ss and ff with their passives are the two end codes of the trim, so the
 range keeps no code to spare there (signoff/pending). In the mode, ss with
 wcs passives at 85 C and 1.08 V reads 39.50 dB with its code found at 27 C
 (31), under 42 dB, because the bias's wide-side cascode runs out of room
-at that code (a design run, not a row; signoff/pending). The mode's worst of
+at that code (ac_mode by `signoff sim` on the sources of 41e5420, stage 3
+and the bias extracted, not a row; signoff/pending). The mode's worst of
 20 mismatch samples was not run on this version.
 Untrimmed, the mode misses the band at ss_cold and ff_hot (datasheet, from
 the previous version).
