@@ -1,10 +1,17 @@
 .subckt ppf_stage3 vdd vss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn vcm iref cm_sense cm_in
 
-* REFERENCE DIODE
-XRD1 iref iref vss vss sg13_lv_nmos w=5u l=2u ng=1    ; 1 uA/um at L2, unit of every tail
-XRD2 iref iref vss vss sg13_lv_nmos w=5u l=2u ng=1
-XRD3 iref iref vss vss sg13_lv_nmos w=5u l=2u ng=1
-XRD4 iref iref vss vss sg13_lv_nmos w=5u l=2u ng=1
+* REFERENCE, DRAIN AT THE TAILS' DRAIN VOLTAGE
+* The tails' drains sit at the input common mode less the input devices' Vgs. A plain diode held the
+* reference's drain at its Vgs, 0.15 V above the tails' at ss_cold, and the tails' current then followed
+* the common mode by 3.2 % for 50 mV there, which moved stage 3's null by 1.9 %. A replica of the input
+* devices, its gate on vcm, puts the reference's drain where the tails' are. Where the tails' drains sit
+* above the reference's Vgs (tt, ff_hot), the replica leaves saturation and the reference's drain stays
+* 26 to 82 mV below the tails'.
+XRD1 sref iref vss vss sg13_lv_nmos w=5u l=2u ng=1    ; 1 uA/um at L2, unit of every tail
+XRD2 sref iref vss vss sg13_lv_nmos w=5u l=2u ng=1
+XRD3 sref iref vss vss sg13_lv_nmos w=5u l=2u ng=1
+XRD4 sref iref vss vss sg13_lv_nmos w=5u l=2u ng=1
+XRR iref vcm sref vss sg13_lv_nmos w=20u l=0.5u ng=4  ; input devices' density, 1 uA/um in 5 um fingers
 
 * PMOS REFERENCE
 XBS vbp iref vss vss sg13_lv_nmos w=10u l=2u ng=2    ; 10 uA sink

@@ -28,14 +28,14 @@ ROWS = [
          top=['vss', 'sqn', 'sin', 'sqp', 'sip'],
          bottom=['iref']),
 
-    # input quad, reference diode and current sinks, CMFB pair
+    # input quad, reference with its replica of the input devices, current sinks, CMFB pair
     dict(kind='nmos', units=['DUMMY', 'XINIP1', 'XINQP1', 'XININ1', 'XINQN1',
                              'XINQN2', 'XININ2', 'XINQP2', 'XINIP2', 'DUMMY', '|',
-                             'XRD1', 'XRD2', 'XRD3', 'XRD4', 'XBS', 'XBCS', 'XBOS', 'XCET', '|',
+                             'XRD1', 'XRD2', 'XRD3', 'XRD4', 'XRR', 'XBS', 'XBCS', 'XBOS', 'XCET', '|',
                              'XCEA', 'XCEB'],
-         top=['vss', 'sip iref vbp ctail', 'dip vbpc cda', 'sqp ctl', 'dqp xs', 'sin', 'din', 'sqn',
-              'dqn'],
-         bottom=['in_ip iref vcm', 'in_qp cm_in', 'in_in', 'in_qn']),
+         top=['vss', 'sip sref vbp ctail', 'dip iref vbpc cda', 'sqp ctl', 'dqp xs', 'sin', 'din',
+              'sqn', 'dqn'],
+         bottom=['in_ip iref', 'in_qp cm_in', 'in_in vcm', 'in_qn']),
 
     # split diodes with low-pass and high-pass copies
     dict(kind='nmos', units=['DUMMY', 'XHNQP1', 'XHNIP1', 'XLPQN1', 'XLPIN1', 'XHNQN1', 'XHNIN1',
@@ -168,8 +168,9 @@ rows = block.add_rows(ROWS)
 # STRAPS AND ROW STACK
 
 half = max(row.width for row in rows) / 2
-POWER = {'vss': [-half + 0.5, -half / 3, half / 3 + 1.5],
-         'vdd': [-half / 3 - 1.5, half / 3, half - 0.5]}
+# The right-hand inner pair sits 1 um further in, clear of the ctl strap.
+POWER = {'vss': [-half + 0.5, -half / 3, half / 3 + 0.5],
+         'vdd': [-half / 3 - 1.5, half / 3 - 1.0, half - 0.5]}
 straps = dict(STRAPS)
 for net, xs in POWER.items():
     straps[net] = [snap(x) for x in xs]
