@@ -78,14 +78,14 @@ XSDIN2 zin nin vss vss sg13_lv_nmos w=1u l=1u ng=1
 XSDCIN nin vbnc zin vss sg13_lv_nmos w=20u l=0.35u ng=4
 
 * I BLOCK, SPLIT CAPACITORS
-XCSIP1 nip vss cap_cmim w=14.11u l=14.11u  ; quarter of cs, null near 13.2 MHz extracted, common-centroid array
-XCSIP2 nip vss cap_cmim w=14.11u l=14.11u
-XCSIP3 nip vss cap_cmim w=14.11u l=14.11u
-XCSIP4 nip vss cap_cmim w=14.11u l=14.11u
-XCSIN1 nin vss cap_cmim w=14.11u l=14.11u
-XCSIN2 nin vss cap_cmim w=14.11u l=14.11u
-XCSIN3 nin vss cap_cmim w=14.11u l=14.11u
-XCSIN4 nin vss cap_cmim w=14.11u l=14.11u
+XCSIP1 nip vss cap_cmim w=14.36u l=14.36u  ; quarter of cs, null near 13.08 MHz extracted, common-centroid array
+XCSIP2 nip vss cap_cmim w=14.36u l=14.36u
+XCSIP3 nip vss cap_cmim w=14.36u l=14.36u
+XCSIP4 nip vss cap_cmim w=14.36u l=14.36u
+XCSIN1 nin vss cap_cmim w=14.36u l=14.36u
+XCSIN2 nin vss cap_cmim w=14.36u l=14.36u
+XCSIN3 nin vss cap_cmim w=14.36u l=14.36u
+XCSIN4 nin vss cap_cmim w=14.36u l=14.36u
 
 * I BLOCK, LOW-PASS COPIES
 XLPIP1 uip nip vss vss sg13_lv_nmos w=2u l=1u ng=2      ; nine units of two split units, M/ks = 9
@@ -193,14 +193,14 @@ XSDQN2 zqn nqn vss vss sg13_lv_nmos w=1u l=1u ng=1
 XSDCQN nqn vbnc zqn vss sg13_lv_nmos w=20u l=0.35u ng=4
 
 * Q BLOCK, SPLIT CAPACITORS
-XCSQP1 nqp vss cap_cmim w=14.11u l=14.11u
-XCSQP2 nqp vss cap_cmim w=14.11u l=14.11u
-XCSQP3 nqp vss cap_cmim w=14.11u l=14.11u
-XCSQP4 nqp vss cap_cmim w=14.11u l=14.11u
-XCSQN1 nqn vss cap_cmim w=14.11u l=14.11u
-XCSQN2 nqn vss cap_cmim w=14.11u l=14.11u
-XCSQN3 nqn vss cap_cmim w=14.11u l=14.11u
-XCSQN4 nqn vss cap_cmim w=14.11u l=14.11u
+XCSQP1 nqp vss cap_cmim w=14.36u l=14.36u
+XCSQP2 nqp vss cap_cmim w=14.36u l=14.36u
+XCSQP3 nqp vss cap_cmim w=14.36u l=14.36u
+XCSQP4 nqp vss cap_cmim w=14.36u l=14.36u
+XCSQN1 nqn vss cap_cmim w=14.36u l=14.36u
+XCSQN2 nqn vss cap_cmim w=14.36u l=14.36u
+XCSQN3 nqn vss cap_cmim w=14.36u l=14.36u
+XCSQN4 nqn vss cap_cmim w=14.36u l=14.36u
 
 * Q BLOCK, LOW-PASS COPIES
 XLPQP1 uqp nqp vss vss sg13_lv_nmos w=2u l=1u ng=2

@@ -4,7 +4,7 @@ sys.path.insert(0, 'layout')
 
 from placement import Block, snap  # noqa: E402
 
-CAP_UNIT = 14.11   # split capacitor unit side (um), XCS*
+CAP_UNIT = 14.36   # split capacitor unit side (um), XCS*
 CMFB_CAP = 63.25   # CMFB capacitor side (um), XCCC
 
 SCHEMATIC = 'cells/ppf_stage3.spice'
