@@ -19,7 +19,9 @@ units, which moves every pole by one common scale. The code is held by a
 small register, ppf_trim, written through a three-wire serial port. A
 sixth bit of the register sets a high-rejection mode, which moves stages 1
 and 3 towards stage 2 through their reference currents and, once the trim
-has centred the poles at 27 C, holds 42 dB over 4 to 12 MHz at every corner.
+has centred the poles at 27 C, holds 42 dB over 4 to 12 MHz at tt, ss_cold
+and ff_hot (39.52 dB at ss with wcs passives, 85 C, 1.08 V, see
+High-rejection mode).
 
 Stage 3 (layout/ppf_stage3.py) and the bias (layout/ppf_bias.py) are drawn,
 and every row of the filter simulates their extracted netlists, with stages
