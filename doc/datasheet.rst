@@ -26,14 +26,16 @@ High-rejection mode).
 Stage 3 (layout/ppf_stage3.py) and the bias (layout/ppf_bias.py) are drawn,
 and every row of the filter simulates their extracted netlists, with stages
 1 and 2 on the schematic. The row figures are from a run of ``bash
-.ci/run`` on commit 41e5420 in a clean clone with an empty HOME
+.ci/run`` on commit f7844e9 in a clean clone with an empty HOME
 (2026-12-24), called the CI run below. In it ppf, ppf_far_corners,
 ppf_schematic, ppf_stage3 and ppf_bias each ended SIGNOFF PASS. Other
 figures come from the make targets and ``signoff sim`` runs named beside
 them, each with the commit of its sources. Commit 41e5420 changed the bias
 core, the split capacitors and the codes (see Pole placement and Bias,
-drawn), so a figure named by an earlier commit describes the previous
-circuit and was not run again on this version unless the text says so.
+drawn), and commits 34ea580 and 702ae5b stage 3's reference and split
+capacitor (see Input common mode), so a figure named by an earlier commit
+describes a previous circuit and was not run again on this version unless
+the text says so.
 
 Ports
 -----
@@ -77,13 +79,13 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Input and output common mode
-     - 0.60 V nominal, the vcm input; on the previous version the ac, im3, cmloop and power rows held from 0.55 to 0.65 V (see Input common mode)
+     - 0.60 V nominal, the vcm input; every row of the ac, tran, im3, cmloop and power benches holds from 0.55 to 0.65 V (see Input common mode)
    * - Source
      - 1 kohm differential (500 ohm a leg)
    * - Load
      - 2 pF differential on I and on Q
    * - Supply power at tt, reset code
-     - 4.55 mW at 1.2 V (power bench, CI run)
+     - 4.56 mW at 1.2 V (power bench, CI run)
 
 
 Performance
@@ -104,38 +106,38 @@ stage 3 and the bias extracted.
      - ff_hot
    * - Image rejection, worst 4 to 12 MHz (ac)
      - at least 35 dB
-     - 38.37 dB
-     - 36.16 dB
-     - 37.55 dB
+     - 38.43 dB
+     - 37.84 dB
+     - 38.04 dB
    * - Same, worst of 20 mismatch samples (ac), schematic (ppf_schematic.toml)
      - at least 32 dB
-     - 33.00 dB (sample 7)
+     - 33.40 dB (sample 7)
      -
      -
    * - Same, stage 3 and the bias extracted (ppf.toml)
      - at least 32 dB
-     - 35.16 dB (sample 8)
+     - 35.32 dB (sample 8)
      -
      -
    * - Wanted gain, least over 4 to 12 MHz (ac)
      - at least 0 dB
-     - 5.01 dB
-     - 3.05 dB
-     - 6.19 dB
+     - 5.05 dB
+     - 3.22 dB
+     - 6.22 dB
    * - Image rejection in transient, worse of 4 and 12 MHz (tran)
      - at least 35 dB
-     - 42.47 dB
-     - 35.56 dB
-     - 37.58 dB
+     - 43.20 dB
+     - 37.47 dB
+     - 38.13 dB
    * - IM3, two tones of 50 mV peak (im3)
      - at most -40 dBc
-     - -53.2 dBc
-     - -46.2 dBc
+     - -53.4 dBc
+     - -46.7 dBc
      - -53.3 dBc
    * - CM loop phase margin, worst stage (cmloop)
      - at least 55 deg
-     - 61.3 deg
-     - 65.3 deg
+     - 61.1 deg
+     - 64.8 deg
      - 57.9 deg
    * - Bias current, least of a 1 ms supply ramp and a start from the zero-current state (startup)
      - at least 5 uA
@@ -144,7 +146,7 @@ stage 3 and the bias extracted.
      - 32.1 uA
    * - Supply power (power)
      - at most 7 mW
-     - 4.49 mW
+     - 4.56 mW
      -
      -
    * - Model against transistors, worst-band rejection (model)
@@ -169,7 +171,7 @@ stage 3 and the bias extracted.
      -
    * - Image rejection at typical (ac, stretch)
      - at least 42 dB
-     - 38.37 dB, missed (43.58 dB in the high-rejection mode)
+     - 38.43 dB, missed (43.70 dB in the high-rejection mode)
      -
      -
    * - Input-referred noise 4 to 12 MHz (noise, stretch), schematic (ppf_schematic.toml)
@@ -194,7 +196,8 @@ they were not drawn again for this version.
 At the process corners with their own passives at the other end of the
 temperature range the passives' spread and the poles' temperature drift
 add. signoff/ppf_far_corners.toml runs the same ac bench and the transient
-there, at the reset code in the default mode (CI run, stage 3 and the bias
+there, and at ss_cold at both ends of the stated input common-mode range,
+at the reset code in the default mode (CI run, stage 3 and the bias
 extracted):
 
 .. list-table::
@@ -205,26 +208,37 @@ extracted):
      - Wanted gain (ac, at least 0 dB)
      - Image rejection in transient (tran, at least 35 dB)
    * - ff, bcs passives, -40 C, 1.32 V (ff_cold)
-     - 36.97 dB
-     - 5.92 dB
-     - 37.22 dB
+     - 37.04 dB
+     - 5.95 dB
+     - 37.28 dB
    * - ff, bcs passives, -40 C, 1.08 V
-     - 38.52 dB
-     - 5.27 dB
+     - 38.59 dB
+     - 5.30 dB
      -
    * - ss, wcs passives, 85 C, 1.08 V (ss_hot)
-     - 37.41 dB
-     - 3.79 dB
-     - 37.83 dB
+     - 37.53 dB
+     - 3.85 dB
+     - 37.87 dB
    * - ss, wcs passives, 85 C, 1.32 V
-     - 37.74 dB
-     - 4.64 dB
+     - 37.76 dB
+     - 4.70 dB
+     -
+   * - ss_cold, input common mode and vcm 0.55 V (ss_cold_cm055)
+     - 37.72 dB
+     - 3.21 dB
+     -
+   * - ss_cold, input common mode and vcm 0.65 V (ss_cold_cm065)
+     - 37.99 dB
+     - 3.22 dB
      -
 
 With these and the locked corners the filter holds 35 dB untrimmed at
 every corner of process with its passives, supply and temperature. Before
 the bias core was changed the first two cases read 32.74 and 33.85 dB and
-ss_hot 33.81 dB (doc/failures/pole_temperature_tracking.rst).
+ss_hot 33.81 dB (doc/failures/pole_temperature_tracking.rst), and before
+stage 3's reference took the tails' drain voltage ss_cold read 34.90 dB at
+0.55 V (doc/failures/tail_common_mode.rst).
+
 
 The rows of the project's own configuration (the trim at its centring and
 end codes, the high-rejection mode, the mixed-signal write and the model's
@@ -260,10 +274,10 @@ noise row is out of reach inside the power rows (see Noise).
 Capacitor area
 --------------
 
-On this version the schematic holds 29,292 um2 of cmim (computed from the
+On this version the schematic holds 29,407 um2 of cmim (computed from the
 cells, dummies not counted): stage 1 has four 4.37 pF split halves and a
 4 pF CMFB capacitor (14,320 um2), stage 2 four 1.87 pF halves and 4.2 pF
-(7,787 um2), and stage 3 sixteen 14.11 um units and 6 pF (7,185 um2). The
+(7,787 um2), and stage 3 sixteen 14.36 um units and 6 pF (7,300 um2). The
 denser split units of stages 1 and 2 (W/L = 0.6, see Headroom) have about
 half the gm of the w = 4 um, l = 2 um units at the same current, so their
 split capacitors are about half of that version's for the same poles; W/L
@@ -358,12 +372,12 @@ inversion level. The split units of stages 1 and 2 are long (l = 3.65 um),
 and the core's gm units are now of the same length (w = 3.3 um, l = 3.65 um
 at 11 uA a square, against the split units' 16.6), so the poles of stages 1
 and 2 follow the RC product over temperature. Stage 3's split unit (l = 1 um)
-drifts about 3 % the other way, which no single core can remove. The nulls
-over their tt values, from stage bench runs on the working sources before
-commit 41e5420 (stage 3 extracted with the final split units, the bias on
-its schematic, stages 1 and 2 with their capacitors before the last
-placement step, a design aid outside CI), beside the ideal product at the
-placed nulls of this version (3.648, 6.998 and 13.201 MHz at tt):
+drifts up to 2 % the other way, which no single core can remove. The nulls
+over their tt values, from stage bench runs on the sources of 702ae5b
+(without the transient, stage 3 and the bias extracted, stages 1 and 2 on
+the schematic, ``make poles``'s cases and the far corners by ``signoff
+sim``, a design aid outside CI), with the ideal product at the placed nulls
+of this version (3.648, 6.998 and 13.081 MHz at tt):
 
 .. list-table::
    :header-rows: 1
@@ -374,75 +388,75 @@ placed nulls of this version (3.648, 6.998 and 13.201 MHz at tt):
      - Stage 3
      - Ideal product, worst 4 to 12 MHz
    * - tt, -40 C
-     - 1.004
+     - 1.003
      - 1.008
-     - 0.969
-     - 38.67 dB
+     - 0.981
+     - 38.65 dB
    * - tt, 85 C
      - 0.968
      - 0.962
-     - 0.994
-     - 37.97 dB
+     - 0.989
+     - 38.39 dB
    * - ss_cold
      - 0.808
-     - 0.829
-     - 0.791
-     - 36.69 dB
+     - 0.827
+     - 0.824
+     - 37.92 dB
    * - ff_hot
-     - 1.177
-     - 1.143
-     - 1.185
-     - 38.01 dB
+     - 1.178
+     - 1.145
+     - 1.175
+     - 38.59 dB
    * - ff, bcs, -40 C, 1.32 V
-     - 1.247
-     - 1.224
-     - 1.186
-     - 37.16 dB
+     - 1.248
+     - 1.226
+     - 1.180
+     - 37.18 dB
    * - ff, bcs, -40 C, 1.08 V
-     - 1.225
-     - 1.201
-     - 1.168
-     - 38.75 dB
+     - 1.226
+     - 1.203
+     - 1.162
+     - 38.76 dB
    * - ss, wcs, 85 C, 1.08 V
      - 0.797
-     - 0.808
-     - 0.833
-     - 37.90 dB
+     - 0.807
+     - 0.837
+     - 37.98 dB
    * - ss, wcs, 85 C, 1.32 V
      - 0.823
-     - 0.837
-     - 0.851
-     - 37.90 dB
+     - 0.836
+     - 0.856
+     - 37.93 dB
    * - ss, -40 C, 1.32 V
      - 0.825
-     - 0.846
-     - 0.806
-     - 38.13 dB
+     - 0.845
+     - 0.840
+     - 37.91 dB
    * - ff, 85 C, 1.08 V
-     - 1.137
-     - 1.100
-     - 1.161
-     - 37.54 dB
+     - 1.138
+     - 1.102
+     - 1.151
+     - 38.12 dB
    * - ss, -40 C, bcs passives, 1.08 V
      - 1.129
-     - 1.117
-     - 1.077
-     - 39.10 dB
+     - 1.118
+     - 1.125
+     - 38.84 dB
    * - ff, 85 C, wcs passives, 1.08 V
      - 0.847
      - 0.851
-     - 0.875
-     - 38.02 dB
+     - 0.866
+     - 38.29 dB
    * - ss, 27 C, wcs passives, 1.08 V
      - 0.817
-     - 0.833
-     - 0.829
-     - 37.96 dB
+     - 0.832
+     - 0.844
+     - 37.91 dB
    * - ff, 27 C, bcs passives, 1.32 V
-     - 1.226
-     - 1.198
-     - 1.206
-     - 38.57 dB
+     - 1.227
+     - 1.199
+     - 1.196
+     - 38.59 dB
 
 The previous core (w = 2 um, l = 1 um units, K = 4) put the nulls at 1.060,
 1.064 and 1.023 of their tt values at -40 C and 0.936, 0.932 and 0.960 at
@@ -451,19 +465,24 @@ wcs passives with -40 C and bcs with 85 C, saw part of the passives' spread
 cancelled while the other pairs saw it doubled
 (doc/failures/pole_temperature_tracking.rst).
 
-The placement was searched over these fifteen cases together with the
-high-rejection mode's cases (see High-rejection mode). The best worst case
-of the default mode alone is 37.39 dB with stage 3 at 13.33 MHz; the chosen
-placement gives up 0.7 dB of it so that the mode's steps stay within 1.30
-and 0.78 of the reference currents. Stage 3 moved from 12.33 to 13.20 MHz
-(split units from 14.93 to 14.11 um), stage 1 from 3.76 to 3.65 MHz (cs
-4.37 pF) and stage 2 from 7.27 to 7.00 MHz (cs 1.87 pF). The stage nulls at
-tt in the CI run (model bench, I block, stage 3 and the bias extracted) are
-3.648, 6.998 and 13.202 MHz.
+Stage 3's reference takes its drain from a replica of its input devices
+(see Input common mode), so its tails copy the reference at their own drain
+voltage. Its null at ss_cold rose from 0.791 to 0.824 of its tt value, and
+its split units grew from 14.11 to 14.36 um, which moved its null at tt from
+13.20 to 13.08 MHz and kept the high-rejection mode at ss with wcs passives
+and 85 C at or above its earlier figures (39.52 and 42.09 dB at 1.08 and
+1.32 V; doc/failures/tail_common_mode.rst). Stages 1 and 2
+keep the placement that was searched over these cases together with the
+mode's (see High-rejection mode): stage 1 at 3.65 MHz (cs 4.37 pF) and
+stage 2 at 7.00 MHz (cs 1.87 pF). The stage nulls at tt in the CI run
+(model bench, I block, stage 3 and the bias extracted) are 3.648, 6.998 and 13.081 MHz.
 
-The ideal worst case, 36.69 dB at ss_cold, is under the plan's budget of
-37.4 dB and stands in signoff/pending. The filter's own figure there is
-36.16 dB (irr_band, CI run).
+The ideal worst case, 37.18 dB for ff with bcs passives at -40 C and
+1.32 V, is under the plan's budget of 37.4 dB and stands in
+signoff/pending; benches/poles.py with stage 3 held proposes stage 1 at
+3.618 and stage 2 at 6.961 MHz for 37.78 dB, which would move the trim's
+target and codes. The filter's own figure there is 37.04 dB, and its
+least at the locked corners 37.84 dB (irr_band, CI run).
 
 Pole trim
 ---------
@@ -533,7 +552,7 @@ against 2.6 pF before, and 0.17 pF on trim0.
    * - Step, reset null over null, against the mean step
      - 0.948 to 1.062 at tt, 0.951 to 1.057 at ss_cold, 0.962 to 1.045 at ff_hot, monotonic
    * - Supply power at tt, code 0 and 31
-     - 3.12 and 6.64 mW (power bench, CI run), 4.49 mW at code 17; 6.28 mW at code 31 in the high-rejection mode
+     - 3.15 and 6.79 mW (power bench, CI run), 4.56 mW at code 17; 6.37 mW at code 31 in the high-rejection mode
 
 The steps are from ``make trim-codes``' trim_null sweep (every code at the
 three corners, benches/trim_steps.py, schematic) on the previous bias core
@@ -577,18 +596,18 @@ another code. CI run:
    * - tt
      - 17
      - 6.998 MHz
-     - 38.37 dB
-     - 5.01 dB
+     - 38.43 dB
+     - 5.05 dB
    * - ss_cold
      - 30
      - 7.002 MHz
-     - 38.05 dB
-     - 5.47 dB
+     - 37.81 dB
+     - 5.63 dB
    * - ff_hot
      - 3
      - 6.982 MHz
-     - 38.08 dB
-     - 4.51 dB
+     - 38.64 dB
+     - 4.52 dB
 
 
 With the poles centred the rejection barely moves, because the reset poles
@@ -612,11 +631,11 @@ and end codes (CI run):
    * - im3_centred_ss_cold
      - ss_cold, code 30
      - at most -40 dBc
-     - -50.0 dBc
+     - -50.8 dBc
    * - cm_phase_margin_centred_ss_cold
      - ss_cold, code 30
      - at least 55 deg
-     - 63.9 deg
+     - 63.4 deg
    * - im3_centred_ff_hot
      - ff_hot, code 3
      - at most -40 dBc
@@ -624,19 +643,19 @@ and end codes (CI run):
    * - cm_phase_margin_centred_ff_hot
      - ff_hot, code 3
      - at least 55 deg
-     - 58.8 deg
+     - 58.7 deg
    * - gain_trim_ends
      - codes 0 and 31 at tt, ss_cold, ff_hot
      - at least 0 dB
-     - 2.58 and 7.24, 0.17 and 5.67, 4.16 and 7.84 dB
+     - 2.61 and 7.30, 0.36 and 5.83, 4.17 and 7.88 dB
    * - im3_trim_ends, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot
      - codes 0 and 31 at tt, ss_cold, ff_hot
      - at most -40 dBc
-     - -49.9 and -56.9, -42.0 and -50.3, -54.4 and -41.8 dBc
+     - -50.0 and -57.2, -42.3 and -51.2, -54.4 and -41.6 dBc
    * - power_trim_ends
      - tt, codes 0 and 31
      - at most 7 mW
-     - 3.12 and 6.64 mW
+     - 3.15 and 6.79 mW
 
 At ff_hot and code 31, the top code of the fastest corner, the split units
 run at 2.25 times their nominal current. There the previous version's NMOS
@@ -645,10 +664,10 @@ mode and IM3 read -37.9 dBc; the split units' W/L of 0.6 and the cascode
 biases that follow the units' Vdsat brought it to -43.1 dBc
 (doc/failures/output_cascode_top_code.rst, see Headroom), and -43.9 dBc with
 stage 3's split cascode bias of commit 8727c9a. With the bias core of this
-version it reads -41.8 dBc (CI run), and ss_cold at code 0 reads -42.0 dBc
-IM3 and 0.17 dB of gain, the least margins of the trim's end-code rows. The
+version it reads -41.6 dBc (CI run), and ss_cold at code 0 reads -42.3 dBc
+IM3 and 0.36 dB of gain, the least margins of the trim's end-code rows. The
 wider trim range raised power at code 31 from 6.47 to 6.80 mW; this version
-reads 6.64 mW.
+reads 6.79 mW.
 
 The band rows (image rejection at least 35 dB and gain at least 0 dB over 4
 to 12 MHz) were run at every code at the three corners by ``make
@@ -679,8 +698,9 @@ at these codes:
 Every row of the specification holds at the reset code at every corner,
 which is where CI runs them, and at each corner's centring code (rows of
 the project's own). The end codes move the band by design; in the CI run
-the band rows read 38.36 and 37.81 dB at tt, 25.75 and 38.05 dB at ss_cold
-and 38.16 and 30.15 dB at ff_hot at codes 0 and 31.
+the band rows read 37.71 and 37.88 dB at tt, 26.41 and 37.81 dB at ss_cold
+and 38.73 and 30.20 dB at ff_hot at codes 0 and 31.
+
 
 
 Trim register
@@ -779,29 +799,29 @@ code 17, so that only the mode changes the outputs. CI run:
      - 17
      - 18
      - 18
-     - 47.84 dB
+     - 42.42 dB
    * - tt, mode bit written
      - 17, default mode
      - 17, high-rejection mode
      - 17, high-rejection mode
-     - 48.41 dB
+     - 47.92 dB
    * - ss_cold
      - 17
-     - 25
-     - 25
-     - 43.68 dB
+     - 30
+     - 30
+     - 41.67 dB
    * - ff_hot
      - 17
-     - 8
-     - 8
-     - 47.93 dB
+     - 3
+     - 3
+     - 42.95 dB
 
 
 High-rejection mode
 -------------------
 
 The default mode places the poles so that 35 dB holds at every corner
-untrimmed, which spreads them over the corners' tracking and leaves 38.9 dB
+untrimmed, which spreads them over the corners' tracking and leaves 38.4 dB
 at tt. Once the trim has centred stage 2's null, only temperature moves the
 poles much, and a narrower placement reaches 42 dB. The mode bit raises
 stage 1's reference current and lowers stage 3's, which moves their nulls
@@ -820,7 +840,8 @@ This version
 The bias core of commit 41e5420 makes the poles follow 1/(R C) over
 temperature much more closely (see Pole placement), and the default mode's
 poles were placed again for the wider spread of the corners, at 3.65, 7.00
-and 13.20 MHz at tt. The mode therefore needs larger steps than before. Its
+and 13.20 MHz at tt (stage 3 at 13.08 MHz since its reference change). The
+mode therefore needs larger steps than before. Its
 switched units now move iref1 by 1.30 and iref3 by 0.78 of their rest
 values, the bounds that the placement search was given for stage 1's range
 at ss_cold's top code and stage 3's room at low current.
@@ -907,32 +928,33 @@ its code found at 27 C:
      - ss_cold (31)
      - ff_hot (0)
    * - irr_mode (at least 42 dB)
-     - 43.58
-     - 43.68
-     - 43.21
+     - 43.70
+     - 43.37
+     - 43.96
    * - gain_mode (at least 0 dB)
-     - 5.26
-     - 5.92
+     - 5.30
+     - 6.08
      - 4.43
    * - im3_mode_ss_cold (at most -40 dBc)
      -
-     - -48.1
+     - -49.0
      -
    * - cm_phase_margin_mode_ff_hot (at least 55 deg)
      -
      -
-     - 60.0
+     - 59.9
    * - power_top_code_in_mode (at most 7 mW, code 31)
-     - 6.28
+     - 6.37
      -
      -
    * - trim_write_mode_code and trim_write_mode_irr
-     - 0 and 49.83 dB
+     - 0 and 47.92 dB
+
      -
      -
 
 At ss with wcs passives, 85 C and 1.08 V, with its code 31, the mode reads
-39.50 dB, under 42 dB (see Crossings). ``make poles-mode``, ``make
+39.52 dB, under 42 dB (see Crossings). ``make poles-mode``, ``make
 headroom-mode``, ``make mismatch-mode``, ``make mode-switch`` and ``make
 mode-plots`` were not run on this version. The
 subsections below describe the version of commit 8727c9a, with its bias
@@ -1309,13 +1331,13 @@ at tt, stage 3 and the bias extracted:
    * - Figure (model bench, tt)
      - Value
    * - Model, worst image rejection 4 to 12 MHz (model_irr_band, at least 35 dB)
-     - 38.49 dB
+     - 38.55 dB
    * - Transistors, same
-     - 38.37 dB
+     - 38.43 dB
    * - Agreement (model_agreement, at most 3 dB)
      - 0.12 dB
    * - Model, 1000 mismatch draws: mean, sigma, 1st percentile, worst
-     - 37.33, 0.70, 35.46 and 34.80 dB
+     - 37.45, 0.70, 35.56 and 34.85 dB
    * - Model noise
      - 216 uV
 
@@ -1327,7 +1349,7 @@ gain and a pole sigma alone made the spread about 1 dB too pessimistic
 stage2_split_cap (stage 2 given stage 1's split capacitor) takes the
 model's worst-band figure at tt to 30.07 dB (``signoff sim
 signoff/ppf.toml model --corner tt`` on a patched copy, 0.13 dB from its
-transistors, previous version). In the CI run it reads 29.07 dB.
+transistors, previous version). In the CI run it reads 29.24 dB.
 
 The model was not run at ss_cold and ff_hot on this design, and its plots
 of the earlier design were removed.
@@ -1354,15 +1376,16 @@ extracted):
    * - Null, I and Q block
      - 3.648 and 3.648 MHz
      - 6.998 and 6.980 MHz
-     - 13.202 and 13.263 MHz
+     - 13.081 and 13.144 MHz
    * - HP/LP vector error, I and Q block
      - 1.15 and 1.15 %
-     - 2.29 and 2.18 %
-     - 2.59 and 2.69 %
+     - 2.28 and 2.18 %
+     - 2.51 and 2.65 %
 
 Over the fifteen cases of the placement runs of this version (see Pole
-placement) the worse block reads up to 1.62 % in stage 1, 2.88 % in stage 2
-and 3.11 % in stage 3, at ff, -40 C, 1.08 V with bcs passives. The table
+placement) the worse block reads up to 1.60 % in stage 1, 2.81 % in stage 2
+and 3.10 % in stage 3, at ff, -40 C, 1.08 V with bcs passives. The table
+
 below is from the previous version.
 
 The stage bench without its transient at the nine cases of ``make poles``
@@ -1426,7 +1449,7 @@ Stage 3 alone, extracted
 The stage3 bench (signoff/ppf_stage3.toml) drives stage 3 from stage 2
 through the 1 kohm source, loads it with 2 pF, solves stage 3's two-by-two
 response from a wanted and an image run, and gives its rejection at its own
-null. CI run, extracted: 35.74, 36.20 and 35.72 dB at tt, ss_cold and
+null. CI run, extracted: 35.58, 35.76 and 35.53 dB at tt, ss_cold and
 ff_hot, against 35 dB (36.15, 36.30 and 35.80 dB on commit 2692176, before
 its split cascode bias followed the replica's overdrive alone). Its matching repair is planned with the drawing of stages 1
 and 2.
@@ -1441,11 +1464,11 @@ and 2.
    * - LVS
      - match
    * - Size
-     - 164.5 by 292.3 um, 48,073 um2
+     - 169.0 by 292.3 um, 49,394 um2
    * - Extracted wiring capacitance
-     - 4,688 fF (sum of the extracted capacitors in the CI run's netlist)
+     - 4,701 fF (sum of the extracted capacitors in the CI run's netlist)
    * - Extracted MOS devices
-     - 992 (1,578 before the cascodes went to 10 um fingers)
+     - 996 (1,578 before the cascodes went to 10 um fingers)
 
 
 .. image:: ppf_stage3_layout.png
@@ -1455,7 +1478,7 @@ The picture is drawn from the GDS of ``make layout`` by doc/layout_plots.py
 BAAB in two rows, with a dummy at each row end. The 16 split capacitor
 units form one common-centroid square with a dummy ring and equal top-plate
 wiring. The single split copy of each half cannot share a centroid, so the
-four sit mirrored about the middle of their row. The area is 1.85 times the
+four sit mirrored about the middle of their row. The area is 2.20 times the
 plan's 150 by 150 um, because the rows that carry the split, copy and
 output nodes keep 0.45 um between their Metal2 lanes. With 0.25 um the
 stage measured 34.4 dB at its null (doc/failures/stage3_wiring_coupling.rst).
@@ -1557,10 +1580,10 @@ instance share one draw.
      - Worst irr_min_db
      - At or above 32 dB
    * - 20 samples at tt, schematic (irr_mismatch in ppf_schematic.toml, CI run)
-     - 33.00 dB (sample 7)
+     - 33.40 dB (sample 7)
      - 20 of 20
    * - 20 samples at tt, stage 3 and the bias extracted (irr_mismatch in ppf.toml, CI run)
-     - 35.16 dB (sample 8)
+     - 35.32 dB (sample 8)
      - 20 of 20
    * - 300 samples at tt, schematic (``make mismatch`` on the sources of commit 2692176, before stage 3's split cascode bias and the bias's mode units changed; not run again)
      - 34.58 dB (sample 154)
@@ -1593,7 +1616,7 @@ Noise
 
 The noise bench integrates the filter's output noise over 4 to 12 MHz and
 refers it to the input by the wanted-sequence gain. The CI run reads
-186.2 uV on the schematic (ppf_schematic.toml) and 184.7 uV with stage 3
+188.7 uV on the schematic (ppf_schematic.toml) and 187.0 uV with stage 3
 and the bias extracted (ppf.toml). The budget below is from the previous
 version (``make noise-budget``, commit 44146f6), not run again. ``make noise-budget``
 runs it once at tt with every block on its schematic and splits it into
@@ -1688,17 +1711,25 @@ against 7 mW (doc/failures/noise_stretch.rst).
 Input common mode and supply
 ----------------------------
 
-The figures in this section are from the previous version (commit
-44146f6); ``make vcm-range`` and ``make supply`` were not run on this one.
 The benches set the input common mode and vcm from one parameter. ``make
 vcm-range`` runs the filter's benches at other values at each corner's
-reset and centring codes and prints signoff's own verdict on each row.
-The ac, im3, cmloop and power benches hold every row at 0.55 and 0.65 V
-at the reset code and at each corner's centring code (``make vcm-range``
-with VCM_BENCHES=ac,im3,cmloop,power, one run a corner and voltage). The
-tran bench was not run away from 0.60 V, which signoff/pending lists. IM3
-at ss_cold and the centring code sets the lower edge, at -44.1 dBc for
-0.55 V. The range was not explored past 0.55 and 0.65 V on this design.
+reset and centring codes and prints signoff's own verdict on each row. On
+the sources of 702ae5b (stage 3 and the bias extracted, stages 1 and 2 on
+the schematic, one run a corner, code and voltage, ``design/vcm_range.py``
+as ``make vcm-range`` runs it, split by corner and voltage to share the
+cores) every row of the ac, tran, im3, cmloop and power benches holds at
+0.55 and 0.65 V, at the reset code and at each corner's centring code. CI
+runs irr_band and gain_band at ss_cold at 0.55 and 0.65 V itself
+(ss_cold_cm055 and ss_cold_cm065 of signoff/ppf_far_corners.toml, see
+Performance). IM3 at ss_cold and the centring code sets the lower edge, at
+-46.1 dBc for 0.55 V. The range was not explored past 0.55 and 0.65 V.
+
+Stage 3's reference takes its drain from a replica of the input devices
+with its gate on vcm, so its tails copy the reference at their own drain
+voltage and its null holds over the range (12.44, 12.45 and 12.46 MHz at
+ss_cold for 0.55, 0.60 and 0.65 V, stage bench, schematic, sources of
+34ea580). The tails of stages 1 and 2 copy a plain diode, and their nulls
+still move by 1.9 % for 50 mV at ss_cold (doc/failures/tail_common_mode.rst).
 
 .. list-table::
    :header-rows: 1
@@ -1708,79 +1739,93 @@ at ss_cold and the centring code sets the lower edge, at -44.1 dBc for
      - irr_band (dB)
      - gain_band (dB)
      - im3 (dBc)
+     - function (dB)
      - cm_phase_margin (deg)
      - power (mW)
    * - tt, code 17
      - 0.55
-     - 39.01
-     - 4.99
-     - -54.9
-     - 74.6
-     - 4.44
+     - 38.33
+     - 5.11
+     - -54.0
+     - 42.36
+     - 59.8
+     - 4.52
    * - tt, code 17
      - 0.65
-     - 39.10
-     - 4.94
-     - -53.8
-     - 75.5
+     - 38.50
+     - 5.00
+     - -53.4
+     - 43.00
+     - 62.5
      - 4.61
    * - ss_cold, code 17
      - 0.55
-     - 37.60
-     - 3.73
-     - -49.2
-     - 77.0
-     -
+     - 37.72
+     - 3.21
+     - -47.2
+     - 37.25
+     - 62.6
+     - -
    * - ss_cold, code 17
      - 0.65
-     - 38.83
-     - 3.82
+     - 37.99
+     - 3.22
+     - -46.9
+     - 37.71
+     - 67.1
+     - -
+   * - ss_cold, code 30
+     - 0.55
+     - 37.64
+     - 5.75
+     - -46.1
+     - 40.58
+     - 61.5
+     - -
+   * - ss_cold, code 30
+     - 0.65
+     - 37.96
+     - 5.57
+     - -50.0
+     - 42.63
+     - 65.4
+     - -
+   * - ff_hot, code 17
+     - 0.55
+     - 37.96
+     - 6.27
      - -47.7
-     - 78.2
-     -
-   * - ss_cold, code 28
-     - 0.55
-     - 38.60
-     - 5.74
-     - -44.1
-     - 76.5
-     -
-   * - ss_cold, code 28
-     - 0.65
-     - 38.72
-     - 5.63
-     - -50.5
-     - 77.8
-     -
-   * - ff_hot, code 17
-     - 0.55
-     - 39.47
-     - 5.81
-     - -57.8
-     - 72.3
-     -
+     - 38.08
+     - 57.2
+     - -
    * - ff_hot, code 17
      - 0.65
-     - 38.99
-     - 5.71
-     - -56.7
-     - 72.7
-     -
-   * - ff_hot, code 6
+     - 38.08
+     - 6.15
+     - -55.8
+     - 38.13
+     - 58.7
+     - -
+   * - ff_hot, code 3
      - 0.55
-     - 39.54
-     - 4.37
-     - -54.8
-     - 72.8
-     -
-   * - ff_hot, code 6
+     - 38.59
+     - 4.54
+     - -52.9
+     - 43.40
+     - 57.8
+     - -
+   * - ff_hot, code 3
      - 0.65
-     - 39.56
-     - 4.38
-     - -55.0
-     - 73.3
-     -
+     - 38.65
+     - 4.50
+     - -55.2
+     - 42.42
+     - 59.7
+     - -
 
+
+The supply figures below are from the previous version (commit 44146f6);
+``make supply`` was not run on this one.
 
 ``make supply`` puts 1 V of AC on vdd with the inputs at their DC through
 the 1 kohm source and gives the differential output per volt on vdd, the
@@ -1815,7 +1860,7 @@ range) run their image rejection, gain and transient rows in CI (see
 Performance). The other rows were run at every crossing with the benches
 of ``make crossings`` (ac, im3, cmloop and startup, ``signoff sim
 design/crossings.toml`` at the reset code, stage 3 and the bias extracted,
-sources of commit 41e5420). The ac figures of the four far cases are the
+sources of commit 702ae5b). The ac figures of the four far cases are the
 CI run's.
 
 .. list-table::
@@ -1828,62 +1873,62 @@ CI run's.
      - CM margin (deg)
      - Bias (uA)
    * - ff, bcs passives, -40 C, 1.32 V
-     - 36.97
-     - 5.92
-     - -48.0
-     - 58.6
+     - 37.04
+     - 5.95
+     - -48.1
+     - 58.4
      - 16.1
    * - ff, bcs passives, -40 C, 1.08 V
-     - 38.52
-     - 5.27
-     - -47.6
-     - 60.7
+     - 38.59
+     - 5.30
+     - -47.7
+     - 60.6
      - 15.8
    * - ss, wcs passives, 85 C, 1.08 V
-     - 37.41
-     - 3.79
-     - -54.3
+     - 37.53
+     - 3.85
+     - -54.2
      - 65.3
      - 23.2
    * - ss, wcs passives, 85 C, 1.32 V
-     - 37.74
-     - 4.64
-     - -59.8
-     - 63.1
+     - 37.76
+     - 4.70
+     - -60.3
+     - 62.9
      - 23.7
    * - ff, 85 C, 1.08 V
-     - 37.11
-     - 5.30
-     - -46.8
+     - 37.60
+     - 5.32
+     - -46.7
      - 61.2
      - 31.5
    * - ss, -40 C, 1.32 V
-     - 37.73
-     - 3.82
-     - -46.4
-     - 63.5
+     - 37.79
+     - 3.99
+     - -47.0
+     - 62.9
      - 11.9
    * - tt, -40 C
-     - 38.58
-     - 4.59
-     - -47.2
-     - 62.2
+     - 38.55
+     - 4.67
+     - -47.5
+     - 61.9
      - 13.7
    * - tt, 85 C
-     - 37.50
-     - 5.09
-     - -56.1
-     - 61.6
+     - 37.89
+     - 5.12
+     - -56.2
+     - 61.5
      - 27.2
    * - ss, -40 C, bcs passives, 1.08 V
-     - 38.96
-     - 4.60
-     - -46.9
-     - 58.6
+     - 38.54
+     - 4.75
+     - -47.5
+     - 58.1
      - 15.9
    * - ff, 85 C, wcs passives, 1.08 V
-     - 37.52
-     - 4.20
+     - 38.12
+     - 4.21
      - -52.8
      - 66.2
      - 22.9
@@ -1895,9 +1940,9 @@ except the mode's image rejection at the far cases below.
 
 The high-rejection mode at the far cases, each with the code found at 27 C
 for its process, supply and passives (ac_mode, ``signoff sim
-signoff/ppf.toml``, sources of 41e5420, stage 3 and the bias extracted), reads 44.91 dB for ff with bcs
-passives at -40 C and 1.32 V (code 0), 45.23 dB at 1.08 V (code 2) and
-42.01 dB for ss with wcs passives at 85 C and 1.32 V (code 28), but 39.50 dB
+signoff/ppf.toml``, sources of 702ae5b, stage 3 and the bias extracted), reads 43.28 dB for ff with bcs
+passives at -40 C and 1.32 V (code 0), 44.41 dB at 1.08 V (code 2) and
+42.09 dB for ss with wcs passives at 85 C and 1.32 V (code 28), but 39.52 dB
 for ss with wcs passives at 85 C and 1.08 V (code 31), where the bias's
 wide-side cascode and pcas bias are in triode (see Headroom). The mode's 42
 dB is therefore not held there (signoff/pending).
@@ -2019,7 +2064,7 @@ units 6.5 mV at code 0; at ff_hot
 and code 31 the NMOS output cascodes of stages 1 and 2 keep 1.2 and -0.7 mV
 and at code 0 their split cascodes 5.7 and 5.6 mV. Stage 3's signal devices
 go into triode at the two-tone peak at ff_hot and at ff, 85 C, where IM3
-still reads -54.1 dBc at the reset code and -43.9 dBc at code 31 (CI run).
+still reads -53.3 dBc at the reset code and -41.6 dBc at code 31 (CI run).
 
 The split-diode drains of every stage now follow the split units' Vdsat
 (doc/failures/output_cascode_top_code.rst). In stages 1 and 2 the split
@@ -2078,9 +2123,9 @@ Sizing
      - 8.8 kohm
      - 6 kohm
    * - Split capacitor
-     - 4.26 pF (four 26.7 um squares)
-     - 1.79 pF (four 17.3 um squares)
-     - 1.34 pF (four 14.93 um squares)
+     - 4.37 pF (four 27.0 um squares)
+     - 1.87 pF (four 17.7 um squares)
+     - 1.24 pF (four 14.36 um squares)
    * - Load to the star
      - 4.33 kohm
      - 5.64 kohm
@@ -2094,8 +2139,8 @@ Sizing
 PMOS mirrors and cascodes run at 1 uA/um, the CMFB shares and loads at
 0.5 uA/um. The NMOS split diodes and their copies run at 16.6 uA a square in
 stages 1 and 2 (w = 2.2 um, l = 3.65 um units) and 10 uA a square in stage 3
-(w = 1 um, l = 1 um), against the bias core's 5 uA a square (w = 2 um,
-l = 1 um). The NMOS cascodes run at L = 0.35 um, at 0.5 uA/um in stages 1
+(w = 1 um, l = 1 um), against the bias core's 11 uA a square (w = 3.3 um,
+l = 3.65 um). The NMOS cascodes run at L = 0.35 um, at 0.5 uA/um in stages 1
 and 2 and 1 uA/um in stage 3, and unmatched devices (cascodes, tails) use
 fingers of 5 to 10 um. Every
 unit of a mirror has its reference's finger width, because the kit's
@@ -2122,20 +2167,24 @@ Polyphase Filter and Its Application in RF Double-Quadrature Receivers"
   pass by lambda times any drain-voltage difference.
 - Each stage has its own continuous-time CMFB loop, since the loads carry
   no common-mode current and the outputs are high impedance.
+- Stage 3's reference takes its drain from a replica of the input devices
+  whose gate is on vcm, so its tails copy the reference at their own drain
+  voltage over the input common-mode range
+  (doc/failures/tail_common_mode.rst).
 
 Limits of this version
 ----------------------
 
 Each of these stands in signoff/pending with its figure.
 
-- The stretch rows are missed: 38.37 dB against 42 dB at typical in the
-  default mode (43.58 dB in the high-rejection mode), and 188.7 uV of noise
+- The stretch rows are missed: 38.43 dB against 42 dB at typical in the
+  default mode (43.70 dB in the high-rejection mode), and 188.7 uV of noise
   against 100 uV on the schematic.
 - The HP/LP vector error is above the plan's 1.5 % budget in stage 2 (up to
-  2.88 %) and stage 3 (up to 3.11 %, extracted) over the placement runs.
-- The ideal product of the stage nulls reads 36.69 dB at ss_cold, the worst
-  of the placement runs, against the plan's 37.4 dB; 0.7 dB of the best
-  default placement was given up for the high-rejection mode's steps.
+  2.81 %) and stage 3 (up to 3.10 %, extracted) over the placement runs.
+- The ideal product of the stage nulls reads 37.18 dB for ff with bcs
+  passives at -40 C and 1.32 V, the worst of the placement runs, against
+  the plan's 37.4 dB.
 - The codes found at 27 C for ss with wcs passives and ff with bcs passives
   are the end codes 31 and 0, with no code to spare.
 - At code 31 at ss, 85 C, 1.08 V with wcs passives, and at ff, 85 C, 1.08 V,
@@ -2143,15 +2192,13 @@ Each of these stands in signoff/pending with its figure.
   passives trimmed at 27 C runs there in the high-rejection mode when hot.
   The bias's PMOS mirror units keep 3.6 mV at ss_cold and code 0.
 - In the high-rejection mode, ss with wcs passives at 85 C and 1.08 V reads
-  39.50 dB with its code found at 27 C, under the mode's 42 dB.
-- irr_mismatch on the schematic reads 33.00 dB, under the plan's goal of
+  39.52 dB with its code found at 27 C, under the mode's 42 dB.
+- irr_mismatch on the schematic reads 33.40 dB, under the plan's goal of
   34 dB (the row is 32 dB).
-- ppf's rows took 188 core-minutes in the CI run against the plan's 150, and
-  the CI run 29.8 minutes; a second clean-clone run took 34.4 minutes.
 - ``make headroom``, ``make headroom-mode``, ``make poles-mode``, ``make
-  mismatch``, ``make mismatch-mode``, ``make mode-switch``, ``make
-  vcm-range``, the stages' own IM3 at ss_cold and ff_hot, ``make
-  model-plots``, ``make plots`` and ``make trim-codes`` were not run on this
+  mismatch``, ``make mismatch-mode``, ``make mode-switch``, the stages' own
+  IM3 at ss_cold and ff_hot, ``make model-plots``, ``make plots`` (apart
+  from the layout pictures) and ``make trim-codes`` were not run on this
   version; the sections that quote them name the commit of their run.
 - The strap resistance of stage 3's split nets is not computed.
 - Stages 1 and 2 are not drawn.

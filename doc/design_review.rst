@@ -10,7 +10,8 @@ U5 (noise), W1 to W5 (every block drawn) and X1 to X5 (half the capacitor
 area). A fourth round, before stages 1 and 2 are drawn, added Y1 to Y5
 (room at rest, trim switches, the tran records, the CI budget and the
 schematic rows), and a fifth, on the high-rejection mode, added Z1 to Z5.
-Case P1 is a fault found at corners that no locked file held.
+Cases P1 and P2 are faults found at corners and common modes that no locked
+file held.
 The table keeps each failing case, its severity, what we
 changed and the bench that shows it. The status column says whether that
 bench runs in CI now (covered), runs only as a make target outside CI
@@ -57,7 +58,7 @@ table names.
        ``ac`` at ff_hot
      - partly covered (``make poles``, ``make stage``): the budget is 1.5 %
        a stage. The model bench of the CI run gives the worse of the I and
-       Q block at tt as 1.16, 2.35 and 2.53 % in stages 1 to 3 (stage 3
+       Q block at tt as 1.15, 2.28 and 2.65 % in stages 1 to 3 (stage 3
        extracted). Stages 2 and 3 stay above the budget at every corner and
        are listed in signoff/pending; every row holds
    * - R3
@@ -137,7 +138,7 @@ table names.
        the 100 uVrms stretch row.
      - low
      - Recorded, not chased before the binding rows.
-     - ``noise`` at tt (186.2 uV on the schematic and 184.7 uV extracted in the CI run), ``make noise-budget``
+     - ``noise`` at tt (188.7 uV on the schematic and 187.0 uV extracted in the CI run), ``make noise-budget``
        with each device's share
      - covered (stretch row unmet, listed in signoff/pending; see U4)
    * - H1
@@ -173,7 +174,7 @@ table names.
      - rows im3_centred_ss_cold and cm_phase_margin_centred_ss_cold in
        signoff/ppf.toml (im3 and cmloop at code 25), and ``make headroom``
        (Vds minus Vdsat of every device at codes 17, 25 and 31 at ss_cold)
-     - covered by the rows: -49.9 dBc and 63.5 deg at code 25 (CI run);
+     - covered by the rows: -50.8 dBc and 63.4 deg at code 30 (CI run);
        the headroom is partly covered (``make headroom``): the bias's XMN1
        keeps 6.7 mV at code 31, listed in signoff/pending
    * - T2
@@ -185,8 +186,8 @@ table names.
      - rows gain_trim_ends and im3_trim_ends with its ss_cold and ff_hot
        rows (codes 0 and 31 at every corner) and power_trim_ends (tt), and ``make trim-codes`` (band rows
        at every code and corner)
-     - covered: gain at least 1.42 dB, power 3.17 and 6.80 mW, IM3 at most
-       -43.1 dBc (ff_hot, code 31) at the six cases (CI run)
+     - covered: gain at least 0.36 dB, power 3.15 and 6.79 mW, IM3 at most
+       -41.6 dBc (ff_hot, code 31) at the six cases (CI run)
    * - T3
      - The worst-band figure is flat against a common pole scale, so a
        search for the best rejection picks an arbitrary code.
@@ -233,7 +234,7 @@ table names.
      - high
      - Dropped. Stage 3 keeps ks = 0.2.
      - row power_trim_ends at codes 0 and 31
-     - covered: 3.18 and 6.80 mW at codes 0 and 31 (CI run)
+     - covered: 3.15 and 6.79 mW at codes 0 and 31 (CI run)
    * - U2
      - The proposed stage 3 split capacitor left out the split node's own
        capacitance (about 36 % MOS and wiring).
@@ -331,7 +332,7 @@ table names.
      - The bias core keeps its l = 1 um gm unit; the length offset is
        absorbed by the pole placement.
      - ``make poles``; irr_band at every corner
-     - covered: irr_band 38.92, 38.06 and 39.48 dB at tt, ss_cold and ff_hot (CI run)
+     - covered: irr_band 38.43, 37.84 and 38.04 dB at tt, ss_cold and ff_hot (CI run)
    * - X3
      - The longer unit's lower threshold leaves the split diodes' cascodes
        in triode at ff, 85 C.
@@ -353,7 +354,7 @@ table names.
      - medium
      - The figure is taken from one ``make noise-budget`` run.
      - ``make noise-budget``; noise (stretch) printed by CI
-     - covered: 185.4 uV (schematic, tt, CI run)
+     - covered: 188.7 uV (schematic, tt, CI run)
    * - X5
      - The copies' fT falls as 1/L^2 and adds HP/LP phase error at the
        stage nulls.
@@ -393,7 +394,7 @@ table names.
        the flow prints its capacitance and slew violations.
      - trim_centring_error and trim_code_offset at every corner;
        flow_electrical_violations; ``make trim-codes`` (every step)
-     - covered by the rows (CI run: null error at most 0.36 %, offsets 0,
+     - covered by the rows (CI run: null error at most 0.23 %, offsets 0,
        no capacitance or slew violation); every step within 0.948 to 1.062
        of the mean from ``make trim-codes`` (schematic, bias of this
        version with the previous stages)
@@ -425,8 +426,8 @@ table names.
      - signoff/ppf_schematic.toml runs both rows on the schematic; ppf.toml
        keeps them on the extracted blocks, and both figures are printed.
      - irr_mismatch and noise in signoff/ppf_schematic.toml
-     - covered: 35.22 dB on the schematic against 35.96 dB extracted, noise
-       185.4 against 184.0 uV (CI run)
+     - covered: 33.40 dB on the schematic against 35.32 dB extracted, noise
+       188.7 against 187.0 uV (CI run)
    * - Z1
      - The trim range cannot hold the codes found at 27 C: ff at 27 C needed
        code 0 and ss code 30 on a narrower range.
@@ -436,7 +437,7 @@ table names.
        (ff_hot), 8, 26, 3 and 27 at the four crossings, and the centring
        codes 25 and 8, all within 1 to 30.
      - trim_code_offset_27c at ss_cold and ff_hot; ``make mode-codes``
-     - covered: 30 and 1, offset 0 (CI run); crossings 0 offset (``make
+     - covered: 31 and 0, offset 0 (CI run); crossings 0 offset (``make
        mode-codes``, sources of 8727c9a)
    * - Z2
      - The trial's placement missed its worst case, ff_hot with its 27 C
@@ -446,8 +447,8 @@ table names.
        bounds and set from the ac runs at the three corners: 1.23 and 0.86
        (doc/failures/mode_placement.rst).
      - irr_mode_tt, irr_mode_ss_cold, irr_mode_ff_hot; ``make poles-mode``
-     - covered: 42.73, 42.60 and 43.05 dB (CI run); ideal worst 41.85 dB at
-       a crossing, in signoff/pending
+     - covered: 43.70, 43.37 and 43.96 dB (CI run); the mode at the
+       crossings, in signoff/pending
    * - Z3
      - A mismatch sample that stalls would hold a core until the time-out
        in every CI run.
@@ -464,7 +465,8 @@ table names.
        corner, power at code 31, two searches at 27 C and one write of the
        mode bit; the worst of 20 and the headroom as make targets.
      - CI time and core-minutes in the README
-     - covered: 995 s, 96 core-minutes in ppf's rows (CI run)
+     - covered: 1233 s, 124.9 core-minutes in ppf's rows (CI run)
+
    * - Z5
      - At ff_hot with its 27 C code stage 3 runs at about 0.55 of its rest
        current and its split stack goes into triode.
@@ -481,4 +483,10 @@ table names.
      - high
      - Bias gm units at the split units' length (doc/failures/pole_temperature_tracking.rst).
      - signoff/ppf_far_corners.toml
-     - covered: 36.97 dB worst (CI run)
+     - covered: 37.04 dB worst (CI run)
+   * - P2
+     - At 0.55 V of input common mode ss_cold read 34.90 dB; the tails' current followed the common mode.
+     - low
+     - Stage 3's reference drain follows the tails' through a replica of the input devices (doc/failures/tail_common_mode.rst).
+     - signoff/ppf_far_corners.toml (ss_cold_cm055, ss_cold_cm065)
+     - covered: 37.72 dB worst (CI run)

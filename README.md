@@ -10,7 +10,7 @@ sg13_lv devices, rppd resistors and cap_cmim capacitors for 1.08 to 1.32 V
 and -40 to 85 C.
 
 ```
-            stage 1 (3.65 MHz)    stage 2 (7.00 MHz)    stage 3 (13.20 MHz)
+            stage 1 (3.65 MHz)    stage 2 (7.00 MHz)    stage 3 (13.08 MHz)
 in_ip ----> +-------------+       +-------------+       +-------------+ ----> out_ip
 in_in ----> | LHF block I |  I    | LHF block I |  I    | LHF block I | ----> out_in
 in_qp ----> | LHF block Q | ====> | LHF block Q | ====> | LHF block Q | ----> out_qp
@@ -32,7 +32,7 @@ the schematic).
 ## Results
 
 All figures below are from one complete run of `bash .ci/run` on commit
-41e5420 in a clean clone with an empty HOME (2026-12-24), called the CI run.
+f7844e9 in a clean clone with an empty HOME (2026-12-24), called the CI run.
 In it ppf, ppf_far_corners, ppf_schematic, ppf_stage3 and ppf_bias ran to
 the end and each ended SIGNOFF PASS: every row of the specification and of
 the project's own configurations holds. Stage 3 and the bias are drawn, and
@@ -42,16 +42,16 @@ the default mode at the reset code of the pole trim, untrimmed.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Image rejection 4 to 12 MHz, stage 3 and bias extracted (irr_band) | at least 35 dB | 38.37 | 36.16 | 37.55 |
-| Image rejection, worst of 20 mismatch samples, schematic (irr_mismatch, ppf_schematic.toml) | at least 32 dB | 33.00 |  |  |
-| Same, stage 3 and bias extracted (irr_mismatch, ppf.toml) | at least 32 dB | 35.16 |  |  |
-| Image rejection at typical (irr_typical, stretch) | at least 42 dB | 38.37, missed |  |  |
-| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.01 | 3.05 | 6.19 |
-| IM3, 9.5 and 10.5 MHz at 50 mV peak each (im3) | at most -40 dBc | -53.2 | -46.2 | -53.3 |
-| Image rejection in transient (function_typical, function) | at least 35 dB | 42.47 | 35.56 | 37.58 |
-| CM loop phase margin, worst stage (cm_phase_margin) | at least 55 deg | 61.3 | 65.3 | 57.9 |
+| Image rejection 4 to 12 MHz, stage 3 and bias extracted (irr_band) | at least 35 dB | 38.43 | 37.84 | 38.04 |
+| Image rejection, worst of 20 mismatch samples, schematic (irr_mismatch, ppf_schematic.toml) | at least 32 dB | 33.40 |  |  |
+| Same, stage 3 and bias extracted (irr_mismatch, ppf.toml) | at least 32 dB | 35.32 |  |  |
+| Image rejection at typical (irr_typical, stretch) | at least 42 dB | 38.43, missed |  |  |
+| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.05 | 3.22 | 6.22 |
+| IM3, 9.5 and 10.5 MHz at 50 mV peak each (im3) | at most -40 dBc | -53.4 | -46.7 | -53.3 |
+| Image rejection in transient (function_typical, function) | at least 35 dB | 43.20 | 37.47 | 38.13 |
+| CM loop phase margin, worst stage (cm_phase_margin) | at least 55 deg | 61.1 | 64.8 | 57.9 |
 | Bias current, least of a 1 ms ramp and a start from zero current (bias_startup) | at least 5 uA | 20.0 | 11.6 | 32.1 |
-| Supply power (power) | at most 7 mW | 4.49 |  |  |
+| Supply power (power) | at most 7 mW | 4.56 |  |  |
 | Input-referred noise 4 to 12 MHz, schematic (noise, ppf_schematic.toml, stretch) | at most 100 uV | 188.7, missed |  |  |
 | Same, stage 3 and bias extracted (noise, ppf.toml, stretch) | at most 100 uV | 187.0, missed |  |  |
 | Model against transistors, worst-band rejection (model_agreement) | at most 3 dB | 0.12 |  |  |
@@ -60,7 +60,7 @@ the default mode at the reset code of the pole trim, untrimmed.
 | Trim register routing violations (flow_violations) | 0 | 0 |  |  |
 | Trim register setup and hold slack, slow corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 18.94, 0.379 |  |  |
 | Trim register setup and hold slack, fast corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 19.48, 0.129 |  |  |
-| Stage 3 alone at its own null, extracted (stage3_null_irr, ppf_stage3.toml) | at least 35 dB | 35.25 | 35.51 | 35.19 |
+| Stage 3 alone at its own null, extracted (stage3_null_irr, ppf_stage3.toml) | at least 35 dB | 35.58 | 35.76 | 35.53 |
 | Drawn bias alone, extracted (bias_startup, ppf_bias.toml) | at least 5 uA | 20.04 | 11.63 | 32.14 |
 
 The same rows at the process corners with their own passives at the other
@@ -71,15 +71,23 @@ cases where the poles spread furthest):
 
 | Row | Limit | ff, bcs, -40 C, 1.32 V (ff_cold) | ff, bcs, -40 C, 1.08 V | ss, wcs, 85 C, 1.08 V (ss_hot) | ss, wcs, 85 C, 1.32 V |
 |---|---|---|---|---|---|
-| Image rejection 4 to 12 MHz (irr_band) | at least 35 dB | 36.97 | 38.52 | 37.41 | 37.74 |
-| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.92 | 5.27 | 3.79 | 4.64 |
-| Image rejection in transient (function) | at least 35 dB | 37.22 |  | 37.83 |  |
+| Image rejection 4 to 12 MHz (irr_band) | at least 35 dB | 37.04 | 38.59 | 37.53 | 37.76 |
+| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 5.95 | 5.30 | 3.85 | 4.70 |
+| Image rejection in transient (function) | at least 35 dB | 37.28 |  | 37.87 |  |
+
+ss_cold with the mixer's legs and vcm at both ends of the stated input
+common-mode range (same configuration and run):
+
+| Row | Limit | ss_cold, 0.55 V (ss_cold_cm055) | ss_cold, 0.65 V (ss_cold_cm065) |
+|---|---|---|---|
+| Image rejection 4 to 12 MHz (irr_band) | at least 35 dB | 37.72 | 37.99 |
+| Wanted gain 4 to 12 MHz (gain_band) | at least 0 dB | 3.21 | 3.22 |
 
 So the filter holds 35 dB untrimmed at every corner of process with its
 passives, supply and temperature that the specification's ranges give. At
 the other crossings of those ranges every row of the specification holds
 at the reset code too (datasheet, Crossings: benches of `make crossings`
-run with `signoff sim` on the sources of 41e5420, not CI).
+run with `signoff sim` on the sources of 702ae5b, not CI).
 
 Rows of the project's own configuration, same run:
 
@@ -87,17 +95,17 @@ Rows of the project's own configuration, same run:
 |---|---|---|---|---|
 | Centring code found by the trim bench, against the typed code (trim_code_offset) | 0 | 17, 0 | 30, 0 | 3, 0 |
 | Stage 2 null at that code against its tt reset value (trim_centring_error) | at most 1 % | 0.005 % | 0.05 % | 0.23 % |
-| Image rejection 4 to 12 MHz at that code (trim_centred_irr) | at least 35 dB | 38.37 | 38.05 | 38.08 |
-| Wanted gain at that code (trim_centred_gain) | at least 0 dB | 5.01 | 5.47 | 4.51 |
-| IM3 at the centring code (im3_centred_*) | at most -40 dBc |  | -50.0 | -54.6 |
-| CM phase margin at the centring code (cm_phase_margin_centred_*) | at least 55 deg |  | 63.9 | 58.8 |
-| Gain at codes 0 and 31 (gain_trim_ends) | at least 0 dB | 2.58, 7.24 | 0.17, 5.67 | 4.16, 7.84 |
-| IM3 at codes 0 and 31 (im3_trim_ends at tt, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot) | at most -40 dBc | -49.9, -56.9 | -42.0, -50.3 | -54.4, -41.8 |
-| Power at codes 0 and 31 (power_trim_ends) | at most 7 mW | 3.12, 6.64 |  |  |
-| Transient rejection after a code is written through ppf_trim (trim_write_irr); 18 at tt, the centring code elsewhere | at least 35 dB | 41.78 | 41.84 | 41.53 |
+| Image rejection 4 to 12 MHz at that code (trim_centred_irr) | at least 35 dB | 38.43 | 37.81 | 38.64 |
+| Wanted gain at that code (trim_centred_gain) | at least 0 dB | 5.05 | 5.63 | 4.52 |
+| IM3 at the centring code (im3_centred_*) | at most -40 dBc |  | -50.8 | -54.6 |
+| CM phase margin at the centring code (cm_phase_margin_centred_*) | at least 55 deg |  | 63.4 | 58.7 |
+| Gain at codes 0 and 31 (gain_trim_ends) | at least 0 dB | 2.61, 7.30 | 0.36, 5.83 | 4.17, 7.88 |
+| IM3 at codes 0 and 31 (im3_trim_ends at tt, im3_trim_ends_ss_cold, im3_trim_ends_ff_hot) | at most -40 dBc | -50.0, -57.2 | -42.3, -51.2 | -54.4, -41.6 |
+| Power at codes 0 and 31 (power_trim_ends) | at most 7 mW | 3.15, 6.79 |  |  |
+| Transient rejection after a code is written through ppf_trim (trim_write_irr); 18 at tt, the centring code elsewhere | at least 35 dB | 42.42 | 41.67 | 42.95 |
 | Reset word before the write and written word after it, errors (trim_write_code) | 0 | 0 | 0 | 0 |
 | Trim register maximum-capacitance and maximum-slew violations, slow and fast corners (flow_electrical_violations) | 0 | 0 |  |  |
-| Model's worst-band rejection (model_irr_band) | at least 35 dB | 38.49 |  |  |
+| Model's worst-band rejection (model_irr_band) | at least 35 dB | 38.55 |  |  |
 | Start-up with the mode bit set, drawn bias (bias_startup_mode, ppf_bias.toml) | at least 5 uA | 15.62 | 9.07 | 25.04 |
 
 The high-rejection mode, trimmed once at 27 C (rows of the project's own, same
@@ -107,27 +115,27 @@ search finds at 27 C with the corner's process, supply and passives:
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Code found at 27 C, against the typed code (trim_code_offset_27c; at tt trim_code_offset) | 0 | 17, 0 | 31, 0 | 0, 0 |
-| Image rejection 4 to 12 MHz in the mode at that code (irr_mode_*) | at least 42 dB | 43.58 | 43.68 | 43.21 |
-| Wanted gain in the mode at that code (gain_mode_*) | at least 0 dB | 5.26 | 5.92 | 4.43 |
-| IM3 in the mode, worst corner (im3_mode_ss_cold) | at most -40 dBc |  | -48.1 |  |
-| CM phase margin in the mode, worst corner (cm_phase_margin_mode_ff_hot) | at least 55 deg |  |  | 60.0 |
-| Power in the mode at code 31 (power_top_code_in_mode) | at most 7 mW | 6.28 |  |  |
-| Mode bit and reset code written through ppf_trim, word errors and transient rejection (trim_write_mode_code, trim_write_mode_irr) | 0, at least 35 dB | 0, 49.83 |  |  |
+| Image rejection 4 to 12 MHz in the mode at that code (irr_mode_*) | at least 42 dB | 43.70 | 43.37 | 43.96 |
+| Wanted gain in the mode at that code (gain_mode_*) | at least 0 dB | 5.30 | 6.08 | 4.43 |
+| IM3 in the mode, worst corner (im3_mode_ss_cold) | at most -40 dBc |  | -49.0 |  |
+| CM phase margin in the mode, worst corner (cm_phase_margin_mode_ff_hot) | at least 55 deg |  |  | 59.9 |
+| Power in the mode at code 31 (power_top_code_in_mode) | at most 7 mW | 6.37 |  |  |
+| Mode bit and reset code written through ppf_trim, word errors and transient rejection (trim_write_mode_code, trim_write_mode_irr) | 0, at least 35 dB | 0, 47.92 |  |  |
 
-Power at tt reads 4.49 mW in the default mode at code 17 and 6.64 and 6.28
+Power at tt reads 4.56 mW in the default mode at code 17 and 6.79 and 6.37
 mW at code 31 in the default mode and in the mode. The codes found at 27 C
 for ss and ff with their passives are the two end codes of the trim, so the
 range keeps no code to spare there (signoff/pending). In the mode, ss with
-wcs passives at 85 C and 1.08 V reads 39.50 dB with its code found at 27 C
+wcs passives at 85 C and 1.08 V reads 39.52 dB with its code found at 27 C
 (31), under 42 dB, because the bias's wide-side cascode runs out of room
-at that code (ac_mode by `signoff sim` on the sources of 41e5420, stage 3
+at that code (ac_mode by `signoff sim` on the sources of 702ae5b, stage 3
 and the bias extracted, not a row; signoff/pending). The mode's worst of
 20 mismatch samples was not run on this version.
 Untrimmed, the mode misses the band at ss_cold and ff_hot (datasheet, from
 the previous version).
 
-The planted faults are stage 3's high-pass copies (irr_band, 29.79 to 30.64
-dB over the corners), stage 2's split capacitor (model_irr_band, 29.07 dB,
+The planted faults are stage 3's high-pass copies (irr_band, 29.92 to 30.86
+dB over the corners), stage 2's split capacitor (model_irr_band, 29.24 dB,
 the model's figure), a
 capacitor unit in stage 3's layout script (LVS), the code register clocked
 on the wrong edge of cs_n (logic_bench, 620 failures), and the bias's
@@ -146,32 +154,32 @@ the device headroom.
 
 | Block | Drawn size | Area |
 |---|---|---|
-| ppf_stage3 | 164.5 by 292.3 um | 48,073 um2 (LVS) |
+| ppf_stage3 | 169.0 by 292.3 um | 49,394 um2 (LVS) |
 | ppf_bias | 181.0 by 140.7 um | 25,465 um2 (LVS) |
 | ppf_stage1, ppf_stage2 | not drawn | |
 
-The filter's schematic holds 29,292 um2 of cmim (split and CMFB capacitors
+The filter's schematic holds 29,407 um2 of cmim (split and CMFB capacitors
 of the three stages, without dummies, computed from the cells): 14,320 um2
 in stage 1 (four 4.37 pF split halves and 4 pF), 7,787 um2 in stage 2 (four
-1.87 pF halves and 4.2 pF) and 7,185 um2 in stage 3 (sixteen 14.11 um units
+1.87 pF halves and 4.2 pF) and 7,300 um2 in stage 3 (sixteen 14.36 um units
 and 6 pF), against about 105,000 um2 in a passive RC polyphase network with
 the poles of the previous version (within 2 % of these). The kit recommends at most 174,800 um2 of MIM on a chip
 (rule MIM.gR). Stage 3's drawn dummy ring adds to its figure.
 
 ## Use
 
-The input common mode is 0.60 V, and the common-mode reference `vcm` is the
-same voltage. On the previous version the ac, im3, cmloop and power rows
-held at 0.55 and 0.65 V (``make vcm-range``, see the datasheet); the tran rows
-were not run away from 0.60 V, and this version was not run there. The
-mixer drives the filter through 1 kohm differential (500 ohm a leg), and the
+The input common mode is 0.60 V (0.55 to 0.65 V), and the common-mode
+reference `vcm` is the same voltage. Every row of the ac, tran, im3, cmloop
+and power benches holds at 0.55 and 0.65 V at the reset and centring codes
+(`make vcm-range` on the sources of 702ae5b, see the datasheet), and CI
+runs irr_band and gain_band at ss_cold at both ends. The mixer drives the filter through 1 kohm differential (500 ohm a leg), and the
 filter drives 2 pF differential on each of its I and Q outputs. The wanted
 channel has Q lagging I by 90 degrees.
 
 | Port | Direction | Notes |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| in_ip, in_in, in_qp, in_qn | input | common mode 0.60 V |
+| in_ip, in_in, in_qp, in_qn | input | common mode 0.60 V (0.55 to 0.65 V) |
 | vcm | input | equal to the input common mode, gates only |
 | out_ip, out_in, out_qp, out_qn | output | common mode at vcm |
 | trim0 to trim4 | input | pole trim code from ppf_trim, trim0 the LSB; reset code 17 |
@@ -226,19 +234,18 @@ with `signoff sim signoff/ppf.toml BENCH --corner tt`.
 pytest, and calls `make test`, which builds the GDS of stage 3 and the bias
 (`make layout`, under build/gds, never committed) before signoff runs.
 
-The CI run took 29.8 minutes (1787 s) on 8 cores with nothing else running:
-pytest 59 s, the layouts a few seconds, then the five configurations side by
-side, ppf 1718 s (its faults 132 s), ppf_far_corners 467 s, ppf_bias 213 s,
-ppf_stage3 195 s and ppf_schematic 158 s. ppf's rows add up to 188
-core-minutes over 73 runs, against the plan's budget of 150, and the
-longest run is im3 at tt (8.1 minutes); its faults add 3.7 core-minutes
+The CI run took 20.6 minutes (1233 s) on 8 cores with nothing else running:
+pytest 38 s, the layouts a few seconds, then the five configurations side by
+side, ppf 1187 s (its faults 77 s), ppf_far_corners 331 s, ppf_bias 133 s,
+ppf_stage3 126 s and ppf_schematic 102 s. ppf's rows add up to 124.9
+core-minutes over 73 runs, within the plan's budget of 150, and the longest
+run is trim_write at ff_hot (5.7 minutes); its faults add 1.9 core-minutes
 (`python3 design/run_times.py build/signoff/ppf/spec` and `.../faults` after
 `make test`). These are wall times of each run while five configurations
-shared the 8 cores, so they count the waiting too; the missed budget stands
-in `signoff/pending`. A second clean-clone run, of 2a3562f (documents and
-the pending list only changed after 41e5420), ended the same way with
-every figure equal, but took 34.4 minutes (2061 s, ppf's rows 219
-core-minutes), past the 30-minute aim. ppf's netlist simulates 1,473 MOS devices (budget
+shared the 8 cores, so they count the waiting too, and they vary from run
+to run: clean-clone runs of 41e5420 and 2a3562f, with the same benches and
+two fewer far-corner cases, took 29.8 and 34.4 minutes (188 and 219
+core-minutes). ppf's netlist simulates 1,477 MOS devices (budget
 2,000): the extractions of stage 3 and the bias, one a finger, and 168
 schematic instances in each of stages 1 and 2 (design/device_count.py on
 the CI run's netlist, as `make device-count` runs it).
